@@ -1,0 +1,50 @@
+#------------------------------------------------------------------------------
+# raw.py  ngspice raw-file reader with strict checks
+#------------------------------------------------------------------------------
+import os
+
+import numpy as np
+from spicelib import RawRead
+
+
+class RawFileError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Return every trace of an ngspice raw file as a float array, keyed by lower-case name."""
+    if not os.path.isfile(path):
+        raise RawFileError(f"{path}: no such raw file")
+    if os.path.getsize(path) == 0:
+        raise RawFileError(f"{path}: empty raw file")
+
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        names = raw.get_trace_names()
+        traces = {name.lower(): np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex))
+                  for name in names}
+    except RawFileError:
+        raise
+    except Exception as error:
+        raise RawFileError(f"{path}: unreadable raw file ({error})") from error
+
+    # spicelib can return short traces from a cut ASCII file without complaint
+    lengths = {len(values) for values in traces.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise RawFileError(f"{path}: traces of unequal or zero length {sorted(lengths)}")
+    for name, values in traces.items():
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"{path}: trace {name} holds NaN or infinite values")
+    if "time" in traces:
+        traces["time"] = np.abs(traces["time"])
+        if np.any(np.diff(traces["time"]) < 0):
+            raise RawFileError(f"{path}: time runs backwards")
+    return traces
+
+
+def trace(traces, name):
+    """One trace by name, failing loudly when the deck did not save it."""
+    key = name.lower()
+    if key not in traces:
+        raise RawFileError(f"trace {name} missing (have: {', '.join(sorted(traces))})")
+    return traces[key]

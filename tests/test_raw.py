@@ -1,0 +1,65 @@
+#------------------------------------------------------------------------------
+# test_raw.py  Raw-file reader on a real, a cut and a garbled file
+#------------------------------------------------------------------------------
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from bpsd.raw import RawFileError, read_raw, trace
+from bpsd.waves import crossings, held
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def raw_file(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    shutil.copy(CASES / "rc_step.sp", folder)
+    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=60)
+    path = folder / "rc_step.raw"
+    assert path.is_file(), "ngspice wrote no raw file"
+    return path
+
+
+def test_reads_time_and_time_constant(raw_file):
+    traces = read_raw(raw_file)
+    time, output = trace(traces, "time"), trace(traces, "v(b)")
+    # one time constant of 10 kOhm and 100 fF after the 1 ns step starts, plus half its edge
+    at_tau = held(time, output, [1.25e-9 + 1e-9])[0]
+    assert at_tau == pytest.approx(1 - np.exp(-1), abs=0.02)
+    assert crossings(time, output, 0.5)[0] == pytest.approx(1.25e-9 + np.log(2) * 1e-9, abs=0.05e-9)
+
+
+def test_truncated_file_fails(raw_file, tmp_path):
+    cut = tmp_path / "cut.raw"
+    data = raw_file.read_bytes()
+    cut.write_bytes(data[: len(data) * 2 // 3])
+    with pytest.raises(RawFileError):
+        read_raw(cut)
+
+
+def test_garbled_header_fails(raw_file, tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(raw_file.read_bytes().replace(b"No. Points", b"No. Pints"))
+    with pytest.raises(RawFileError):
+        read_raw(garbled)
+
+
+def test_missing_file_and_trace_fail(raw_file, tmp_path):
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "absent.raw")
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "empty.raw")
+    with pytest.raises(RawFileError):
+        trace(read_raw(raw_file), "v(nothing)")
+
+
+def test_sample_outside_waveform_fails(raw_file):
+    traces = read_raw(raw_file)
+    with pytest.raises(ValueError):
+        held(traces["time"], traces["v(b)"], [1.0])
