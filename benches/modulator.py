@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# modulator.py  Whole-modulator tone testbench on transistors
+#------------------------------------------------------------------------------
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bpsd import FULL_SCALE_A  # noqa: E402
+from bpsd.raw import read_raw, trace  # noqa: E402
+from bpsd.spectrum import db_ratio, sine_fit  # noqa: E402
+from bpsd.waves import held  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Stimulus and record
+# ------------------------------------------------------------------------------
+PERIOD         = 100e-9
+RAMP           = 0.2e-6     # supply ramp
+RELEASE        = 0.6e-6     # reset falls, tone starts
+SETTLE_CLOCKS  = 64
+FIT_CLOCKS     = 256
+TONE_HZ        = 2.51e6
+LEVEL_DBFS     = -6.0
+SOURCE_OHM     = 20e3
+SOURCE_FARAD   = 0.5e-12
+MIXER_CM       = 0.75       # near the input stage's own input voltage
+BIT_INSTANT    = 0.90       # of the period: y is valid in ph2
+STATE_INSTANT  = 0.47       # of the period: end of ph1, I2 taps valid
+STATE_INSTANT2 = 0.97       # end of ph2, I1 taps valid
+
+# memory devices and their bias J: (name in the raw file, J in A, valid at)
+STATE_PROBES = []
+
+FIT_FIRST = SETTLE_CLOCKS
+FIT_LAST = SETTLE_CLOCKS + FIT_CLOCKS
+
+
+def deck(env, stop):
+    vdd = float(env["SIGNOFF_VDD"])
+    vddd = float(env["SIGNOFF_VDDD"])
+    amplitude = FULL_SCALE_A * 10 ** (LEVEL_DBFS / 20) / 2
+    stdcell = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    saves = " ".join(["v(bs_pin)", "i(vsupply)", "i(vsupplyd)", "v(clk_pin)"]
+                     + [probe for probe, _, _ in STATE_PROBES])
+    return f"""* bpsd_core tone at {LEVEL_DBFS} dBFS, {TONE_HZ / 1e6} MHz
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {stdcell}
+.include {ROOT / 'cells' / 'resonator.spice'}
+.include {ROOT / 'cells' / 'bpsd_core.spice'}
+
+* supplies ramp up, reference from vdd
+vsupply  vdd  0 PWL(0 0 {RAMP} {vdd})
+vsupplyd vddd 0 PWL(0 0 {RAMP} {vddd})
+rref     vdd  iref_pin 10meg
+cref     iref_pin 0 1p
+
+* The reference is enabled once vdd is up. Ramped together with vdd it forces
+* current into an unpowered bias block and the transient stops.
+iref     vdd  iref_pin PWL(0 0 {RAMP} 0 {1.5 * RAMP} 50u)
+
+* clock and reset through the kit's buffers
+vclk  clk_src 0 PULSE(0 {vddd} {RAMP} 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})
+vrst  rst_src 0 PWL(0 0 {RAMP} {vddd} {RELEASE} {vddd} {RELEASE + 1e-9} 0)
+xbclk clk_pin clk_src vddd 0 sg13g2_buf_4
+xbrst rst_pin rst_src vddd 0 sg13g2_buf_1
+
+* mixer: Norton source per side, 20 kOhm || 0.5 pF to its common mode
+vmix  mix_cm 0 PWL(0 0 {RAMP} {MIXER_CM})
+iinp  mix_cm in_p SIN(0 {amplitude} {TONE_HZ} {RELEASE})
+iinn  mix_cm in_n SIN(0 {-amplitude} {TONE_HZ} {RELEASE})
+rmixp in_p mix_cm {SOURCE_OHM}
+rmixn in_n mix_cm {SOURCE_OHM}
+cmixp in_p mix_cm {SOURCE_FARAD}
+cmixn in_n mix_cm {SOURCE_FARAD}
+
+xcore in_p in_n iref_pin clk_pin rst_pin bs_pin vddd vdd 0 bpsd_core
+xbbs  bs_load bs_pin vddd 0 sg13g2_buf_1
+
+* Trapezoidal integration stops with "timestep too small" in this circuit, and
+* gear at reltol 1e-4 needs about three times the CPU time of these settings.
+.options method=gear reltol=1e-3 trtol=20 klu
+
+.control
+set num_threads=1
+save {saves}
+tran 1n {stop} 0 2n
+write modulator.raw
+.endc
+.end
+"""
+
+
+def main():
+    env = os.environ
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    stop = RELEASE + (FIT_LAST + 1) * PERIOD
+    (folder / "modulator.sp").write_text(deck(env, stop))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=40 * 60)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (folder / "modulator.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        sys.exit(f"modulator: ngspice failed, see {folder / 'modulator.log'}")
+
+    traces = read_raw(folder / "modulator.raw")
+    time = trace(traces, "time")
+    if time[-1] < stop * 0.999:
+        sys.exit(f"modulator: transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
+
+    # bits, +-1, one a clock
+    clock_starts = RELEASE + PERIOD * np.arange(FIT_LAST)
+    vddd = float(env["SIGNOFF_VDDD"])
+    bits = np.where(held(time, trace(traces, "v(bs_pin)"), clock_starts + BIT_INSTANT * PERIOD)
+                    > vddd / 2, 1.0, -1.0)
+    np.savetxt(folder / "bits.txt", bits, fmt="%d")
+
+    amplitude, _ = sine_fit(bits[FIT_FIRST:FIT_LAST], TONE_HZ)
+    tone_in = 10 ** (LEVEL_DBFS / 20)
+    print(f"tone_fit_fs = {amplitude:.5f}")
+    print(f"tone_err_db = {db_ratio(amplitude, tone_in):.3f}")
+
+    window = (time >= clock_starts[FIT_FIRST]) & (time <= clock_starts[-1] + PERIOD)
+    supply = -(trace(traces, "i(vsupply)") + trace(traces, "i(vsupplyd)"))
+    average = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    print(f"idd_ma = {average * 1e3:.3f}")
+
+    if STATE_PROBES:
+        peaks = []
+        for probe, bias, instant in STATE_PROBES:
+            current = np.abs(held(time, trace(traces, probe), clock_starts[FIT_FIRST:] + instant * PERIOD))
+            peaks.append(np.abs(current - bias).max() / bias)
+        print(f"state_peak_pct = {100 * max(peaks):.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()
