@@ -33,18 +33,20 @@ def settling_error(first_short, first_long):
     return 1.0 - first_short / first_long
 
 
-def resonator_fit(held_values, eps_s, skip=1):
+def resonator_fit(held_values, eps_s, skip=1, offset=False):
     """eps_res and eps_mem from a resonator's free response.
 
     The denominator is 1 - (2 eps_res + 4 eps_s) z^-1 + (1 - 4 eps_mem) z^-2. Only settling error
-    adds to the z^-1 term, so eps_s is taken from its own measurement, not from eps_mem.
+    adds to the z^-1 term, so eps_s is taken from its own measurement, not from eps_mem. With
+    offset, the fit also takes a constant input, which mismatch leaves on a real resonator.
     """
     values = _clean(held_values, skip + 6, "resonator_fit")[skip:]
     target = values[2:]
-    basis = np.column_stack([values[1:-1], values[:-2]])
-    if np.linalg.matrix_rank(basis) < 2:
+    columns = [values[1:-1], values[:-2]] + ([np.ones(target.size)] if offset else [])
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < len(columns):
         raise ValueError("resonator_fit: response too short or degenerate for an AR(2) fit")
-    (first, second), *_ = np.linalg.lstsq(basis, target, rcond=None)
+    (first, second, *_), *_ = np.linalg.lstsq(basis, target, rcond=None)
     eps_res = (first - 4.0 * eps_s) / 2.0
     eps_mem = (1.0 + second) / 4.0
     return eps_res, eps_mem

@@ -78,6 +78,19 @@ def test_resonator_fit(eps_res, eps_mem, eps_s):
     assert found_mem == pytest.approx(eps_mem, abs=1e-9)
 
 
+def test_resonator_fit_with_constant_input():
+    held = resonator_response(0.004, 0.002, 0.001)
+    first, second = -(2 * 0.004 + 4 * 0.001), 1 - 4 * 0.002
+    shifted = [held[0], held[1]]
+    for _ in range(38):
+        shifted.append(-first * shifted[-1] - second * shifted[-2] + 0.05)
+    plain, _ = resonator_fit(np.array(shifted), 0.001)
+    found_res, found_mem = resonator_fit(np.array(shifted), 0.001, offset=True)
+    assert found_res == pytest.approx(0.004, abs=1e-9)
+    assert found_mem == pytest.approx(0.002, abs=1e-9)
+    assert abs(plain - 0.004) > 1e-4
+
+
 def test_resonator_settling_not_taken_as_loop_error():
     # eps_mem must not be subtracted from the z^-1 term: only eps_s is
     held = resonator_response(0.013, 0.002, 0.0)

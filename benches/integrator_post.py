@@ -1,0 +1,63 @@
+#------------------------------------------------------------------------------
+# integrator_post.py  eps_mem figures from the integrator testbench
+#------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from bpsd.eps import pole_error, settling_error
+from bpsd.raw import RawFileError, read_raw, trace
+from bpsd.waves import held
+
+FAILED = 1000.0
+CLOCKS = 14
+
+
+def tap_held(path, period, count):
+    traces = read_raw(path)
+    time = trace(traces, "time")
+    tap = trace(traces, "i(vmp)") - trace(traces, "i(vmn)")
+
+    # taps of si_int2 are valid in ph1, read 3 ns before it falls
+    instants = np.arange(2, 2 + count) * period + period / 2 - 3e-9
+    if instants[-1] > time[-1]:
+        raise RawFileError(f"{path}: ends at {time[-1]:.3g} s, before {instants[-1]:.3g} s")
+    return held(time, tap, instants)
+
+
+def first_held(folder, current, period):
+    """First held tap value, less the offset of the run without the pulse."""
+    tag = f"t{round(period * 1e9)}"
+    pulse = tap_held(os.path.join(folder, f"int_{current}_{tag}.raw"), period, 1)
+    base = tap_held(os.path.join(folder, f"int_{current}_{tag}_base.raw"), period, 1)
+    return pulse[0] - base[0]
+
+
+def errors(folder, current):
+    short = tap_held(os.path.join(folder, f"int_{current}_t100.raw"), 100e-9, CLOCKS - 2)
+    eps_gq = pole_error(short, skip=2)
+    eps_s = settling_error(first_held(folder, current, 100e-9), first_held(folder, current, 300e-9))
+    return eps_gq, eps_s, eps_gq + eps_s
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    worst = None
+    for current in ("j100", "j125"):
+        try:
+            eps_gq, eps_s, eps_mem = errors(folder, current)
+        except (RawFileError, ValueError) as error:
+            print(f"integrator_post: {current}: {error}", file=sys.stderr)
+            eps_gq = eps_s = eps_mem = FAILED / 100
+        print(f"eps_gq_pct_{current} = {100 * eps_gq:.4f}")
+        print(f"eps_s_pct_{current} = {100 * eps_s:.4f}")
+        print(f"eps_mem_pct_{current} = {100 * eps_mem:.4f}")
+        if worst is None or abs(eps_mem) > abs(worst):
+            worst = eps_mem
+    print(f"eps_mem_pct = {100 * worst:.4f}")
+
+
+if __name__ == "__main__":
+    main()
