@@ -31,12 +31,14 @@ LEVEL_DBFS     = -6.0
 SOURCE_OHM     = 20e3
 SOURCE_FARAD   = 0.5e-12
 MIXER_CM       = 0.75       # near the input stage's own input voltage
-BIT_INSTANT    = 0.90       # of the period: y is valid in ph2
-STATE_INSTANT  = 0.47       # of the period: end of ph1, I2 taps valid
-STATE_INSTANT2 = 0.97       # end of ph2, I1 taps valid
+BIT_INSTANT    = 0.90       # of the period after clk rises: y is valid in ph2
+END_OF_PH1     = 0.52       # ph1 ends 55 ns after clk rises, ph1e 2 ns earlier
+END_OF_PH2     = 1.02
 
-# memory devices and their bias J: (name in the raw file, J in A, valid at)
-STATE_PROBES = []
+# memory devices of cells A and B of every integrator, both sides
+STATE_PROBES = [f"@n.xcore.{resonator}.{integrator}.{cell}.{device}.nsg13_hv_nmos[ids]"
+                for resonator in ("xres1", "xres2") for integrator in ("xi1", "xi2")
+                for cell in ("xa", "xb") for device in ("xmmp", "xmmn")]
 
 FIT_FIRST = SETTLE_CLOCKS
 FIT_LAST = SETTLE_CLOCKS + FIT_CLOCKS
@@ -48,7 +50,7 @@ def deck(env, stop):
     amplitude = FULL_SCALE_A * 10 ** (LEVEL_DBFS / 20) / 2
     stdcell = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     saves = " ".join(["v(bs_pin)", "i(vsupply)", "i(vsupplyd)", "v(clk_pin)"]
-                     + [probe for probe, _, _ in STATE_PROBES])
+                     + STATE_PROBES)
     return f"""* bpsd_core tone at {LEVEL_DBFS} dBFS, {TONE_HZ / 1e6} MHz
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -86,7 +88,9 @@ xbbs  bs_load bs_pin vddd 0 sg13g2_buf_1
 
 * Trapezoidal integration stops with "timestep too small" in this circuit, and
 * gear at reltol 1e-4 needs about three times the CPU time of these settings.
-.options method=gear reltol=1e-3 trtol=20 klu
+* At the default abstol of 1 pA the reference node, 10 MOhm to vdd, fails to
+* converge just after clock edges.
+.options method=gear reltol=1e-3 trtol=20 abstol=1e-10 klu
 
 .control
 set num_threads=1
@@ -134,12 +138,15 @@ def main():
     average = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     print(f"idd_ma = {average * 1e3:.3f}")
 
-    if STATE_PROBES:
-        peaks = []
-        for probe, bias, instant in STATE_PROBES:
-            current = np.abs(held(time, trace(traces, probe), clock_starts[FIT_FIRST:] + instant * PERIOD))
-            peaks.append(np.abs(current - bias).max() / bias)
-        print(f"state_peak_pct = {100 * max(peaks):.2f}")
+    # held state over the cell's own bias, at the end of both phases
+    instants = np.concatenate([clock_starts[FIT_FIRST:] + END_OF_PH1 * PERIOD,
+                               clock_starts[FIT_FIRST:] + END_OF_PH2 * PERIOD])
+    peaks = []
+    for probe in STATE_PROBES:
+        current = np.abs(held(time, trace(traces, probe), instants))
+        bias = current.mean()
+        peaks.append(np.abs(current - bias).max() / bias)
+    print(f"state_peak_pct = {100 * max(peaks):.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

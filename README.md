@@ -1,0 +1,67 @@
+# kusbandpassmodulator
+
+kusbandpassmodulator is a fourth-order, 1-bit, fully differential switched-current (SI)
+bandpass sigma-delta modulator for the AM-band IF of a digital radio receiver. It samples the
+mixer's differential IF current at 10 MHz, places its noise notch at fs/4 = 2.5 MHz and is
+specified in a 30 kHz band (oversampling ratio 167). Full scale is the DAC's 50 uA
+differential peak, and the signal stays in the current domain from input to comparator. The
+circuits are hand-written SPICE on IHP SG13G2 `sg13_hv` devices for a 3.0 to 3.6 V supply
+and -40 to 85 C.
+
+## 1. Block diagram
+
+The loop is two lossless-discrete SI resonators, each R(z) = z^-1/(1 + z^-2), a regenerative
+current comparator and two 1-bit current DACs. DAC2 feeds back the bit one clock after the
+decision, DAC1 two clocks after it, which gives NTF = (1 + z^-2)^2 and STF = z^-2.
+
+```
+ iinp/iinn                                           DAC2 (y, 1 clock) x(+1)
+ --[si_input x1/2]--+                                 |
+                    v                                 v
+ DAC1 (y, 2 clocks)->(+)--[resonator 1]--x1-------->(+)--[resonator 2]--x1--[comparator]--y--> bs
+ x(-1/2)                  I1(ph1)  I2(ph2)                I1(ph1)  I2(ph2)   strobe at ph1 fall
+                          ^---x2-----'                    ^---x2-----'       RS hold
+ clk, rst --[clkgen]--> ph1 ph1e ph2 ph2e rst_hv          iref --[bias]--> every bias current
+```
+
+| Block | File | Function |
+|---|---|---|
+| `si_memcell` | `cells/si_memcell.spice` | Fully differential second-generation memory cell, regulated cascodes, CMFB |
+| `si_int1`, `si_int2` | `cells/si_int1.spice`, `cells/si_int2.spice` | Backward-Euler integrators I1 and I2 from two memory cells with output taps |
+| `resonator` | `cells/resonator.spice` | I1 and I2 in a loop with gain 1 x 2, tap steering |
+| `si_input` | `cells/si_input.spice` | Regulated input mirror, ratio 1/2 |
+| `comparator` | `cells/comparator.spice` | Regenerative latch current comparator, RS latch, `bs` at `vddd` |
+| `dac1b` | `cells/dac1b.spice` | DAC2 and DAC1 on the 50 uA reference, DAC1 behind a master-slave flip-flop |
+| `bias` | `cells/bias.spice` | Every bias current, mirrored from the reference |
+| `clkgen` | `cells/clkgen.spice` | Two non-overlapping 3.3 V phases, early phases, reset level shift |
+| `bpsd_core` | `cells/bpsd_core.spice` | Top level |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs ngspice, Verilator, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`, as
+found on the project's machines, and the sign-off command `signoff`. Only the last line of a
+`signoff run`, `SIGNOFF PASS`, is a sign-off. Python packages install on first use.
+
+| Command | What it does |
+|---|---|
+| `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` |
+| `make test` | Unit tests of the measurement package and the model, then `signoff run` on every configuration in `signoff/` |
+| `make model-ideal` | Zero-error figures of the loop model |
+
+Items that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+## 4. Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One subcircuit a file |
+| `benches/` | ngspice decks and command testbenches with their post scripts |
+| `bpsd/` | Python measurement package (raw files, spectrum, sine fit, SI errors, model runner) |
+| `model/` | Real-number SystemVerilog model of the loop, run in Verilator |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Design review, design notes, model figures and plots |
