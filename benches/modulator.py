@@ -107,7 +107,12 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     stop = RELEASE + (FIT_LAST + 1) * PERIOD
     (folder / "modulator.sp").write_text(deck(env, stop))
+    cpu = simulate(folder)
+    measure(folder, env, stop)
+    print(f"cpu_s = {cpu:.1f}")
 
+
+def simulate(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=40 * 60)
@@ -115,7 +120,10 @@ def main():
     (folder / "modulator.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():
         sys.exit(f"modulator: ngspice failed, see {folder / 'modulator.log'}")
+    return cpu
 
+
+def measure(folder, env, stop):
     traces = read_raw(folder / "modulator.raw")
     time = trace(traces, "time")
     if time[-1] < stop * 0.999:
@@ -143,11 +151,10 @@ def main():
                                clock_starts[FIT_FIRST:] + END_OF_PH2 * PERIOD])
     peaks = []
     for probe in STATE_PROBES:
-        current = np.abs(held(time, trace(traces, probe), instants))
+        current = np.abs(held(time, trace(traces, f"i({probe})"), instants))
         bias = current.mean()
         peaks.append(np.abs(current - bias).max() / bias)
     print(f"state_peak_pct = {100 * max(peaks):.2f}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ from bpsd.spectrum import hann_spectrum, sine_fit  # noqa: E402
 
 SETTLE = 64
 TONE_HZ = 2.51e6
+INPUT_FS = 10 ** (-6 / 20)
 
 
 def main(bits_file, picture, title="Whole modulator on transistors, tt, schematic"):
@@ -41,7 +42,7 @@ def main(bits_file, picture, title="Whole modulator on transistors, tt, schemati
     fitted = amplitude * np.cos(2 * np.pi * TONE_HZ / FS_CLOCK_HZ * clocks + phase)
     bottom.step(clocks[:80], record[:80], where="post", lw=0.8, label="bits")
     bottom.plot(clocks[:80], fitted[:80], lw=1.2,
-                label=f"fit {20 * np.log10(amplitude / 0.5):+.2f} dB re input")
+                label=f"fit {20 * np.log10(amplitude / INPUT_FS):+.2f} dB re input")
     bottom.set_xlabel("Clock after settling")
     bottom.set_ylabel("Output (FS)")
     bottom.legend(loc="upper right")
