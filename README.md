@@ -38,7 +38,29 @@ decision, DAC1 two clocks after it, which gives NTF = (1 + z^-2)^2 and STF = z^-
 
 ## 2. Results
 
-RESULTS_TABLE
+The table lists each row of the specification with its limit and the figure at the typical
+corner (tt, 3.3 V, 27 C). Transistor figures come from the schematic with estimated wire
+loads, simulated by `signoff sim signoff/modulator.toml BENCH --corner tt`; model figures
+come from `make model-ideal`. Figures at the other corners and over mismatch come from
+`signoff run` in CI, and every row not met there is listed in `signoff/pending`.
+
+| Row | Limit | tt | Source |
+|---|---|---|---|
+| Memory-cell error eps_mem (worse of J = 100 and 125 uA) | +-0.4 % | -0.050 % | schematic, integrator testbench |
+| Resonator loop-gain error eps_res | +-1 % | -0.058 % | schematic, resonator testbench |
+| Booster loop phase margin (worst loop and phase) | >= 55 deg | 84.4 deg | schematic, stability testbench |
+| CMFB loop phase margin | >= 55 deg | 96.3 deg | schematic, stability testbench |
+| Comparator resolution, +-0.5 uA | <= 50 ns | 4.1 ns | schematic, comparator testbench |
+| Whole modulator, fitted tone less input (-6 dBFS, 2.51 MHz) | +-2 dB | -0.11 dB | schematic, modulator testbench |
+| Largest held resonator state over the cell bias | <= 80 % | 57.5 % | schematic, modulator testbench |
+| Supply current | <= 9 mA | 5.15 mA | schematic, modulator testbench |
+| Peak SNDR in 30 kHz, worst corner | >= 58 dB | not built | model with block errors |
+| Model and transistors, tone power | +-1 dB | not built | model and schematic |
+| Peak SQNR with every error at zero | none | 89.9 dB | model, zero-error record |
+
+The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
+on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
+`doc/plots/modulator_tt.png`.
 
 ## 3. Use
 
