@@ -38,25 +38,31 @@ decision, DAC1 two clocks after it, which gives NTF = (1 + z^-2)^2 and STF = z^-
 
 ## 2. Results
 
-The table lists each row of the specification with its limit and the figure at the typical
-corner (tt, 3.3 V, 27 C). Transistor figures come from the schematic with estimated wire
-loads, simulated by `signoff sim signoff/modulator.toml BENCH --corner tt`; model figures
-come from `make model-ideal`. Figures at the other corners and over mismatch come from
-`signoff run` in CI, and every row not met there is listed in `signoff/pending`.
+The table lists each row of the specification with its limit, the figure at the typical
+corner (tt, 3.3 V, 27 C) and the worst figure over the four corners (tt, ss_cold, ss_hot,
+ff_cold) and eight fixed-seed mismatch samples where the row asks for them. Every transistor
+figure comes from the schematic with estimated wire loads, in the `signoff run` of `make test`
+on this commit (CI). Model figures come from `make model-ideal`. Every row not met is listed
+in `signoff/pending`.
 
-| Row | Limit | tt | Source |
-|---|---|---|---|
-| Memory-cell error eps_mem (worse of J = 100 and 125 uA) | +-0.4 % | -0.050 % | schematic, integrator testbench |
-| Resonator loop-gain error eps_res | +-1 % | -0.058 % | schematic, resonator testbench |
-| Booster loop phase margin (worst loop and phase) | >= 55 deg | 84.4 deg | schematic, stability testbench |
-| CMFB loop phase margin | >= 55 deg | 96.3 deg | schematic, stability testbench |
-| Comparator resolution, +-0.5 uA | <= 50 ns | 4.1 ns | schematic, comparator testbench |
-| Whole modulator, fitted tone less input (-6 dBFS, 2.51 MHz) | +-2 dB | -0.11 dB | schematic, modulator testbench |
-| Largest held resonator state over the cell bias | <= 80 % | 57.5 % | schematic, modulator testbench |
-| Supply current | <= 9 mA | 5.15 mA | schematic, modulator testbench |
-| Peak SNDR in 30 kHz, worst corner | >= 58 dB | not built | model with block errors |
-| Model and transistors, tone power | +-1 dB | not built | model and schematic |
-| Peak SQNR with every error at zero | none | 89.9 dB | model, zero-error record |
+| Row | Limit | tt | Worst, where | Source |
+|---|---|---|---|---|
+| Memory-cell error eps_mem (worse of J = 100 and 125 uA) | +-0.4 % | -0.050 % | -0.144 %, ss_hot mismatch | schematic, integrator testbench |
+| Resonator loop-gain error eps_res | +-1 % | -0.058 % | -2.995 %, ff_cold mismatch sample 2 (missed) | schematic, resonator testbench |
+| Booster loop phase margin (worst loop and phase) | >= 55 deg | 84.4 deg | 83.6 deg, ss_cold | schematic, stability testbench |
+| CMFB loop phase margin | >= 55 deg | 96.3 deg | 60.0 deg, ss_hot | schematic, stability testbench |
+| Comparator resolution, +-0.5 uA | <= 50 ns | 4.1 ns | 5.9 ns, ss_hot | schematic, comparator testbench |
+| Whole modulator, fitted tone less input (-6 dBFS, 2.51 MHz) | +-2 dB | -0.11 dB | -0.12 dB, ss_hot; ff_cold not measured | schematic, modulator testbench |
+| Largest held resonator state over the cell bias | <= 80 % | 57.5 % | 63.5 %, ss_hot; ff_cold not measured | schematic, modulator testbench |
+| Supply current | <= 9 mA | 5.15 mA | tt only | schematic, modulator testbench |
+| Peak SNDR in 30 kHz, worst corner | >= 58 dB | not built | | model with block errors |
+| Model and transistors, tone power | +-1 dB | not built | | model and schematic |
+| Peak SQNR with every error at zero | none | 89.9 dB | | model, zero-error record |
+
+At ff_cold the whole-modulator transient stops with "timestep too small" at 1.1 us, so that
+corner has no tone figure yet. The whole-modulator run at tt took 1330 CPU seconds, against a
+budget of 900 s (Whole-modulator CPU time). One CI run took about 60 minutes on 8 cores, most
+of it in the resonator mismatch runs and the four whole-modulator runs.
 
 The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
 on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
