@@ -114,8 +114,12 @@ def main():
 
 def simulate(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=40 * 60)
+    try:
+        # stays under the bench's own limit of 60 minutes, so a slow corner fails here, named
+        result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=55 * 60)
+    except subprocess.TimeoutExpired:
+        sys.exit("modulator: ngspice ran past 55 minutes")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     (folder / "modulator.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():
