@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bpsd import FULL_SCALE_A  # noqa: E402
-from bpsd.raw import read_raw, trace  # noqa: E402
+from bpsd.raw import RawFileError, read_raw, run_counts, trace  # noqa: E402
 from bpsd.spectrum import db_ratio, sine_fit  # noqa: E402
 from bpsd.waves import held  # noqa: E402
 
@@ -96,6 +96,7 @@ xbbs  bs_load bs_pin vddd 0 sg13g2_buf_1
 set num_threads=1
 save {saves}
 tran 1n {stop} 0 2n
+rusage traniter tranpoints
 write modulator.raw
 .endc
 .end
@@ -107,9 +108,11 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     stop = RELEASE + (FIT_LAST + 1) * PERIOD
     (folder / "modulator.sp").write_text(deck(env, stop))
-    cpu = simulate(folder)
+    cpu, iterations, points = simulate(folder)
     measure(folder, env, stop)
     print(f"cpu_s = {cpu:.1f}")
+    print(f"tran_iterations = {iterations}")
+    print(f"tran_points = {points}")
 
 
 def simulate(folder):
@@ -121,10 +124,17 @@ def simulate(folder):
     except subprocess.TimeoutExpired:
         sys.exit("modulator: ngspice ran past 55 minutes")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (folder / "modulator.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / "modulator.log").write_text(log)
     if result.returncode != 0 or "error" in result.stderr.lower():
         sys.exit(f"modulator: ngspice failed, see {folder / 'modulator.log'}")
-    return cpu
+
+    # Newton iterations and time points repeat exactly, CPU seconds follow the host
+    try:
+        iterations, points = run_counts(log)
+    except RawFileError as error:
+        sys.exit(f"modulator: {error}, see {folder / 'modulator.log'}")
+    return cpu, iterations, points
 
 
 def measure(folder, env, stop):

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bpsd import FS_CLOCK_HZ  # noqa: E402
+from bpsd import BAND_HZ, F_CENTER_HZ, FS_CLOCK_HZ  # noqa: E402
 from bpsd.spectrum import hann_spectrum, sine_fit  # noqa: E402
 
 SETTLE = 64
@@ -32,6 +32,13 @@ def main(bits_file, picture, title="Whole modulator on transistors, tt, schemati
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
     top.plot(frequency / 1e6, 10 * np.log10(np.maximum(power, 1e-12) / 0.5), lw=0.8)
+
+    # band, notch and tone
+    top.axvspan((F_CENTER_HZ - BAND_HZ / 2) / 1e6, (F_CENTER_HZ + BAND_HZ / 2) / 1e6,
+                color="tab:green", alpha=0.3, label="30 kHz band")
+    top.axvline(F_CENTER_HZ / 1e6, color="tab:green", lw=0.8, ls="--", label="notch, fs/4")
+    top.axvline(TONE_HZ / 1e6, color="tab:red", lw=0.8, ls=":", label="tone, 2.51 MHz")
+    top.legend(loc="lower left", fontsize="small")
     top.set_xlabel("Frequency (MHz)")
     top.set_ylabel("Power (dBFS)")
     top.set_xlim(0, FS_CLOCK_HZ / 2e6)

@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -13,7 +14,8 @@ TITLE = "Whole-modulator CPU time"
 
 def figures(log):
     values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.M))
-    missing = [name for name in ("cpu_s", "tone_err_db", "idd_ma") if name not in values]
+    missing = [name for name in ("cpu_s", "tran_iterations", "tran_points", "tone_err_db", "idd_ma")
+               if name not in values]
     if missing:
         sys.exit(f"record_benchmark: {log} lacks {', '.join(missing)}")
     return {name: float(value) for name, value in values.items()}
@@ -25,10 +27,20 @@ def run_name(folder):
     return "/".join(parts[parts.index("build"):]) if "build" in parts else str(folder)
 
 
+def commit():
+    """The commit of the work tree, marked when it holds uncommitted changes."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True)
+    if result.returncode != 0:
+        sys.exit(f"record_benchmark: no git commit to name ({result.stderr.strip()})")
+    return result.stdout.strip()
+
+
 def main(folder):
     folder = pathlib.Path(folder)
     values = figures(folder / "command.log")
     cpu = values["cpu_s"]
+    iterations = values["tran_iterations"]
     verdict = "within" if cpu <= BUDGET_S else "over"
     lines = [
         TITLE,
@@ -38,7 +50,7 @@ def main(folder):
         "",
         "The whole modulator on transistors (schematic) was simulated at tt with a -6 dBFS tone",
         "at 2.51 MHz, 64 settling and 256 fitted clocks, by the modulator testbench. The",
-        f"figures below come from the run in ``{run_name(folder)}``.",
+        f"figures below come from the run in ``{run_name(folder)}`` on commit ``{commit()}``.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -49,12 +61,20 @@ def main(folder):
         f"     - {cpu:.0f}",
         "   * - Budget (s)",
         f"     - {BUDGET_S}",
+        "   * - Newton iterations",
+        f"     - {iterations:.0f}",
+        "   * - Time points",
+        f"     - {values['tran_points']:.0f}",
+        "   * - CPU time per iteration (ms)",
+        f"     - {1e3 * cpu / iterations:.2f}",
         "   * - Fitted tone less input (dB)",
         f"     - {values['tone_err_db']:.2f}",
         "   * - Supply current (mA)",
         f"     - {values['idd_ma']:.2f}",
         "",
-        f"The run is {verdict} the budget of 15 CPU minutes on one core.",
+        f"The run is {verdict} the budget of 15 CPU minutes on one core. The iteration and",
+        "time-point counts repeat exactly from run to run, while the CPU time per iteration",
+        "follows the load and clock of the host.",
     ]
     (ROOT / "doc" / "benchmark.rst").write_text("\n".join(lines) + "\n")
     print(f"cpu_s = {cpu:.0f} ({verdict} budget)")

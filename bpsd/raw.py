@@ -2,6 +2,7 @@
 # raw.py  ngspice raw-file reader with strict checks
 #------------------------------------------------------------------------------
 import os
+import re
 
 import numpy as np
 from spicelib import RawRead
@@ -48,3 +49,11 @@ def trace(traces, name):
     if key not in traces:
         raise RawFileError(f"trace {name} missing (have: {', '.join(sorted(traces))})")
     return traces[key]
+
+
+def run_counts(log):
+    """Newton iterations and time points of a transient, from ngspice's rusage lines."""
+    counts = dict(re.findall(r"^Transient (iterations|timepoints) = (\d+)\s*$", log, re.M))
+    if set(counts) != {"iterations", "timepoints"}:
+        raise RawFileError("ngspice log holds no transient iteration and time-point counts")
+    return int(counts["iterations"]), int(counts["timepoints"])

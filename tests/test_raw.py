@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from bpsd.raw import RawFileError, read_raw, trace
+from bpsd.raw import RawFileError, read_raw, run_counts, trace
 from bpsd.waves import crossings, held
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -18,8 +18,9 @@ CASES = pathlib.Path(__file__).parent / "cases"
 def raw_file(tmp_path_factory):
     folder = tmp_path_factory.mktemp("raw")
     shutil.copy(CASES / "rc_step.sp", folder)
-    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, check=True,
-                   capture_output=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, check=True,
+                            capture_output=True, text=True, timeout=60)
+    (folder / "rc_step.log").write_text(result.stdout + result.stderr)
     path = folder / "rc_step.raw"
     assert path.is_file(), "ngspice wrote no raw file"
     return path
@@ -63,3 +64,18 @@ def test_sample_outside_waveform_fails(raw_file):
     traces = read_raw(raw_file)
     with pytest.raises(ValueError):
         held(traces["time"], traces["v(b)"], [1.0])
+
+
+def test_run_counts_from_log(raw_file):
+    iterations, points = run_counts((raw_file.parent / "rc_step.log").read_text())
+    rows = trace(read_raw(raw_file), "time").size
+    # every accepted point is a raw row, and a point takes one to ten Newton iterations
+    assert rows <= points < 2 * rows
+    assert points < iterations < 10 * points
+
+
+def test_run_counts_missing_or_garbled_fail():
+    with pytest.raises(RawFileError):
+        run_counts("Transient iterations for the last time point = 0\n")
+    with pytest.raises(RawFileError):
+        run_counts("Transient iterations = 1128\nTransient timepoints = many\n")

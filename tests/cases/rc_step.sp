@@ -5,6 +5,7 @@ C1 b 0 100f
 .control
 set num_threads=1
 tran 0.05n 40n
+rusage traniter tranpoints
 write rc_step.raw v(a) v(b) i(v1)
 .endc
 .end
