@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# raw.py  ngspice raw-file reader with strict checks
+# raw.py  ngspice raw-file and log readers with strict checks
 #------------------------------------------------------------------------------
 import os
 import re

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before circuit work, by readers who had only the requirements and
-the plan. Each finding below is a case that fails under the plan as first written. The table
-gives its severity, the change made and the test or run that now covers it. Cases whose part
-is not built yet are listed in ``signoff/pending`` under the key given.
+the plan, and the first circuit was reviewed once. Each finding below is a case that fails
+under the plan or the circuit as first written. The table gives its severity, the change made
+and the test or run that now covers it. Cases whose part is not built yet are listed in
+``signoff/pending`` under the key given.
 
 1. First review
 ---------------
@@ -136,3 +137,70 @@ The second review read the plan and the specification again. Its cases are liste
      - The CMFB range must recover from common-mode states of +J and -J in both
        integrators, checked from those states at every corner.
      - Resonator testbench, ``cm_recover_ok`` (project row ``resonator_cm_recover``).
+
+3. Review of the first circuit
+------------------------------
+
+The third review read the first transistor cut as netlists and waveforms and simulated its
+cases with copies of the project's testbenches. Its findings are listed below with their
+state at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 25 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At 80 % of J (ss_cold) the nmos cascodes of the holding cell and of both taps leave
+       saturation, and eps_res moves from -0.04 % to -0.39 % with amplitude. The testbenches
+       use pulses of 25 % of J only.
+     - serious
+     - A cell that keeps every signal-path device saturated from -0.8 J to +0.8 J. Not built.
+     - Not built: ``large_state_cells``.
+   * - C2
+     - With +-160 uA of differential input the CMFB sense pairs steer fully, and at 80 % of J
+       the output common mode drifts by several uA within 20 clocks.
+     - serious
+     - CMFB sensing linear over the whole state swing. Not built.
+     - Not built: ``large_state_cells``.
+   * - C3
+     - The taps' nmos sinks and pmos sources are set by different loops, and the excess
+       starves the dump. Mismatch sample 2 at ff_cold gives eps_res of -3.0 %.
+     - serious
+     - Tap sources tied to the loop that sets J. Not built.
+     - Locked row ``eps_res_mismatch``, pending with its figure.
+   * - C4
+     - Resonator 2's nmos output switch delivers 41.4 of 50 uA into the comparator input at
+       ss_cold.
+     - minor
+     - A transmission gate or a lower comparator input level. Not built.
+     - Not built: ``comparator_real_drive``.
+   * - C5
+     - The whole-modulator transient stops with "timestep too small" at 1.1 us at ff_cold.
+     - serious
+     - Not found. Solver settings were studied and none completes at ff_cold
+       (Whole-modulator testbench notes, Stops at clock edges).
+     - Locked rows ``tone`` and ``state_peak`` at ff_cold, pending.
+   * - C6
+     - The stability testbench probes si_int2's loops only.
+     - serious
+     - Every loop probed, both phases, both currents. Not built.
+     - Not built: ``stability_every_loop``.
+   * - C7
+     - ``make modulator`` failed after 24 minutes on the unmeasured ``model_agreement`` row and
+       never drew its plot, showed no progress and did not mark the band or the notch.
+     - serious
+     - The main job reports the verdict of ``signoff sim``, then draws the spectrum with the
+       band, the notch and the tone marked. It states its run time at the start, but the
+       testbench's output stays in its log until the run ends.
+     - ``make modulator`` on a clean clone. Progress during the run is not built:
+       ``main_job_progress``.
+   * - C8
+     - The README's results name no reproducible run and leave out missed own rows.
+     - minor
+     - A committed generator over the values of a ``signoff run``. Not built.
+     - Not built: ``results_generator``.

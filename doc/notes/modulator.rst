@@ -9,16 +9,82 @@ with the trouble reported at the reference node. The 50 uA reference ramped toge
 vdd and pushed its current into the bias block's cascoded diode while the cascode gate was
 still low, so the node had no path to ground. The reference now starts once vdd is up.
 
-Reference node fails to converge after clock edges
---------------------------------------------------
+Reference node named after clock edges
+--------------------------------------
 
 With the ramp fixed, runs still stopped with "timestep too small" about 3.7 ns after a
 clock edge, at 0.4 us with trapezoidal integration and at 23.2 us with gear. The trouble
 followed the node of the ideal reference source wherever it was moved (behind a resistor,
-behind a bench mirror), and a larger capacitor did not help. The node sits on 10 MOhm and
-a cascoded diode, so the default current tolerance of 1 pA asks for about 10 uV there
-while every switch of the loop moves at once. With abstol at 0.1 nA the run completes.
-Trapezoidal integration still failed at some settings and is not used.
+behind a bench mirror), and a larger capacitor did not help. With abstol at 0.1 nA the run
+completes at tt, ss_cold and ss_hot. Trapezoidal integration still failed at some settings
+and is not used. The reference node was later found not to be the cause (next section).
+
+Stops at clock edges
+--------------------
+
+The transient still stops with "timestep too small" at some settings and corners. Every
+stop falls within 8 ns of a clock edge, while the clock generator switches. The runs below
+were made by hand outside CI on the modulator deck, each with one setting changed from the
+deck's (reltol 1e-3, trtol 20, abstol 0.1 nA, 2 ns maximum step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Record
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - The deck's
+     - 32.7 us
+     - completes
+     - completes
+     - completes
+     - stops at 1.10 us
+   * - trtol 40
+     - 32.7 us
+     - stops at 5.96 us
+     - stops at 1.55 us
+     - not run
+     - stops at 4.65 us
+   * - trtol 40, 3 ns maximum step, 2 ns breakpoints on the supply ramp
+     - 32.7 us
+     - stops at 1.01 us
+     - stops at 1.25 us
+     - not run
+     - stops at 1.15 us
+   * - trtol 40, chgtol 1e-15, 2 ns breakpoints on the supply ramp
+     - 32.7 us
+     - completes
+     - completes
+     - completes
+     - stops at 15.85 us
+   * - reltol 2e-3
+     - 3.6 us
+     - completes
+     - not run
+     - not run
+     - stops at 63 ns
+   * - reltol 1e-4, trtol 7
+     - 32.7 us
+     - stops at 18.60 us
+     - not run
+     - not run
+     - not run
+
+The node that ngspice names is not the cause. It is the first node of the netlist that
+fails the voltage test in the last iteration, and the bench defines ``iref_pin`` first.
+With the reference lines moved below the core, the stop at ff_cold came at the same time
+and iteration count but named the clock buffer's inner node. In the steps accepted just
+before a stop, internal nodes of stacked devices in the clock generator and comparator moved
+far in one step (the comparator's ``r1`` rose to 5.5 V on a 3.3 V supply within 1 ns, 206 ns
+into a run at trtol 40). Such nodes hold less charge than chgtol (1e-14 C), so their
+truncation error is judged against chgtol and the step is not cut. chgtol at 1e-15 removed
+the stops at three corners, but the run at reltol 1e-4 and trtol 7 also stopped, on a clock
+edge at tt, so tighter tolerances alone do not cure it. The cause is not found. The deck
+keeps the settings that complete at tt, ss_cold and ss_hot, and the tone rows at ff_cold
+stay pending.
 
 CPU time
 --------
@@ -26,5 +92,37 @@ CPU time
 At reltol 1e-4 with a 0.2 ns print step, ngspice needed about 30 s of CPU a clock, so the
 320-clock record would have taken close to three hours. A 1 ns print step with a 2 ns
 maximum step, reltol 1e-3, trtol 20 and the KLU solver brings this to about 5 s a clock.
-Device evaluation takes 87 % of the time (about 570 PSP transistors), so further gains
-need fewer devices or fewer time points at the clock edges.
+Device evaluation takes 87 % of the time (about 570 PSP transistors).
+
+The testbench now prints its Newton iterations and time points, which repeat exactly, while
+the CPU time per iteration follows the host (4.2 ms in the CI run that gave 1330 s, 7.0 ms
+on the same kind of machine later). The clock generator alone, with 1 pF on each phase,
+needs 323,000 iterations for the 32.7 us record at the deck's settings, and the whole
+modulator needs 313,808. The time points are therefore set by the clock generator's edges,
+and each one costs the evaluation of every transistor. The three attempts on the budget of
+15 CPU minutes are listed below, as whole runs at tt made by hand outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Newton iterations
+     - Result
+   * - The deck's settings
+     - 313,808
+     - 1330 s in CI, 2200 s on a slower host, tone -0.114 dB
+   * - trtol 40
+     - 22 % fewer in a 3.6 us run
+     - stops at 5.96 us
+   * - trtol 40, chgtol 1e-15, breakpoints on the ramp
+     - 335,771
+     - completes, tone -0.114 dB, no saving
+
+The third attempt gave the tone of the deck's settings within 0.02 dB at tt, ss_cold and
+ss_hot, and its supply current within 0.01 mA at tt, but the largest held state at tt fell
+from 57.5 % to 52.7 %, because the bit sequence differs. The state figure is a maximum over one
+record and moves by a few percent with any change of the run.
+
+A budget of 900 s needs about 210,000 iterations at the CI run's speed and 130,000 on the
+slower host. Solver settings cannot give that without the stops above, so the budget needs
+fewer transistors or fewer edges in the clock generator, and it stays pending.
