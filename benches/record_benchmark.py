@@ -28,12 +28,14 @@ def run_name(folder):
 
 
 def commit():
-    """The commit of the work tree, marked when it holds uncommitted changes."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True)
-    if result.returncode != 0:
-        sys.exit(f"record_benchmark: no git commit to name ({result.stderr.strip()})")
-    return result.stdout.strip()
+    """The commit of the work tree, marked when files outside doc/ hold uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        sys.exit(f"record_benchmark: no git commit to name ({head.stderr.strip()}{status.stderr.strip()})")
+    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
 
 
 def main(folder):
