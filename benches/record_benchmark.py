@@ -53,7 +53,7 @@ def main(folder):
         "The whole modulator on transistors (schematic) was simulated at tt with a -6 dBFS tone",
         "at 2.51 MHz, 64 settling and 256 fitted clocks, by the modulator testbench. The",
         f"figures below come from the run in ``{run_name(folder)}``",
-        f"on commit ``{commit()}``.",
+        f"recorded on commit ``{commit()}``.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
