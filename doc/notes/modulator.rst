@@ -95,8 +95,8 @@ maximum step, reltol 1e-3, trtol 20 and the KLU solver brings this to about 5 s 
 Device evaluation takes 87 % of the time (about 570 PSP transistors).
 
 The testbench now prints its Newton iterations and time points, which repeat exactly, while
-the CPU time per iteration follows the host (4.2 ms in the CI run that gave 1330 s, 7.0 ms
-on the same kind of machine later). The clock generator alone, with 1 pF on each phase,
+the CPU time per iteration follows the host (4.2 ms in the CI run that gave 1330 s, 6.7 ms
+in a later run of ``make benchmark`` on the same kind of machine). The clock generator alone, with 1 pF on each phase,
 needs 323,000 iterations for the 32.7 us record at the deck's settings, and the whole
 modulator needs 313,808. The time points are therefore set by the clock generator's edges,
 and each one costs the evaluation of every transistor. The three attempts on the budget of
@@ -110,7 +110,7 @@ and each one costs the evaluation of every transistor. The three attempts on the
      - Result
    * - The deck's settings
      - 313,808
-     - 1330 s in CI, 2200 s on a slower host, tone -0.114 dB
+     - 1330 s in CI, 2114 s in ``make benchmark``, tone -0.114 dB
    * - trtol 40
      - 22 % fewer in a 3.6 us run
      - stops at 5.96 us
@@ -123,6 +123,6 @@ ss_hot, and its supply current within 0.01 mA at tt, but the largest held state 
 from 57.5 % to 52.7 %, because the bit sequence differs. The state figure is a maximum over one
 record and moves by a few percent with any change of the run.
 
-A budget of 900 s needs about 210,000 iterations at the CI run's speed and 130,000 on the
-slower host. Solver settings cannot give that without the stops above, so the budget needs
+A budget of 900 s needs about 210,000 iterations at the CI run's speed and 134,000 at that
+of ``make benchmark``. Solver settings cannot give that without the stops above, so the budget needs
 fewer transistors or fewer edges in the clock generator, and it stays pending.
