@@ -23,9 +23,11 @@ Stops at clock edges
 --------------------
 
 The transient still stops with "timestep too small" at some settings and corners. Every
-stop falls within 8 ns of a clock edge, while the clock generator switches. The runs below
-were made by hand outside CI on the modulator deck, each with one setting changed from the
-deck's (reltol 1e-3, trtol 20, abstol 0.1 nA, 2 ns maximum step).
+stop after the supply ramp falls within 8 ns of a clock edge, while the clock generator
+switches, and the stops during the ramp come while the latches power up. The runs below were
+made by hand outside CI on the modulator deck, with the deck's settings (reltol 1e-3, trtol
+20, abstol 0.1 nA, 2 ns maximum step) changed as listed. Runs stopped by hand before their
+end are marked as not finished.
 
 .. list-table::
    :header-rows: 1
@@ -46,13 +48,13 @@ deck's (reltol 1e-3, trtol 20, abstol 0.1 nA, 2 ns maximum step).
      - 32.7 us
      - stops at 5.96 us
      - stops at 1.55 us
-     - not run
+     - not finished
      - stops at 4.65 us
    * - trtol 40, 3 ns maximum step, 2 ns breakpoints on the supply ramp
      - 32.7 us
      - stops at 1.01 us
      - stops at 1.25 us
-     - not run
+     - not finished
      - stops at 1.15 us
    * - trtol 40, chgtol 1e-15, 2 ns breakpoints on the supply ramp
      - 32.7 us
@@ -76,10 +78,10 @@ deck's (reltol 1e-3, trtol 20, abstol 0.1 nA, 2 ns maximum step).
 The node that ngspice names is not the cause. It is the first node of the netlist that
 fails the voltage test in the last iteration, and the bench defines ``iref_pin`` first.
 With the reference lines moved below the core, the stop at ff_cold came at the same time
-and iteration count but named the clock buffer's inner node. In the steps accepted just
+(1.101 us) but named the clock buffer's inner node. In the steps accepted just
 before a stop, internal nodes of stacked devices in the clock generator and comparator moved
 far in one step (the comparator's ``r1`` rose to 5.5 V on a 3.3 V supply within 1 ns, 206 ns
-into a run at trtol 40). Such nodes hold less charge than chgtol (1e-14 C), so their
+into a run at reltol 1.5e-3 and trtol 40). Such nodes hold less charge than chgtol (1e-14 C), so their
 truncation error is judged against chgtol and the step is not cut. chgtol at 1e-15 removed
 the stops at three corners, but the run at reltol 1e-4 and trtol 7 also stopped, on a clock
 edge at tt, so tighter tolerances alone do not cure it. The cause is not found. The deck
