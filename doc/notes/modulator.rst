@@ -75,18 +75,17 @@ end are marked as not finished.
      - not run
      - not run
 
-The node that ngspice names is not the cause. It is the first node of the netlist that
-fails the voltage test in the last iteration, and the bench defines ``iref_pin`` first.
-With the reference lines moved below the core, the stop at ff_cold came at the same time
-(1.101 us) but named the clock buffer's inner node. In the steps accepted just
-before a stop, internal nodes of stacked devices in the clock generator and comparator moved
-far in one step (the comparator's ``r1`` rose to 5.5 V on a 3.3 V supply within 1 ns, 206 ns
-into a run at reltol 1.5e-3 and trtol 40). Such nodes hold less charge than chgtol (1e-14 C), so their
-truncation error is judged against chgtol and the step is not cut. chgtol at 1e-15 removed
-the stops at three corners, but the run at reltol 1e-4 and trtol 7 also stopped, on a clock
-edge at tt, so tighter tolerances alone do not cure it. The cause is not found. The deck
-keeps the settings that complete at tt, ss_cold and ss_hot, and the tone rows at ff_cold
-stay pending.
+The node that ngspice names is not the cause. It is the first node of the netlist that fails
+the voltage test in the last iteration, and the bench defines ``iref_pin`` first. With the
+reference lines moved below the core, the stop at ff_cold came at the same time (1.101 us)
+but named the clock buffer's inner node. In the steps accepted just before a stop, internal
+nodes of stacked devices in the clock generator and comparator moved far in one step (the
+comparator's ``r1`` rose to 5.5 V on a 3.3 V supply within 1 ns, 206 ns into a run at reltol
+1.5e-3 and trtol 40). Such nodes hold less charge than chgtol (1e-14 C), so their truncation
+error is judged against chgtol and the step is not cut. chgtol at 1e-15 removed the stops at
+three corners, but the run at reltol 1e-4 and trtol 7 also stopped, on a clock edge at tt,
+so tighter tolerances alone do not cure it. The cause is not found. The deck keeps the
+settings that complete at tt, ss_cold and ss_hot, and the tone rows at ff_cold stay pending.
 
 CPU time
 --------
