@@ -97,11 +97,12 @@ Device evaluation takes 87 % of the time (about 570 PSP transistors).
 
 The testbench now prints its Newton iterations and time points, which repeat exactly, while
 the CPU time per iteration follows the host (4.2 ms in the CI run that gave 1330 s, 6.7 ms
-in a later run of ``make benchmark`` on the same kind of machine). The clock generator alone, with 1 pF on each phase,
-needs 323,000 iterations for the 32.7 us record at the deck's settings, and the whole
-modulator needs 313,808. The time points are therefore set by the clock generator's edges,
-and each one costs the evaluation of every transistor. The three attempts on the budget of
-15 CPU minutes are listed below, as whole runs at tt made by hand outside CI.
+in a later run of ``make benchmark`` on the same kind of machine). The clock generator
+alone, with 1 pF on each phase, needs 323,000 iterations for the 32.7 us record at the
+deck's settings, and the whole modulator needs 313,808. The time points are therefore set by
+the clock generator's edges, and each one costs the evaluation of every transistor. The
+three attempts on the budget of 15 CPU minutes are listed below. The first is the testbench
+as it stands, and the other two were run at tt by hand outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +122,9 @@ and each one costs the evaluation of every transistor. The three attempts on the
 
 The third attempt gave the tone of the deck's settings within 0.02 dB at tt, ss_cold and
 ss_hot, and its supply current within 0.01 mA at tt, but the largest held state at tt fell
-from 57.5 % to 52.7 %, because the bit sequence differs. The state figure is a maximum over one
-record and moves by a few percent with any change of the run.
+from 57.5 % to 52.7 %, because the bit sequence differs. The state figure is a maximum over
+one record and moves by a few percent with any change of the run.
 
 A budget of 900 s needs about 210,000 iterations at the CI run's speed and 134,000 at that
-of ``make benchmark``. Solver settings cannot give that without the stops above, so the budget needs
-fewer transistors or fewer edges in the clock generator, and it stays pending.
+of ``make benchmark``. Solver settings cannot give that without the stops above, so the
+budget needs fewer transistors or fewer edges in the clock generator, and it stays pending.
