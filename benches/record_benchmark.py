@@ -34,7 +34,7 @@ def commit():
     status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc"], cwd=ROOT,
                             capture_output=True, text=True)
     if head.returncode != 0 or status.returncode != 0:
-        sys.exit(f"record_benchmark: no git commit to name ({head.stderr.strip()}{status.stderr.strip()})")
+        sys.exit(f"record_benchmark: no git commit to name ({(head.stderr + status.stderr).strip()})")
     return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
 
 
