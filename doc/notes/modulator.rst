@@ -22,12 +22,12 @@ and is not used. The reference node was later found not to be the cause (next se
 Stops at clock edges
 --------------------
 
-The transient still stops with "timestep too small" at some settings and corners. Every
-stop after the supply ramp falls within 8 ns of a clock edge, while the clock generator
-switches, and the stops during the ramp come while the latches power up. The runs below were
-made by hand outside CI on the modulator deck, with the deck's settings (reltol 1e-3, trtol
-20, abstol 0.1 nA, 2 ns maximum step) changed as listed. Runs stopped by hand before their
-end are marked as not finished.
+The transient still stops with "timestep too small" at some settings and corners. Every stop
+after the supply ramp falls within 8 ns of a clock edge, while the clock generator switches,
+and the stops during the ramp come while the latches power up. The runs below were made by
+hand outside CI on the modulator deck (schematic), with the deck's settings (reltol 1e-3,
+trtol 20, abstol 0.1 nA, 2 ns maximum step) changed as listed. Runs stopped by hand before
+their end are marked as not finished.
 
 .. list-table::
    :header-rows: 1
