@@ -80,7 +80,7 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 
 | Command | What it does |
 |---|---|
-| `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` with the band, notch and tone marked. It takes about half an hour of one core, and it draws the plot although `signoff sim` reports the unbuilt `model_agreement` row |
+| `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` with the band, notch and tone marked. It takes about 35 minutes of one core, and it draws the plot although `signoff sim` reports the unbuilt `model_agreement` row |
 | `make test` | Unit tests of the measurement package and the model, then `signoff run` on every configuration in `signoff/` |
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
