@@ -62,11 +62,11 @@ in `signoff/pending`.
 At ff_cold the whole-modulator transient stops with "timestep too small" at 1.1 us, so that
 corner has no tone figure yet. The stops and the solver settings tried are described in the
 Whole-modulator testbench notes (Stops at clock edges). The whole-modulator run at tt needs
-313,808 Newton iterations, which took 1330 CPU seconds in the CI run and 2114 s in a later run
-of `make benchmark` (Whole-modulator CPU time), against a budget of 900 s. Three recorded
-attempts show that solver settings cannot reach the budget, so it stays pending. One CI run
-took about 60 minutes on 8 cores, most of it in the resonator mismatch runs and the four
-whole-modulator runs.
+313,808 Newton iterations, which took 1330 CPU seconds in an earlier CI run, 1768 s in the
+latest and 2114 s in a run of `make benchmark` (Whole-modulator CPU time), against a budget of
+900 s. Three recorded attempts show that solver settings cannot reach the budget, so it stays
+pending. A CI run took 63 minutes on 8 cores, and 90 minutes with the main job running beside
+it, most of it in the resonator mismatch runs and the four whole-modulator runs.
 
 The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
 on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
