@@ -39,10 +39,14 @@ signoff: $(SETUP)
 # ------------------------------------------------------------------------------
 # signoff sim exits 1 while a row of the testbench is unmeasured (model_agreement is
 # not built), so its verdict is reported and the plot is still drawn from the bits.
+# The progress lines come from the raw file that ngspice streams.
 modulator: $(SETUP)
 	@echo "== whole modulator at tt on transistors, about 35 minutes of one core"
-	@$(SIGNOFF) sim signoff/modulator.toml modulator --corner tt --samples 0 || \
-	  echo "== some rows of the modulator testbench are not met or not measured, see signoff/pending"
+	@rm -rf $(MODULATOR_RUN)
+	@$(PYTHON) benches/progress.py $(MODULATOR_RUN)/modulator.raw & watcher=$$!; \
+	  $(SIGNOFF) sim signoff/modulator.toml modulator --corner tt --samples 0 || \
+	  echo "== some rows of the modulator testbench are not met or not measured, see signoff/pending"; \
+	  kill $$watcher 2>/dev/null; true
 	$(PYTHON) benches/plot_bits.py $(MODULATOR_RUN)/bits.txt doc/plots/modulator_tt.png
 
 model-ideal: $(SETUP)

@@ -4,7 +4,7 @@
 *------------------------------------------------------------------------------
 
 .option num_threads=1
-.param period=100n ib=10u pulse=1
+.param period=100n ib=10u pulse=25u
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -42,12 +42,13 @@ Vclr  sclr 0  PULSE({vdd} 0 {period-8n} 1n 1n {period/2+12n} {period})
 Rclr  sclr clr 100
 
 *------------------------------------------------------------------------------
-* Input pulse, one clock of 1 FS
+* Input pulse, one clock
 *------------------------------------------------------------------------------
 * The pulse changes in ph1, while si_int2 has its input on the dump, and is
-* sampled in the ph2 of the second clock.
-Iinp  0    inp  PULSE(0 {pulse*25u}  {period+10n} 1n 1n {period-2n} {100*period})
-Iinn  0    inn  PULSE(0 {-pulse*25u} {period+10n} 1n 1n {period-2n} {100*period})
+* sampled in the ph2 of the second clock. A pulse of 25 uA a side holds
+* 1 FS, and one of 8 ib a side holds 80 % of J, the largest state allowed.
+Iinp  0    inp  PULSE(0 {pulse}  {period+10n} 1n 1n {period-2n} {100*period})
+Iinn  0    inn  PULSE(0 {-pulse} {period+10n} 1n 1n {period-2n} {100*period})
 Rsp   inp  vsrc 10meg
 Rsn   inn  vsrc 10meg
 Csp   inp  0    100f
@@ -67,54 +68,74 @@ Vtfp  fbp  0    1.2
 Vtfn  fbn  0    1.2
 
 *------------------------------------------------------------------------------
-* J 100 and 125 uA, normal and three times longer phases
+* J 100 and 125 uA, 1 FS and 80 % of J, normal and three times longer phases
 *------------------------------------------------------------------------------
+* Runs without the pulse repeat the offset ramp of the same mismatch sample,
+* which is subtracted before the short and long phases are compared.
 .control
 set num_threads=1
 save i(vmp) i(vmn)
 
 alterparam ib = 10u
 alterparam period = 100n
+alterparam pulse = 25u
 reset
 tran 1n 1400n
 write int_j100_t100.raw i(vmp) i(vmn)
 
+alterparam pulse = 80u
+reset
+tran 1n 1400n
+write int_j100_t100_large.raw i(vmp) i(vmn)
+
 alterparam period = 300n
+reset
+tran 1n 800n
+write int_j100_t300_large.raw i(vmp) i(vmn)
+
+alterparam pulse = 25u
 reset
 tran 1n 800n
 write int_j100_t300.raw i(vmp) i(vmn)
 
-alterparam ib = 12.5u
-alterparam period = 100n
-reset
-tran 1n 1400n
-write int_j125_t100.raw i(vmp) i(vmn)
-
-alterparam period = 300n
-reset
-tran 1n 800n
-write int_j125_t300.raw i(vmp) i(vmn)
-
-* Runs without the pulse repeat the offset ramp of the same mismatch sample,
-* which is subtracted before the short and long phases are compared.
 alterparam pulse = 0
 reset
 tran 1n 800n
-write int_j125_t300_base.raw i(vmp) i(vmn)
+write int_j100_t300_base.raw i(vmp) i(vmn)
 
 alterparam period = 100n
-reset
-tran 1n 300n
-write int_j125_t100_base.raw i(vmp) i(vmn)
-
-alterparam ib = 10u
 reset
 tran 1n 300n
 write int_j100_t100_base.raw i(vmp) i(vmn)
 
+alterparam ib = 12.5u
+reset
+tran 1n 300n
+write int_j125_t100_base.raw i(vmp) i(vmn)
+
 alterparam period = 300n
 reset
 tran 1n 800n
-write int_j100_t300_base.raw i(vmp) i(vmn)
+write int_j125_t300_base.raw i(vmp) i(vmn)
+
+alterparam pulse = 25u
+reset
+tran 1n 800n
+write int_j125_t300.raw i(vmp) i(vmn)
+
+alterparam pulse = 100u
+reset
+tran 1n 800n
+write int_j125_t300_large.raw i(vmp) i(vmn)
+
+alterparam period = 100n
+reset
+tran 1n 1400n
+write int_j125_t100_large.raw i(vmp) i(vmn)
+
+alterparam pulse = 25u
+reset
+tran 1n 1400n
+write int_j125_t100.raw i(vmp) i(vmn)
 .endc
 .end

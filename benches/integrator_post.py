@@ -27,35 +27,44 @@ def tap_held(path, period, count):
     return held(time, tap, instants)
 
 
-def first_held(folder, current, period):
+def raw_path(folder, current, period, kind):
+    suffix = "" if kind == "small" else f"_{kind}"
+    return os.path.join(folder, f"int_{current}_t{round(period * 1e9)}{suffix}.raw")
+
+
+def first_held(folder, current, level, period):
     """First held tap value, less the offset of the run without the pulse."""
-    tag = f"t{round(period * 1e9)}"
-    pulse = tap_held(os.path.join(folder, f"int_{current}_{tag}.raw"), period, 1)
-    base = tap_held(os.path.join(folder, f"int_{current}_{tag}_base.raw"), period, 1)
+    pulse = tap_held(raw_path(folder, current, period, level), period, 1)
+    base = tap_held(raw_path(folder, current, period, "base"), period, 1)
     return pulse[0] - base[0]
 
 
-def errors(folder, current):
-    short = tap_held(os.path.join(folder, f"int_{current}_t100.raw"), 100e-9, CLOCKS - 2)
+def errors(folder, current, level):
+    short = tap_held(raw_path(folder, current, 100e-9, level), 100e-9, CLOCKS - 2)
     eps_gq = pole_error(short, skip=2)
-    eps_s = settling_error(first_held(folder, current, 100e-9), first_held(folder, current, 300e-9))
+    eps_s = settling_error(first_held(folder, current, level, 100e-9),
+                           first_held(folder, current, level, 300e-9))
     return eps_gq, eps_s, eps_gq + eps_s
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst = None
+
+    # 1 FS ("small") and 80 % of J ("large") at both currents
     for current in ("j100", "j125"):
-        try:
-            eps_gq, eps_s, eps_mem = errors(folder, current)
-        except (RawFileError, ValueError) as error:
-            print(f"integrator_post: {current}: {error}", file=sys.stderr)
-            eps_gq = eps_s = eps_mem = FAILED / 100
-        print(f"eps_gq_pct_{current} = {100 * eps_gq:.4f}")
-        print(f"eps_s_pct_{current} = {100 * eps_s:.4f}")
-        print(f"eps_mem_pct_{current} = {100 * eps_mem:.4f}")
-        if worst is None or abs(eps_mem) > abs(worst):
-            worst = eps_mem
+        for level in ("small", "large"):
+            name = current if level == "small" else f"{current}_large"
+            try:
+                eps_gq, eps_s, eps_mem = errors(folder, current, level)
+            except (RawFileError, ValueError) as error:
+                print(f"integrator_post: {name}: {error}", file=sys.stderr)
+                eps_gq = eps_s = eps_mem = FAILED / 100
+            print(f"eps_gq_pct_{name} = {100 * eps_gq:.4f}")
+            print(f"eps_s_pct_{name} = {100 * eps_s:.4f}")
+            print(f"eps_mem_pct_{name} = {100 * eps_mem:.4f}")
+            if worst is None or abs(eps_mem) > abs(worst):
+                worst = eps_mem
     print(f"eps_mem_pct = {100 * worst:.4f}")
 
 

@@ -90,15 +90,12 @@ xbbs  bs_load bs_pin vddd 0 sg13g2_buf_1
 * gear at reltol 1e-4 needs about three times the CPU time of these settings.
 * At the default abstol of 1 pA the reference node, 10 MOhm to vdd, fails to
 * converge just after clock edges.
-.options method=gear reltol=1e-3 trtol=20 abstol=1e-10 klu
+.options method=gear reltol=1e-3 trtol=20 abstol=1e-10 klu acct
 
-.control
-set num_threads=1
-save {saves}
-tran 1n {stop} 0 2n
-rusage traniter tranpoints
-write modulator.raw
-.endc
+* Batch mode streams the raw file while the transient runs, so the main job
+* can show its progress, and acct prints the iteration and time-point counts.
+.save {saves}
+.tran 1n {stop} 0 2n
 .end
 """
 
@@ -119,8 +116,8 @@ def simulate(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         # stays under the bench's own limit of 60 minutes, so a slow corner fails here, named
-        result = subprocess.run(["ngspice", "-b", "modulator.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=55 * 60)
+        result = subprocess.run(["ngspice", "-b", "-r", "modulator.raw", "modulator.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=55 * 60)
     except subprocess.TimeoutExpired:
         sys.exit("modulator: ngspice ran past 55 minutes")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -1,10 +1,8 @@
-* resonator testbench
+* resonator testbench circuit, run by resonator.py
 *------------------------------------------------------------------------------
 * resonator.sp  Pulse and common-mode response of one resonator
 *------------------------------------------------------------------------------
-.include $ROOT/cells/resonator.spice
-.option num_threads=1
-.param period=100n ib=10u pulse=1 cm=1 force=0
+.param period=100n ib=10u pulse=25u cm=1 force=0
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -45,11 +43,12 @@ Rclr  sclr clr 100
 *------------------------------------------------------------------------------
 * Inputs
 *------------------------------------------------------------------------------
-* A 1 FS differential pulse is sampled in the ph1 of clock 2. A 20 uA
-* common-mode pulse follows in clock 4 and decays on its own loop. The forcing
-* current of the recovery run drives both integrators into common-mode clipping.
-Idp   0    inp  PULSE(0 {pulse*25u}  {1.5*period+10n} 1n 1n {period-2n} {1000*period})
-Idn   0    inn  PULSE(0 {-pulse*25u} {1.5*period+10n} 1n 1n {period-2n} {1000*period})
+* A differential pulse is sampled in the ph1 of clock 2, of 1 FS (25 uA a
+* side) or of 80 % of J (8 ib a side). A 20 uA common-mode pulse follows in
+* clock 4 and decays on its own loop. The forcing current of the recovery run
+* drives both integrators into common-mode clipping.
+Idp   0    inp  PULSE(0 {pulse}  {1.5*period+10n} 1n 1n {period-2n} {1000*period})
+Idn   0    inn  PULSE(0 {-pulse} {1.5*period+10n} 1n 1n {period-2n} {1000*period})
 Icp   0    inp  PULSE(0 {cm*20u} {3.5*period+10n} 1n 1n {period-2n} {1000*period})
 Icn   0    inn  PULSE(0 {cm*20u} {3.5*period+10n} 1n 1n {period-2n} {1000*period})
 Ifp   0    inp  PULSE(0 {force} {1.5*period+10n} 1n 1n {3*period-2n} {1000*period})
@@ -69,62 +68,3 @@ Vmn   outn ln   0
 XLOAD lp ln lop lon ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clr ib3 vdd 0 si_int1
 Vtlp  lop  0    1.4
 Vtln  lon  0    1.4
-
-*------------------------------------------------------------------------------
-* Pulse response at both currents, long-phase runs, common-mode recovery
-*------------------------------------------------------------------------------
-.control
-set num_threads=1
-save i(vmp) i(vmn)
-
-alterparam ib = 10u
-reset
-tran 1n 2600n
-write res_j100_t100.raw i(vmp) i(vmn)
-
-alterparam ib = 12.5u
-reset
-tran 1n 2600n
-write res_j125_t100.raw i(vmp) i(vmn)
-
-* Runs without the pulse repeat the offset response of the same mismatch
-* sample, which is subtracted before the short and long phases are compared.
-alterparam pulse = 0
-alterparam cm = 0
-reset
-tran 1n 400n
-write res_j125_t100_base.raw i(vmp) i(vmn)
-
-alterparam ib = 10u
-reset
-tran 1n 400n
-write res_j100_t100_base.raw i(vmp) i(vmn)
-
-alterparam period = 300n
-reset
-tran 1n 1100n
-write res_j100_t300_base.raw i(vmp) i(vmn)
-
-alterparam pulse = 1
-reset
-tran 1n 1100n
-write res_j100_t300.raw i(vmp) i(vmn)
-
-alterparam ib = 12.5u
-reset
-tran 1n 1100n
-write res_j125_t300.raw i(vmp) i(vmn)
-
-alterparam pulse = 0
-reset
-tran 1n 1100n
-write res_j125_t300_base.raw i(vmp) i(vmn)
-
-alterparam ib = 10u
-alterparam force = 100u
-alterparam period = 100n
-reset
-tran 1n 1700n
-write res_j100_recover.raw i(vmp) i(vmn)
-.endc
-.end

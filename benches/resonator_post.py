@@ -12,9 +12,11 @@ from bpsd.raw import RawFileError, read_raw, trace
 from bpsd.waves import held
 
 FAILED = 1000.0
-PULSE = 50e-6
+# pulse a side, 1 FS and 80 % of J
+PULSES = {("j100", "small"): 25e-6, ("j100", "large"): 80e-6,
+          ("j125", "small"): 25e-6, ("j125", "large"): 100e-6}
 FIRST_CLOCK = 2
-CLOCKS = 24
+CLOCKS = 14
 CM_CLOCK = 4
 CM_WAIT = 10
 FORCE_END = 4
@@ -34,24 +36,30 @@ def output_held(path, period, first, count):
     return held(time, plus - minus, instants), held(time, (plus + minus) / 2, instants)
 
 
-def signs_ok(values):
-    expected = PULSE * np.array([0, 1, 0, -1, 0, 1])
-    return bool(np.all(np.abs(values[:6] - expected) <= 0.1 * PULSE))
+def signs_ok(values, pulse):
+    """Differential output against 0, +1, 0, -1, 0, +1 times the pulse, within 10 %."""
+    expected = 2 * pulse * np.array([0, 1, 0, -1, 0, 1])
+    return bool(np.all(np.abs(values[:6] - expected) <= 0.2 * pulse))
 
 
-def first_output(folder, current, period):
+def raw_path(folder, current, period, kind):
+    suffix = "" if kind == "small" else f"_{kind}"
+    return os.path.join(folder, f"res_{current}_t{round(period * 1e9)}{suffix}.raw")
+
+
+def first_output(folder, current, level, period):
     """First output after the pulse, less the offset response of a run without it."""
-    tag = f"t{round(period * 1e9)}"
-    pulse, _ = output_held(os.path.join(folder, f"res_{current}_{tag}.raw"), period, FIRST_CLOCK + 1, 1)
-    base, _ = output_held(os.path.join(folder, f"res_{current}_{tag}_base.raw"), period, FIRST_CLOCK + 1, 1)
+    pulse, _ = output_held(raw_path(folder, current, period, level), period, FIRST_CLOCK + 1, 1)
+    base, _ = output_held(raw_path(folder, current, period, "base"), period, FIRST_CLOCK + 1, 1)
     return pulse[0] - base[0]
 
 
-def figures(folder, current):
-    short, common = output_held(os.path.join(folder, f"res_{current}_t100.raw"), 100e-9, FIRST_CLOCK, CLOCKS)
+def figures(folder, current, level):
+    short, common = output_held(raw_path(folder, current, 100e-9, level), 100e-9, FIRST_CLOCK, CLOCKS)
 
     # a resonator passes settling error four times into its first output
-    eps_s = settling_error(first_output(folder, current, 100e-9), first_output(folder, current, 300e-9)) / 4
+    eps_s = settling_error(first_output(folder, current, level, 100e-9),
+                           first_output(folder, current, level, 300e-9)) / 4
     # tap and bias mismatch leave a constant input, whose ringing would bias the fit
     eps_res, eps_mem = resonator_fit(short, eps_s, skip=1, offset=True)
 
@@ -63,7 +71,7 @@ def figures(folder, current):
     later = common[response + CM_WAIT] - baseline
     if abs(first) < 1e-6:
         raise ValueError(f"{current}: no common-mode response ({first:.3g} A)")
-    return eps_res, eps_mem, eps_s, signs_ok(short), abs(later / first)
+    return eps_res, eps_mem, eps_s, signs_ok(short, PULSES[current, level]), abs(later / first)
 
 
 def recovered(folder):
@@ -86,27 +94,47 @@ def worse(a, b):
     return a if abs(a) >= abs(b) else b
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    results = []
-    for current in ("j100", "j125"):
-        try:
-            eps_res, eps_mem, eps_s, signs, decay = figures(folder, current)
-        except (RawFileError, ValueError) as error:
-            print(f"resonator_post: {current}: {error}", file=sys.stderr)
-            eps_res = eps_mem = eps_s = FAILED / 100
-            signs, decay = False, FAILED
-        print(f"eps_res_pct_{current} = {100 * eps_res:.4f}")
-        print(f"eps_mem_res_pct_{current} = {100 * eps_mem:.4f}")
-        print(f"eps_s_res_pct_{current} = {100 * eps_s:.4f}")
-        print(f"cm_decay_{current} = {decay:.4f}")
-        results.append((eps_res, eps_mem, signs, decay))
+def dump_minimum(folder):
+    """Lowest voltage of either integrator's dump diode over the pulse runs."""
+    lowest = np.inf
+    for current, level in PULSES:
+        for period in (100e-9, 300e-9):
+            traces = read_raw(raw_path(folder, current, period, level))
+            for integrator in ("xi1", "xi2"):
+                lowest = min(lowest, trace(traces, f"v(xdut.{integrator}.dump)").min())
+    return lowest
 
-    (res_a, mem_a, signs_a, decay_a), (res_b, mem_b, signs_b, decay_b) = results
-    print(f"eps_res_pct = {100 * worse(res_a, res_b):.4f}")
-    print(f"eps_mem_res_pct = {100 * worse(mem_a, mem_b):.4f}")
-    print(f"pulse_signs_ok = {int(signs_a and signs_b)}")
-    print(f"cm_decay = {max(decay_a, decay_b):.4f}")
+
+def report(folder, recovery=True):
+    eps_res = eps_mem = None
+    signs, decay = True, 0.0
+    for current, level in PULSES:
+        name = current if level == "small" else f"{current}_large"
+        try:
+            res, mem, eps_s, ok, cm = figures(folder, current, level)
+        except (RawFileError, ValueError) as error:
+            print(f"resonator_post: {name}: {error}", file=sys.stderr)
+            res = mem = eps_s = FAILED / 100
+            ok, cm = False, FAILED
+        print(f"eps_res_pct_{name} = {100 * res:.4f}")
+        print(f"eps_mem_res_pct_{name} = {100 * mem:.4f}")
+        print(f"eps_s_res_pct_{name} = {100 * eps_s:.4f}")
+        print(f"cm_decay_{name} = {cm:.4f}")
+        eps_res = res if eps_res is None else worse(eps_res, res)
+        eps_mem = mem if eps_mem is None else worse(eps_mem, mem)
+        signs, decay = signs and ok, max(decay, cm)
+
+    print(f"eps_res_pct = {100 * eps_res:.4f}")
+    print(f"eps_mem_res_pct = {100 * eps_mem:.4f}")
+    print(f"pulse_signs_ok = {int(signs)}")
+    print(f"cm_decay = {decay:.4f}")
+    try:
+        print(f"dump_v_min = {dump_minimum(folder):.4f}")
+    except RawFileError as error:
+        print(f"resonator_post: {error}", file=sys.stderr)
+        print(f"dump_v_min = {-FAILED:.4f}")
+    if not recovery:
+        return
 
     try:
         recover = recovered(folder)
@@ -114,6 +142,10 @@ def main():
         print(f"resonator_post: {error}", file=sys.stderr)
         recover = False
     print(f"cm_recover_ok = {int(recover)}")
+
+
+def main():
+    report(os.environ.get("SIGNOFF_DIR", "."))
 
 
 if __name__ == "__main__":

@@ -57,3 +57,30 @@ def run_counts(log):
     if set(counts) != {"iterations", "timepoints"}:
         raise RawFileError("ngspice log holds no transient iteration and time-point counts")
     return int(counts["iterations"]), int(counts["timepoints"])
+
+
+def last_time(path):
+    """Time of the last whole point of a binary raw file that ngspice is still writing."""
+    try:
+        with open(path, "rb") as stream:
+            head = b""
+            while not head.endswith(b"Binary:\n"):
+                line = stream.readline()
+                if not line:
+                    raise RawFileError(f"{path}: no binary section")
+                head += line
+            offset = stream.tell()
+            size = os.fstat(stream.fileno()).st_size
+            text = head.decode("ascii", errors="replace")
+            variables = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.M)
+            first = re.search(r"^Variables:\s*\n\s*0\s+(\S+)", text, re.M)
+            if not variables or not first or first.group(1) != "time" or "Flags: real" not in text:
+                raise RawFileError(f"{path}: not a real transient raw file")
+            width = 8 * int(variables.group(1))
+            points = (size - offset) // width
+            if points == 0:
+                return 0.0
+            stream.seek(offset + (points - 1) * width)
+            return abs(float(np.frombuffer(stream.read(8), dtype="<f8")[0]))
+    except OSError as error:
+        raise RawFileError(f"{path}: {error}") from error

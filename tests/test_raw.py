@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from bpsd.raw import RawFileError, read_raw, run_counts, trace
+from bpsd.raw import RawFileError, last_time, read_raw, run_counts, trace
 from bpsd.waves import crossings, held
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -79,3 +79,31 @@ def test_run_counts_missing_or_garbled_fail():
         run_counts("Transient iterations for the last time point = 0\n")
     with pytest.raises(RawFileError):
         run_counts("Transient iterations = 1128\nTransient timepoints = many\n")
+
+
+def test_last_time_of_whole_and_growing_file(raw_file, tmp_path):
+    time = trace(read_raw(raw_file), "time")
+    assert last_time(raw_file) == pytest.approx(40e-9, rel=1e-12)
+
+    # a file cut inside a point, as while ngspice writes it, gives the point before
+    data = raw_file.read_bytes()
+    offset = data.index(b"Binary:\n") + len(b"Binary:\n")
+    width = 8 * 4
+    cut = tmp_path / "growing.raw"
+    cut.write_bytes(data[:offset + 10 * width + width // 2])
+    assert last_time(cut) == time[9]
+    cut.write_bytes(data[:offset])
+    assert last_time(cut) == 0.0
+
+
+def test_last_time_missing_or_garbled_fails(raw_file, tmp_path):
+    with pytest.raises(RawFileError):
+        last_time(tmp_path / "absent.raw")
+    data = raw_file.read_bytes()
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(data.replace(b"Flags: real", b"Flags: complex"))
+    with pytest.raises(RawFileError):
+        last_time(garbled)
+    garbled.write_bytes(data[:data.index(b"Binary:")])
+    with pytest.raises(RawFileError):
+        last_time(garbled)
