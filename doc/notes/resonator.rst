@@ -28,3 +28,54 @@ to 2 % between the normal and the long-phase run, because reset ends at a
 different point of the clock in the two runs. The fit now includes a
 constant input, and short runs without the pulse give the offset response
 that is subtracted from the first output before eps_s is taken.
+
+Loop-gain error at large states
+-------------------------------
+
+The testbench applies a second pulse of 8 ib a side beside the 1 FS pulse, so
+that both integrators hold 80 % of J, the largest state that the
+whole-modulator row allows. At ss_cold on the schematic (`signoff sim`
+resonator testbench) the table below was found. The large pulse moves eps_res
+by up to 0.72 %, because the holding cell's nmos cascode and the tap cascodes
+leave saturation at large states (third review C1), and the common-mode pulse
+at the large state decays too slowly for the common-mode row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - J
+     - Pulse a side
+     - eps_res
+     - eps_s
+     - Common-mode decay
+   * - 100 uA
+     - 25 uA
+     - -0.037 %
+     - -0.003 %
+     - 0.057
+   * - 100 uA
+     - 80 uA
+     - -0.499 %
+     - -0.058 %
+     - 0.123
+   * - 125 uA
+     - 25 uA
+     - -0.023 %
+     - -0.001 %
+     - 0.067
+   * - 125 uA
+     - 100 uA
+     - -0.744 %
+     - -0.101 %
+     - 0.024
+
+The lowest dump voltage over the pulse runs was 0.695 V (`dump_v_min`).
+
+Runs of a mismatch sample
+-------------------------
+
+A mismatch sample is judged on eps_res alone, so the testbench skips the
+common-mode recovery run when signoff gives it a seed. The free response is
+fitted over 14 held outputs instead of 24, which shortens the pulse runs from
+2.6 to 1.6 us. On the 1 FS run at tt the shorter fit gives an eps_res within
+0.0001 % of the longer one (-0.0574 % against -0.0575 %).

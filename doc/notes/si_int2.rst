@@ -64,3 +64,15 @@ gate now comes from two stacked diodes near threshold, which track the bias
 source. A tap bias source then stays within 0.1 % up to 2.24 V at tt and
 1.82 V at ss_hot (12.5 uA), and its own drain-source voltage stays near 0.8 V.
 The tap bias trim moved to 20.8 um with it.
+
+Memory-cell error at large states
+---------------------------------
+
+The integrator testbench applies a pulse of 8 ib a side beside the 1 FS pulse,
+so that the held state reaches 80 % of J, and the locked figure is the worse of
+the two. At ss_cold on the schematic (`signoff sim` integrator testbench) the
+large pulse gives eps_mem of -0.205 % at J = 100 uA and -0.246 % at 125 uA,
+against -0.043 % and -0.037 % at 1 FS. Most of the change is in the
+settling part (eps_s of -0.145 % and -0.177 %), because the holding cell's
+nmos cascode leaves saturation at large states and slows the shared node
+(third review C1).
