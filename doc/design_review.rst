@@ -195,12 +195,18 @@ state at this commit.
        never drew its plot, showed no progress and did not mark the band or the notch.
      - serious
      - The main job reports the verdict of ``signoff sim``, then draws the spectrum with the
-       band, the notch and the tone marked. It states its run time at the start, but the
-       testbench's output stays in its log until the run ends.
-     - ``make modulator`` on a clean clone. Progress during the run is not built:
-       ``main_job_progress``.
+       band, the notch and the tone marked. The testbench runs ngspice in batch mode, which
+       streams the raw file, and ``benches/progress.py`` prints the simulated time every two
+       minutes from it. The batch deck gives the same run as before (313,808 iterations,
+       74,584 time points, tone -0.114 dB at tt).
+     - ``make modulator`` in the project (progress lines, verdict, plot). The reader of a
+       growing raw file has unit tests on a whole, a cut and a garbled file.
    * - C8
      - The README's results name no reproducible run and leave out missed own rows.
      - minor
-     - A committed generator over the values of a ``signoff run``. Not built.
-     - Not built: ``results_generator``.
+     - ``benches/results_table.py`` writes the README's results table from the
+       ``spec/values.csv``, ``spec/table.md`` and ``report.json`` of a ``signoff run``, names
+       the commit of that run, lists every row including the project's own, and quotes the
+       sign-off's words for every row not met. CI prints the table of its own run.
+     - The generator's unit tests (a small run, a garbled and a missing table), and its run on
+       the latest clean-clone CI run for the README.
