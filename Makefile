@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit signoff modulator model-ideal benchmark clean
+.PHONY: all setup test unit signoff modulator model-ideal benchmark solver-check clean
 
 all: modulator
 
@@ -55,6 +55,10 @@ model-ideal: $(SETUP)
 # CPU time of the whole-modulator run at tt, recorded in doc/benchmark.rst
 benchmark: modulator
 	$(PYTHON) benches/record_benchmark.py $(MODULATOR_RUN)
+
+# tone at tt against reltol 1e-4 and a bounded step, recorded in doc/solver_check.rst
+solver-check: modulator
+	$(PYTHON) benches/solver_check.py $(MODULATOR_RUN)
 
 clean:
 	rm -rf build
