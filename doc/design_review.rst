@@ -157,21 +157,35 @@ state at this commit.
    * - C1
      - At 80 % of J (ss_cold) the nmos cascodes of the holding cell and of both taps leave
        saturation, and eps_res moves from -0.04 % to -0.39 % with amplitude. The testbenches
-       use pulses of 25 % of J only.
+       used pulses of 25 % of J only.
      - serious
-     - A cell that keeps every signal-path device saturated from -0.8 J to +0.8 J. Not built.
-     - Not built: ``large_state_cells``.
+     - The integrator and resonator testbenches now apply a pulse of 8 ib a side (80 % of J)
+       beside the 1 FS pulse, and the locked figures are the worse of the two. At ss_cold the
+       large pulse gives eps_mem of -0.246 % and eps_res of -0.744 %, both within their
+       limits. A folded memory cell that holds the shared node within 11 mV at every state was
+       designed and simulated outside the project (section 4). It keeps every signal-path
+       device saturated, but a resonator of two such integrators shows a fixed notch error of
+       1 to 2 %, so it is not built.
+     - Integrator and resonator testbenches, both pulses, every corner and sample. The cell is
+       listed in ``signoff/pending`` (``large_state_cells``).
    * - C2
      - With +-160 uA of differential input the CMFB sense pairs steer fully, and at 80 % of J
        the output common mode drifts by several uA within 20 clocks.
      - serious
-     - CMFB sensing linear over the whole state swing. Not built.
-     - Not built: ``large_state_cells``.
+     - The common-mode pulse of the resonator testbench now also comes at 80 % of J. At
+       ss_cold its decay after 10 clocks is 0.123, which misses the project's row of 0.1. The
+       folded cell's CMFB senses current through replicas of the memory, which stays linear
+       over the whole swing, but that cell is not built.
+     - Row ``resonator_cm_decay`` at both pulses, pending. ``pm_cmfb`` at +-80 % of held
+       state is not built.
    * - C3
      - The taps' nmos sinks and pmos sources are set by different loops, and the excess
        starves the dump. Mismatch sample 2 at ff_cold gives eps_res of -3.0 %.
      - serious
-     - Tap sources tied to the loop that sets J. Not built.
+     - The resonator testbench prints the lowest dump voltage of both integrators
+       (``dump_v_min``) in every corner and sample. The folded cell takes its tap sources from
+       the reference that sets J, and kept the tap offsets within -6 to +2.5 uA over eight
+       samples at ff_cold in a scratch run, but it is not built.
      - Locked row ``eps_res_mismatch``, pending with its figure.
    * - C4
      - Resonator 2's nmos output switch delivers 41.4 of 50 uA into the comparator input at
@@ -210,3 +224,75 @@ state at this commit.
        sign-off's words for every row not met. CI prints the table of its own run.
      - The generator's unit tests (a small run, a garbled and a missing table), and its run on
        the latest clean-clone CI run for the README.
+
+4. Review of the folded memory cell
+-----------------------------------
+
+A folded memory cell was designed against C1 to C3. Both memories of an integrator share one
+node per side, which a pmos folding source, a pmos common-gate cascode and an nmos sink hold
+within 11 mV of its rest value at every state, so the memories need no cascode and the
+sampled gate is driven from the high-impedance folding node. Its CMFB senses current through
+replicas of the memory, and the tap sources copy the reference that sets J. The cell was
+simulated on schematics outside the project, and before it is built it was reviewed by a
+reviewer with no part in it, given the specification, the plan and the proposal. The
+figures below come from the reviewer's scratch runs, on schematics with the kit's corner
+models. The resonator figure is the z^-1 coefficient of a scratch resonator of two folded
+integrators, taken from the growth of its zero samples. The cell is not built, and a second
+version is being designed against these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 9 41
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+   * - R-F1
+     - The uncascoded taps see the drop across the input steering switch (pmos 10u/0.5u,
+       about 1.3 kOhm) of their receiver, which gives a fixed loop-gain error. The resonator
+       at tt, J = 100 uA, 25 % pulse reads +1.04 %, against -0.03 % with ideal switches and
+       +0.99 % with ideal switches of 1.3 kOhm.
+     - serious
+     - Tap drains independent of the receiver's switch drop (a shared nmos cascode for
+       memories and taps, or a steering cascode pair).
+   * - R-F2
+     - The folding sink carries J/2, so at 80 % of J the folding cascode cuts off for 5 to
+       16 ns of the phase. With ideal steering the resonator reads -1.68 % at tt and -3.57 %
+       at ss_cold, against -0.21 % and -1.57 % with a sink of J.
+     - serious
+     - Sink current of at least J, or a class-AB sink. About 0.45 mA more in all.
+   * - R-F3
+     - With the real steering switch the x2 tap source leaves saturation at ss_hot, 125 uA,
+       80 % of J (Vsd 0.603 V against Vdsat 0.676 V), and keeps 29 to 55 mV elsewhere. The
+       proposal's headroom tables used a receiver without the switch.
+     - serious
+     - As R-F1. Headroom checked with the real switch and receiver in every case.
+   * - R-F4
+     - Cell B's gate carries a quarter of cell A's load, and its memory loop has 39 to 50
+       degrees of phase margin at every corner checked. A 1 uA step overshoots 30 % on its
+       gate at 1.8 J (ss_cold).
+     - serious
+     - Load B's gate like A's, then size its switch and dummy again.
+   * - R-F5
+     - At the new input level (2.0 to 2.3 V) the output cascode of ``si_input`` leaves
+       saturation at ss_hot and ss_cold. The output moves by only 0.03 %.
+     - minor
+     - Lower its cascode bias once the input level is fixed.
+   * - R-F6
+     - At ss_hot and ss_cold the loop does not settle within the 44 ns phase at 80 % of J,
+       even with a sink of J (+2.08 % at ss_hot with ideal steering, -0.20 % at a 300 ns
+       period), and the common mode grows by about 5 uA in 12 clocks. Today's resonator
+       shows about 2 % in the same test at ss_hot.
+     - serious
+     - A faster memory loop (shorter memory L, less gate load on cell A, or a higher least
+       current), until 7 time constants fit in 40 ns at ss_hot for both cells.
+
+The reviewer found sound the supply current (about 5.7 mA for the whole modulator by count,
+6.1 mA with the sink of R-F2), the CMFB margins with cell B sampling (76 to 91 degrees), the
+common-mode decay at rest, start-up at ss_cold, the CMFB's linear range over the whole state
+swing, and the tap balance against J under mismatch (a hand estimate). eps_mem and eps_res
+with the project's testbenches, mismatch samples, charge injection and noise were not
+checked. Every row stays open with the cell, under ``large_state_cells`` in
+``signoff/pending``, and each will be covered by the integrator and resonator testbenches at
+both pulses, at every corner and sample, and by the stability testbench.
