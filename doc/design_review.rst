@@ -242,12 +242,13 @@ version is being designed against these findings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 44 9 41
+   :widths: 6 38 8 26 22
 
    * - No.
      - Failing case
      - Severity
      - Fix
+     - Test or run
    * - R-F1
      - The uncascoded taps see the drop across the input steering switch (pmos 10u/0.5u,
        about 1.3 kOhm) of their receiver, which gives a fixed loop-gain error. The resonator
@@ -256,29 +257,34 @@ version is being designed against these findings.
      - serious
      - Tap drains independent of the receiver's switch drop (a shared nmos cascode for
        memories and taps, or a steering cascode pair).
+     - Resonator testbench at 1 FS and 80 % of J, every corner and sample.
    * - R-F2
      - The folding sink carries J/2, so at 80 % of J the folding cascode cuts off for 5 to
        16 ns of the phase. With ideal steering the resonator reads -1.68 % at tt and -3.57 %
        at ss_cold, against -0.21 % and -1.57 % with a sink of J.
      - serious
      - Sink current of at least J, or a class-AB sink. About 0.45 mA more in all.
+     - Resonator testbench at 80 % of J, every corner and sample.
    * - R-F3
      - With the real steering switch the x2 tap source leaves saturation at ss_hot, 125 uA,
        80 % of J (Vsd 0.603 V against Vdsat 0.676 V), and keeps 29 to 55 mV elsewhere. The
        proposal's headroom tables used a receiver without the switch.
      - serious
      - As R-F1. Headroom checked with the real switch and receiver in every case.
+     - Resonator testbench at 80 % of J with the real switches (its dump voltage is printed).
    * - R-F4
      - Cell B's gate carries a quarter of cell A's load, and its memory loop has 39 to 50
        degrees of phase margin at every corner checked. A 1 uA step overshoots 30 % on its
        gate at 1.8 J (ss_cold).
      - serious
      - Load B's gate like A's, then size its switch and dummy again.
+     - Stability testbench over both cells, both phases and both currents.
    * - R-F5
      - At the new input level (2.0 to 2.3 V) the output cascode of ``si_input`` leaves
        saturation at ss_hot and ss_cold. The output moves by only 0.03 %.
      - minor
      - Lower its cascode bias once the input level is fixed.
+     - si_input testbench at the new input level.
    * - R-F6
      - At ss_hot and ss_cold the loop does not settle within the 44 ns phase at 80 % of J,
        even with a sink of J (+2.08 % at ss_hot with ideal steering, -0.20 % at a 300 ns
@@ -287,6 +293,7 @@ version is being designed against these findings.
      - serious
      - A faster memory loop (shorter memory L, less gate load on cell A, or a higher least
        current), until 7 time constants fit in 40 ns at ss_hot for both cells.
+     - Integrator and resonator testbenches at 80 % of J at ss_hot and ss_cold.
 
 The reviewer found sound the supply current (about 5.7 mA for the whole modulator by count,
 6.1 mA with the sink of R-F2), the CMFB margins with cell B sampling (76 to 91 degrees), the
