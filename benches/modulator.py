@@ -94,8 +94,10 @@ xbbs  bs_load bs_pin vddd 0 sg13g2_buf_1
 
 * Batch mode streams the raw file while the transient runs, so the main job
 * can show its progress, and acct prints the iteration and time-point counts.
+* A step of up to 2 ns across a clock edge ended the run at ff_cold with
+* "timestep too small", so every step is bounded to 1 ns.
 .save {saves}
-.tran 1n {stop} 0 2n
+.tran 1n {stop} 0 1n
 .end
 """
 

@@ -74,6 +74,18 @@ their end are marked as not finished.
      - not run
      - not run
      - not run
+   * - 1 ns maximum step
+     - 32.7 us
+     - not run
+     - not run
+     - not run
+     - completes
+   * - 0.5 ns maximum step
+     - 32.7 us
+     - completes
+     - not run
+     - not run
+     - completes
 
 The node that ngspice names is not the cause. It is the first node of the netlist that fails
 the voltage test in the last iteration, and the bench defines ``iref_pin`` first. With the
@@ -84,8 +96,16 @@ comparator's ``r1`` rose to 5.5 V on a 3.3 V supply within 1 ns, 206 ns into a r
 1.5e-3 and trtol 40). Such nodes hold less charge than chgtol (1e-14 C), so their truncation
 error is judged against chgtol and the step is not cut. chgtol at 1e-15 removed the stops at
 three corners, but the run at reltol 1e-4 and trtol 7 also stopped, on a clock edge at tt,
-so tighter tolerances alone do not cure it. The cause is not found. The deck keeps the
-settings that complete at tt, ss_cold and ss_hot, and the tone rows at ff_cold stay pending.
+so tighter tolerances alone do not cure it.
+
+A bound on the step cures the stop without a looser tolerance. At ff_cold the run with every
+step bounded to 1 ns completes with a tone of -0.156 dB and a state peak of 59.3 % (361,982
+iterations, 92,769 time points), and with 0.5 ns it completes with -0.161 dB and 66.4 %
+(405,881 iterations). At tt the 0.5 ns bound gives -0.119 dB and 62.5 % against -0.114 dB and
+57.5 % at 2 ns, for 393,035 iterations against 313,808. The state peak moves by several
+percent with any change of the time steps, because the loop's trajectory is chaotic, while
+the tone moves by a few hundredths of a dB. The testbench bounds every step to 1 ns. Why a
+2 ns step across a clock edge at ff_cold ends in "timestep too small" is not understood.
 
 CPU time
 --------
