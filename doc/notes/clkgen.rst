@@ -35,3 +35,46 @@ lead 2.04, 2.88 and 1.39 ns, so ff_cold misses the 2 ns and 1.5 ns minimums. The
 2 to 4 ns window is itself a factor of two, so these chains cannot hold it with
 margin. The planned fix is an RC delay from a kit resistor and MIM capacitor
 ahead of each chain, which varies far less over the corners.
+
+Non-overlap and early lead from an RC of kit devices
+----------------------------------------------------
+
+Cause. Both windows were set by chains of long-channel inverters, whose delay is
+that of the gates: about 2.07 times longer at ss_hot (3.0 V, 85 C) than at
+ff_cold (3.6 V, -40 C). A 2 to 4 ns window is a factor of two, so no chain length
+met both ends; ff_cold read 1.84 ns of non-overlap and 1.37 ns of early lead.
+
+Fix. Each of the four delays (early lead and non-overlap feedback, both phases)
+is now an inverter driving a poly resistor ``rppd`` (0.5 um wide, 24 um for the
+early lead, 15 um for the non-overlap) into the gate of a 7 x 7 um nmos used as a
+capacitor, read by a second inverter. The resistor spreads +-10 % with the
+``res`` corner and 170 ppm/K; the gate capacitor moves against the gates: the
+slow corner's thicker oxide (toxo 1.04) lowers it and the fast corner's raises
+it. The RC part of the delay therefore spreads by about 1.2 from ff_cold to
+ss_hot, against 1.5 for a MIM capacitor (tried first: its capacitance follows
+the resistor in the wcs and bcs corners) and 2.07 for the gates.
+
+What still spreads by two is the fixed part of the non-overlap: the non-overlap
+NOR, the late-phase NOR and the three output driver stages into 1 pF, which are
+kept as they were (1.29 ns at ff_cold, 2.60 ns at ss_hot, fitted over two
+resistor lengths). The resistor length of 15 um puts the two ends at about the
+same relative margin. To shorten that fixed part, the RC receivers are 2/5 um
+and the non-overlap NOR's fb-driven pmos is 10 um instead of 5 um.
+
+``signoff sim signoff/modulator.toml clkgen --corner C --samples 0``:
+
+========  ================  ============  ===========  ===========
+Corner    t_nonoverlap_ns   t_early_ns    t_high_ns    idd_clk_ua
+========  ================  ============  ===========  ===========
+tt        2.83              2.09          47.14        409
+ss_cold   2.88              2.01          46.82        357
+ss_hot    3.67              2.43          46.32        359
+ff_cold   2.21              1.81          47.78        469
+========  ================  ============  ===========  ===========
+
+Limits: non-overlap 2 to 4 ns, early lead 1.5 to 3 ns, high time at least
+45 ns. The slowest output edge (t_edge_ns) is 0.41 ns at ff_cold as before, and
+0.84 ns at ss_hot. The receivers see a slow input and carry some crossing
+current, so the clock generator draws 469 uA at ff_cold against 404 uA before.
+The clock-to-ph1 latency grew by about 0.8 ns (6.55 ns at ff_cold), which no
+row and no block depends on, as every block is timed by the phases.
