@@ -1,7 +1,8 @@
-* comparator testbench with its DAC load and bias
+* comparator testbench, driven by the real resonator tap, with its DAC load and bias
 *------------------------------------------------------------------------------
-* comparator.sp  Comparator resolution and DAC1 hold margin
+* comparator.sp  Comparator resolution and DAC1 hold margin, real tap drive
 *------------------------------------------------------------------------------
+.include $ROOT/cells/resonator.spice
 .option num_threads=1
 
 *---- supplies ----------------------------------------------------------------
@@ -21,6 +22,8 @@ Vph1e  ph1es  0  pulse(0 {vdd} 2.5n 1n 1n 44n 100n)
 Vph1eb ph1ebs 0  pulse({vdd} 0 2.5n 1n 1n 44n 100n)
 Vph2   ph2s   0  pulse(0 {vdd} 52.5n 1n 1n 46n 100n)
 Vph2b  ph2bs  0  pulse({vdd} 0 52.5n 1n 1n 46n 100n)
+Vph2e  ph2es  0  pulse(0 {vdd} 52.5n 1n 1n 44n 100n)
+Vph2eb ph2ebs 0  pulse({vdd} 0 52.5n 1n 1n 44n 100n)
 Vrst   rsts   0  pwl(0 {vdd} 20n {vdd} 21n 0)
 Rph1   ph1s   ph1    100
 Rph1b  ph1bs  ph1b   100
@@ -28,41 +31,62 @@ Rph1e  ph1es  ph1e   100
 Rph1eb ph1ebs ph1eb  100
 Rph2   ph2s   ph2    100
 Rph2b  ph2bs  ph2b   100
+Rph2e  ph2es  ph2e   100
+Rph2eb ph2ebs ph2eb  100
 Rrst   rsts   rst    100
 
-*---- input, an SI tap on each side -------------------------------------------
-* One clock a step, applied from the rise of ph1 until just after its fall:
-*   clock         0     1     2     3     4     5     6     7
-*   input (uA)  -50  +0.5   +50  -0.5  +100  -100  +50   -50
-* Clocks 1 and 3 are the small inputs after an opposite decision, and
-* clocks 4 and 5 are the 2 FS steps for the DAC1 hold margin.
-.param in0=-50u in1=0.5u in2=50u in3=-0.5u in4=100u in5=-100u in6=50u in7=-50u
-Vcm    cm    0  1.65
-Ip     cm    inp  pwl(0 0
-+  2.5n 0  3.5n {in0/2} 51n {in0/2} 52n 0
-+  102.5n 0 103.5n {in1/2} 151n {in1/2} 152n 0
-+  202.5n 0 203.5n {in2/2} 251n {in2/2} 252n 0
-+  302.5n 0 303.5n {in3/2} 351n {in3/2} 352n 0
-+  402.5n 0 403.5n {in4/2} 451n {in4/2} 452n 0
-+  502.5n 0 503.5n {in5/2} 551n {in5/2} 552n 0
-+  602.5n 0 603.5n {in6/2} 651n {in6/2} 652n 0
-+  702.5n 0 703.5n {in7/2} 751n {in7/2} 752n 0)
-In     cm    inn  pwl(0 0
-+  2.5n 0  3.5n {-in0/2} 51n {-in0/2} 52n 0
-+  102.5n 0 103.5n {-in1/2} 151n {-in1/2} 152n 0
-+  202.5n 0 203.5n {-in2/2} 251n {-in2/2} 252n 0
-+  302.5n 0 303.5n {-in3/2} 351n {-in3/2} 352n 0
-+  402.5n 0 403.5n {-in4/2} 451n {-in4/2} 452n 0
-+  502.5n 0 503.5n {-in5/2} 551n {-in5/2} 552n 0
-+  602.5n 0 603.5n {-in6/2} 651n {-in6/2} 652n 0
-+  702.5n 0 703.5n {-in7/2} 751n {-in7/2} 752n 0)
-Rp     cm    inp  2meg
-Rn     cm    inn  2meg
-Cp     cm    inp  100f
-Cn     cm    inn  100f
+*---- input, the real tap of resonator 2 --------------------------------------
+* I2 of resonator 2 (si_int2, on the bias block's ib_r2b, J = 125 uA) drives the
+* comparator through the resonator's own output switches, as in bpsd_core. Its
+* input is an ideal current in ph2, so in each ph1 the tap holds the sum of
+* the inputs so far. The state the comparator sees in each clock:
+*   clock         1     2     3     4     5     6     7     8
+*   state (uA)  -50  +0.5   +50  -0.5  +100  -100  +50   -50
+* Clocks 2 and 4 are the small inputs after an opposite decision, and
+* clocks 5 and 6 are the 2 FS steps for the DAC1 hold margin. Clock 0 is at
+* rest, and gives the tap's common mode and offset there.
+.param s1=-50u s2=0.5u s3=50u s4=-0.5u s5=100u s6=-100u s7=50u s8=-50u
+.param d1={s1} d2={s2-s1} d3={s3-s2} d4={s4-s3} d5={s5-s4} d6={s6-s5} d7={s7-s6} d8={s8-s7}
+.param tsign=-1
+Ip     0     xinp  pwl(0 0
++  55n 0  56n {tsign*d1/2} 99n {tsign*d1/2} 100n 0
++ 155n 0 156n {tsign*d2/2} 199n {tsign*d2/2} 200n 0
++ 255n 0 256n {tsign*d3/2} 299n {tsign*d3/2} 300n 0
++ 355n 0 356n {tsign*d4/2} 399n {tsign*d4/2} 400n 0
++ 455n 0 456n {tsign*d5/2} 499n {tsign*d5/2} 500n 0
++ 555n 0 556n {tsign*d6/2} 599n {tsign*d6/2} 600n 0
++ 655n 0 656n {tsign*d7/2} 699n {tsign*d7/2} 700n 0
++ 755n 0 756n {tsign*d8/2} 799n {tsign*d8/2} 800n 0)
+In     xinn  0     pwl(0 0
++  55n 0  56n {tsign*d1/2} 99n {tsign*d1/2} 100n 0
++ 155n 0 156n {tsign*d2/2} 199n {tsign*d2/2} 200n 0
++ 255n 0 256n {tsign*d3/2} 299n {tsign*d3/2} 300n 0
++ 355n 0 356n {tsign*d4/2} 399n {tsign*d4/2} 400n 0
++ 455n 0 456n {tsign*d5/2} 499n {tsign*d5/2} 500n 0
++ 555n 0 556n {tsign*d6/2} 599n {tsign*d6/2} 600n 0
++ 655n 0 656n {tsign*d7/2} 699n {tsign*d7/2} 700n 0
++ 755n 0 756n {tsign*d8/2} 799n {tsign*d8/2} 800n 0)
+Rxp    xinp  vx    10meg
+Rxn    xinn  vx    10meg
+Cxp    xinp  0     100f
+Cxn    xinn  0     100f
+Vx     vx    0     1.2
+
+* I2's x2 feedback tap into I1's input and its parking node, both held near
+* 1.2 V by I1 in the resonator.
+Vfb    fb    0     1.2
+Vpark  park  0     1.2
+
+XI2    xinp xinn fb fb op on ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib_r2 vdd 0 si_int2
+XOUT   op on tapp tapn park park ph1 ph1b vdd 0 resonator_tap
+XCWp   tapp  0  cparasitic c=20f
+XCWn   tapn  0  cparasitic c=20f
+* ammeters: the tap current into each comparator input
+Vtp    tapp  inp   0
+Vtn    tapn  inn   0
 
 *---- device under test -------------------------------------------------------
-Xbias  iref dref vdd vdd vdd vdd vdd ibc vdd 0 bias
+Xbias  iref dref vdd vdd vdd ib_r2 vdd ibc vdd 0 bias
 Xcmp   inp inn ph1 ph1b ph2 ph2b rst ibc y yb bs vddd vddc 0 comparator
 Xdac   y yb ph1e ph1eb ph2 ph2b rst dref d1p d1n d2p d2n vdda 0 dac1b
 XCbs   bs    0  cparasitic c=10f
@@ -75,13 +99,14 @@ Vd2n   d2n   0  1.65
 
 .control
 set num_threads=1
-save v(vdd) v(vddd) v(ph1) v(ph1e) v(y) v(yb) v(bs) v(inp) v(inn) i(Vddc) i(Vdda) i(Vddd) i(Vd1p) i(Vd1n) i(Vd2p) i(Vd2n)
-tran 0.05n 800n 0 0.05n
+save v(vdd) v(vddd) v(ph1) v(ph1e) v(y) v(yb) v(bs) v(inp) v(inn) i(Vtp) i(Vtn) i(Vddc) i(Vdda) i(Vddd) i(Vd1p) i(Vd1n) i(Vd2p) i(Vd2n)
+tran 0.05n 900n 0 0.1n
 meas tran vsupply find v(vdd) at=10n
 meas tran vlogic find v(vddd) at=10n
 let half = vsupply/2
 
 *---- resolution --------------------------------------------------------------
+* Clock 2 holds +0.5 uA after -50 uA, clock 4 holds -0.5 uA after +50 uA.
 * A failed measure keeps its old value, so every one starts from a value
 * that fails the checks below.
 let tf1 = 1
@@ -94,12 +119,12 @@ let te4 = 1
 let ty4 = 0
 let te5 = 1
 let ty5 = 0
-meas tran tf1 when v(ph1)=half fall=1 td=140n
-meas tran ty1 when v(y)=half rise=1 td=140n
-meas tran tf3 when v(ph1)=half fall=1 td=340n
-meas tran tyb3 when v(yb)=half rise=1 td=340n
-meas tran y1 find v(y) at=195n
-meas tran y3 find v(y) at=395n
+meas tran tf1 when v(ph1)=half fall=1 td=240n
+meas tran ty1 when v(y)=half rise=1 td=240n
+meas tran tf3 when v(ph1)=half fall=1 td=440n
+meas tran tyb3 when v(yb)=half rise=1 td=440n
+meas tran y1 find v(y) at=295n
+meas tran y3 find v(y) at=495n
 let tpos = 1000
 let tneg = 1000
 if ty1 > tf1
@@ -121,10 +146,11 @@ echo "t_resolve_neg_ns = $&tneg"
 echo "t_resolve_ns = $&tres"
 
 *---- DAC1 hold margin --------------------------------------------------------
-meas tran te4 when v(ph1e)=half fall=1 td=440n
-meas tran ty4 when v(y)=half rise=1 td=440n
-meas tran te5 when v(ph1e)=half fall=1 td=540n
-meas tran ty5 when v(y)=half fall=1 td=540n
+* Clocks 5 and 6 step the tap by 2 FS each.
+meas tran te4 when v(ph1e)=half fall=1 td=540n
+meas tran ty4 when v(y)=half rise=1 td=540n
+meas tran te5 when v(ph1e)=half fall=1 td=640n
+meas tran ty5 when v(y)=half fall=1 td=640n
 * Each step must flip y within its own clock, or the margin fails.
 let hold = -1000
 let h4 = (ty4 - te4)*1e9
@@ -137,10 +163,74 @@ if h4 > -50 and h4 < 50 and h5 > -50 and h5 < 50
 end
 echo "hold_margin_ns = $&hold"
 
+*---- tap current into the comparator against the ideal state ---------------
+* Read 42 ns into each ph1, before the early phase falls. The differential
+* tap current is compared with the state the ideal inputs put in the
+* integrator, and the common mode is half the sum of both sides.
+let states = vector(9)
+let states[0] = 0
+let states[1] = -50
+let states[2] = 0.5
+let states[3] = 50
+let states[4] = -0.5
+let states[5] = 100
+let states[6] = -100
+let states[7] = 50
+let states[8] = -50
+let taperr = 0
+let tapcm = 0
+let tapmin = 1000
+let vinmax = 0
+let k = 0
+while k < 9
+  let tk = k*100n + 44.5n
+  let ip = 0
+  let in = 0
+  let vp = 0
+  let vn = 0
+  meas tran ip find i(Vtp) at=$&tk
+  meas tran in find i(Vtn) at=$&tk
+  meas tran vp find v(inp) at=$&tk
+  meas tran vn find v(inn) at=$&tk
+  let tapd = (ip - in)*1e6
+  let cmk = (ip + in)/2*1e6
+  let ideal = states[k]
+  echo "# clock $&k: tap $&tapd uA, ideal $&ideal uA, common mode $&cmk uA, inputs $&vp $&vn V"
+  if k = 0
+    let cmrest = cmk
+  end
+  if abs(cmk) > tapcm
+    let tapcm = abs(cmk)
+  end
+  if abs(ideal) > 49
+    let err = abs(tapd - ideal)/abs(ideal)*100
+    if err > taperr
+      let taperr = err
+    end
+    if abs(tapd) < tapmin
+      let tapmin = abs(tapd)
+    end
+  end
+  if vp > vinmax
+    let vinmax = vp
+  end
+  if vn > vinmax
+    let vinmax = vn
+  end
+  let k = k + 1
+end
+let cmrest_abs = abs(cmrest)
+echo "tap_large_ua = $&tapmin"
+echo "tap_large_ideal_ua = 50"
+echo "tap_err_pct = $&taperr"
+echo "tap_cm_rest_ua = $&cmrest_abs"
+echo "tap_cm_max_ua = $&tapcm"
+echo "input_max_v = $&vinmax"
+
 *---- supply currents over the last clock -------------------------------------
-meas tran icmp avg i(Vddc) from=700n to=800n
-meas tran idac avg i(Vdda) from=700n to=800n
-meas tran ilog avg i(Vddd) from=700n to=800n
+meas tran icmp avg i(Vddc) from=800n to=900n
+meas tran idac avg i(Vdda) from=800n to=900n
+meas tran ilog avg i(Vddd) from=800n to=900n
 let icmp_ua = -icmp*1e6
 let idac_ua = -idac*1e6
 let ilog_ua = -ilog*1e6
@@ -149,8 +239,8 @@ echo "idd_dac_ua = $&idac_ua"
 echo "idd_cmp_vddd_ua = $&ilog_ua"
 
 *---- DAC outputs, DAC1 one clock behind DAC2 ---------------------------------
-* Each clock is read just before ph2 ends. DAC1 must show the bit that
-* DAC2 showed one clock earlier, and the DAC figures keep the smaller
+* Each of clocks 1 to 8 is read just before ph2 ends. DAC1 must show the bit
+* that DAC2 showed one clock earlier, and the DAC figures keep the smaller
 * value of each sign. bs must follow y.
 let lagerr = 0
 let d2pos = 1000
@@ -160,7 +250,7 @@ let d1neg = 1000
 let d2last = 0
 let bserr = 0
 let k = 1
-while k < 8
+while k < 9
   let tk = k*100n + 97n
   let yk = 0
   let bk = 0
