@@ -11,12 +11,18 @@ import numpy as np
 
 CELL = "si_memcell"
 PROBE = "si_memcell_tian"
-TOP = "si_int2"
+RESONATOR = "resonator"
+INPUT = "si_input"
+# the integrators in the resonator, with the phase on which each cell samples
+INTEGRATORS = {"si_int1": ("xi1", {"ph1e": "A", "ph2e": "B"}),
+               "si_int2": ("xi2", {"ph2e": "A", "ph1e": "B"})}
 CURRENTS = {"j100": 10e-6, "j125": 12.5e-6}
 BOOSTER_NETS = ("cgp", "cgn")
 SENSE_PORTS = ("iop", "ion")
+# si_input: per side, the input amplifier that drives the cascode gate, and
+# the mirror gate that closes the loop through the input node
+INPUT_NETS = ("ap", "an", "gp", "gn")
 
-# phases of si_int2: cell A samples in ph2, cell B in ph1
 STATES = {
     "ph1": {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph1eb": 0, "ph2": 0, "ph2b": 1, "ph2e": 0, "ph2eb": 1},
     "ph2": {"ph1": 0, "ph1b": 1, "ph1e": 0, "ph1eb": 1, "ph2": 1, "ph2b": 0, "ph2e": 1, "ph2eb": 0},
@@ -52,8 +58,16 @@ def hold_resistors(block):
     return block[:-1] + ["Rholdp gp iop 1g", "Rholdn gn ion 1g"] + block[-1:]
 
 
-def break_loop(block, net):
-    """Move the gates that the loop net drives onto net_tian and insert the probe."""
+def held(lines):
+    """Every memory cell of the netlist with its hold resistors."""
+    start, end = subckt_block(lines, CELL)
+    return lines[:start] + hold_resistors(lines[start:end + 1]) + lines[end + 1:]
+
+
+def break_loop(block, net, name=None):
+    """Move the gates that the loop net drives onto net_tian and insert the probe.
+
+    With name, the block is renamed (a probed copy of a cell)."""
     moved = 0
     edited = []
     for line in block:
@@ -63,48 +77,52 @@ def break_loop(block, net):
             line = " ".join(tokens)
             moved += 1
         edited.append(line)
-    if moved == 0:
-        raise StabilityError(f"loop net {net} drives no gate in {CELL}")
-
     header = edited[0].split()
-    header[1] = PROBE
-    edited[0] = " ".join(header)
+    if moved == 0:
+        raise StabilityError(f"loop net {net} drives no gate in {header[1]}")
+    if name:
+        header[1] = name
+        edited[0] = " ".join(header)
     probe = [f"Vtian {net}_tian {net} dc 0 ac {{tv}}",
              f"Itian 0 {net}_tian dc 0 ac {{ti}}"]
     return edited[:-1] + probe + edited[-1:]
 
 
-def probed_netlist(lines, net, instance):
-    start, end = subckt_block(lines, CELL)
-    cell = hold_resistors(lines[start:end + 1])
-    probe = break_loop(cell, net)
-    rest = lines[:start] + cell + lines[end + 1:]
-
-    top_start, top_end = subckt_block(rest, TOP)
-    found = False
-    for i in range(top_start, top_end):
-        tokens = rest[i].split()
-        if tokens and tokens[0].lower() == instance and tokens[-1] == CELL:
-            tokens[-1] = PROBE
-            rest[i] = " ".join(tokens)
-            found = True
+def use_probe(lines, top, match):
+    """In subckt top, instantiate PROBE in place of CELL where match(tokens) holds."""
+    start, end = subckt_block(lines, top)
+    found = 0
+    for i in range(start + 1, end):
+        tokens = lines[i].split()
+        if tokens and tokens[-1] == CELL and match(tokens):
+            lines[i] = " ".join(tokens[:-1] + [PROBE])
+            found += 1
     if not found:
-        raise StabilityError(f"no instance {instance} of {CELL} in {TOP}")
-    return probe + [""] + rest
+        raise StabilityError(f"no instance of {CELL} to probe in {top}")
+    return lines
 
 
-def sensed_netlist(lines):
-    """Break the common-mode loop at the CMFB sense gates of both cells.
+def booster_netlist(lines, top, instance, net):
+    """One booster loop of one memory cell of the integrator top."""
+    lines = held(lines)
+    start, end = subckt_block(lines, CELL)
+    probe = break_loop(lines[start:end + 1], net, PROBE)
+    lines = use_probe(list(lines), top, lambda tokens: tokens[0].lower() == instance)
+    return probe + [""] + lines
+
+
+def cmfb_netlist(lines, top):
+    """Break the common-mode loop at the CMFB sense gates of both cells of top.
 
     Both cells sense the same input node, so their CMFB amplifiers form one
     loop. The sense gates move to new ports, and equal probes on both sides
     excite the common mode alone.
     """
+    lines = held(lines)
     start, end = subckt_block(lines, CELL)
-    cell = hold_resistors(lines[start:end + 1])
     probe = []
     moved = 0
-    for line in cell:
+    for line in lines[start:end + 1]:
         tokens = line.split()
         if is_mos(tokens) and tokens[2] in SENSE_PORTS and tokens[1] not in SENSE_PORTS:
             tokens[2] = f"{tokens[2]}_tian"
@@ -118,72 +136,110 @@ def sensed_netlist(lines):
     ports = header[2:]
     probe[0] = " ".join(header[:2] + ports + [f"{port}_tian" for port in SENSE_PORTS])
 
-    rest = lines[:start] + cell + lines[end + 1:]
-    top_start, top_end = subckt_block(rest, TOP)
+    top_start, top_end = subckt_block(lines, top)
     nets = None
     for i in range(top_start, top_end):
-        tokens = rest[i].split()
+        tokens = lines[i].split()
         if tokens and tokens[-1] == CELL:
             sensed = [tokens[1 + ports.index(port)] for port in SENSE_PORTS]
             if nets not in (None, sensed):
-                raise StabilityError(f"memory cells of {TOP} sense different nets {nets} and {sensed}")
+                raise StabilityError(f"memory cells of {top} sense different nets {nets} and {sensed}")
             nets = sensed
-            rest[i] = " ".join(tokens[:-1] + [f"{net}_tian" for net in sensed] + [PROBE])
+            lines[i] = " ".join(tokens[:-1] + [f"{net}_tian" for net in sensed] + [PROBE])
     if nets is None:
-        raise StabilityError(f"no instance of {CELL} in {TOP}")
+        raise StabilityError(f"no instance of {CELL} in {top}")
     injection = []
     for side, net in zip("pn", nets):
         injection += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv}}",
                       f"Itian{side} 0 {net}_tian dc 0 ac {{ti}}"]
-    rest = rest[:top_end] + injection + rest[top_end:]
-    return probe + [""] + rest, f"xdut.{nets[0]}_tian", "v.xdut.vtianp"
+    lines = lines[:top_end] + injection + lines[top_end:]
+    return probe + [""] + lines, nets[0]
 
 
-def memory_instances(lines):
-    """Cell A samples on ph2e, cell B on ph1e; find them by the net on their sw port."""
+def input_netlist(lines, net):
+    """One regulation loop of si_input, broken at the gates that net drives."""
+    start, end = subckt_block(lines, INPUT)
+    return lines[:start] + break_loop(lines[start:end + 1], net) + lines[end + 1:]
+
+
+def memory_instances(lines, top, roles):
+    """The memory cells of top by their role, found by the net on their sw port."""
     start, end = subckt_block(lines, CELL)
     ports = lines[start].split()[2:]
     switch = ports.index("sw")
-    top_start, top_end = subckt_block(lines, TOP)
+    top_start, top_end = subckt_block(lines, top)
     found = {}
     for line in lines[top_start + 1:top_end]:
         tokens = line.split()
         if tokens and tokens[-1] == CELL:
             found[tokens[1 + switch]] = tokens[0].lower()
-    if set(found) != {"ph1e", "ph2e"}:
-        raise StabilityError(f"memory cells of {TOP} switch on {sorted(found)}, not ph1e and ph2e")
-    return {"A": found["ph2e"], "B": found["ph1e"]}
+    if set(found) != set(roles):
+        raise StabilityError(f"memory cells of {top} switch on {sorted(found)}, not {sorted(roles)}")
+    return {roles[phase]: instance for phase, instance in found.items()}
 
 
 #------------------------------------------------------------------------------
 # Decks
 #------------------------------------------------------------------------------
-def deck(header, netlist, state, current, node, source, data):
+def phases(state, vdd):
+    return "\n".join(f"V{name:<6} {name:<6} 0 {level * vdd:g}"
+                     for name, level in STATES[state].items())
+
+
+def resonator_circuit(state, current, vdd):
+    """Both integrators in their resonator, with the loads of bpsd_core."""
+    return f"""Iib1   ib1    0 {current:g}
+Iib2   ib2    0 {current:g}
+Vrst   rst    0 0
+{phases(state, vdd)}
+
+* input: the input stage, DAC and the other resonator's taps are current
+* outputs, so the node sees a high resistance and its wire load
+Rinp   inp    vin 10meg
+Rinn   inn    vin 10meg
+Vin    vin    0 1.2
+XCWip  inp    0 cparasitic c=40f
+XCWin  inn    0 cparasitic c=40f
+* output: the next block's input through the output switches in ph1
+Vop    outp   0 1.4
+Von    outn   0 1.4
+
+Xdut inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib1 ib2 vdd 0 {RESONATOR}
+"""
+
+
+def input_circuit(state, current, vdd):
+    """si_input between the mixer model of its testbench and an integrator input."""
+    return f"""Iib    ib     0 {current:g}
+
+* mixer: 20 kOhm and 0.5 pF at each input, DC blocked so that the input
+* rests where the stage puts it
+Rsp    iinp   mp 20k
+Rsn    iinn   mn 20k
+Cbp    mp     0 1u
+Cbn    mn     0 1u
+Csp    iinp   0 0.5p
+Csn    iinn   0 0.5p
+* output into the integrator input node
+Vop    op     0 1.2
+Von    on     0 1.2
+XCWop  op     0 cparasitic c=40f
+XCWon  on     0 cparasitic c=40f
+
+Xdut iinp iinn op on ib vdd 0 {INPUT}
+"""
+
+
+def deck(header, netlist, circuit, title, node, source, data):
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
-    phases = "\n".join(f"V{name:<6} {name:<6} 0 {level * vdd:g}"
-                       for name, level in STATES[state].items())
-    return f"""* stability: loop at {node}, {state}, ib {current:g}
+    return f"""* stability: {title}
 .include {header}
 .include {netlist}
 .option num_threads=1
 .param tv=1 ti=0
 
 Vdd    vdd    0 {vdd:g}
-Iib    ib     0 {current:g}
-Vrst   rst    0 0
-{phases}
-
-* input behind a high-impedance source, taps into their receivers
-Rinp   inp    vin 10meg
-Rinn   inn    vin 10meg
-Vin    vin    0 1.2
-Vfbp   fbp    0 1.2
-Vfbn   fbn    0 1.2
-Vo1p   o1p    0 1.4
-Vo1n   o1n    0 1.4
-
-Xdut inp inn fbp fbn o1p o1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib vdd 0 {TOP}
-
+{circuit}
 .control
 set num_threads=1
 ac dec 40 1e4 1e10
@@ -231,20 +287,26 @@ def phase_margin(path):
 # Sweep
 #------------------------------------------------------------------------------
 def loops(lines):
-    """Every loop to probe: its name, kind, edited netlist, probe node and source."""
-    for net in BOOSTER_NETS:
-        for cell, instance in memory_instances(lines).items():
-            yield (f"{net}_{cell}", "booster", probed_netlist(lines, net, instance),
-                   f"xdut.{instance}.{net}_tian", f"v.xdut.{instance}.vtian")
-    netlist, node, source = sensed_netlist(lines)
-    yield "cmfb", "cmfb", netlist, node, source
+    """Every loop to probe: name, kind, edited netlist, circuit, states, probe node and source."""
+    for top, (xi, roles) in INTEGRATORS.items():
+        for role, instance in sorted(memory_instances(lines, top, roles).items()):
+            for net in BOOSTER_NETS:
+                yield (f"{top}_{role}_{net}", "booster", booster_netlist(lines, top, instance, net),
+                       resonator_circuit, STATES, f"xdut.{xi}.{instance}.{net}_tian",
+                       f"v.xdut.{xi}.{instance}.vtian")
+        netlist, net = cmfb_netlist(lines, top)
+        yield (f"{top}_cmfb", "cmfb", netlist, resonator_circuit, STATES,
+               f"xdut.{xi}.{net}_tian", f"v.xdut.{xi}.vtianp")
+    for net in INPUT_NETS:
+        yield (f"{INPUT}_{net}", "input", input_netlist(lines, net), input_circuit, ("dc",),
+               f"xdut.{net}_tian", "v.xdut.vtian")
 
 
-def measure(folder, header, name, netlist_path, state, current, node, source):
+def measure(folder, header, name, netlist_path, circuit, node, source):
     data = os.path.join(folder, f"{name}.txt")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as target:
-        target.write(deck(header, netlist_path, state, current, node, source, data))
+        target.write(deck(header, netlist_path, circuit, name, node, source, data))
     if os.path.exists(data):
         os.remove(data)
 
@@ -259,25 +321,36 @@ def measure(folder, header, name, netlist_path, state, current, node, source):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     with open(os.environ["SIGNOFF_NETLIST"]) as source:
         lines = [line.rstrip("\n") for line in source]
+    # the resonator is a level above the cells, so it comes from the project
+    with open(os.path.join("cells", f"{RESONATOR}.spice")) as source:
+        lines += [line.rstrip("\n") for line in source]
 
-    worst = {"booster": None, "cmfb": None}
-    for loop, kind, netlist, node, probe in loops(lines):
-        netlist_path = os.path.join(folder, f"{TOP}_{loop}.spice")
+    worst = {"booster": None, "cmfb": None, "input": None}
+    where = {}
+    for loop, kind, netlist, circuit, states, node, probe in loops(lines):
+        netlist_path = os.path.join(folder, f"{loop}.spice")
         with open(netlist_path, "w") as target:
             target.write("\n".join(netlist) + "\n")
 
-        for state in STATES:
+        for state in states:
             for current, value in CURRENTS.items():
                 name = f"{loop}_{state}_{current}"
-                margin, unity = measure(folder, header, name, netlist_path, state, value, node, probe)
+                margin, unity = measure(folder, header, name, netlist_path,
+                                        circuit(state, value, vdd), node, probe)
                 print(f"# {name}: {margin:.1f} deg at {unity / 1e6:.1f} MHz")
+                print(f"pm_{name}_deg = {margin:.2f}")
                 if worst[kind] is None or margin < worst[kind]:
                     worst[kind] = margin
+                    where[kind] = name
 
+    for kind in worst:
+        print(f"# worst {kind} loop: {where[kind]}")
     print(f"pm_booster_deg = {worst['booster']:.2f}")
     print(f"pm_cmfb_deg = {worst['cmfb']:.2f}")
+    print(f"pm_input_deg = {worst['input']:.2f}")
 
 
 if __name__ == "__main__":

@@ -34,14 +34,14 @@ XMN5   iinp   gp     vss    vss   sg13_hv_nmos w=5u l=4u     $ mirror input, two
 XMN14  iinp   gp     vss    vss   sg13_hv_nmos w=5u l=4u
 XMN6   ap     iinp   vss    vss   sg13_hv_nmos w=20u l=1u    $ amplifier, 20 uA
 XMP5   ap     ib     vdd    vdd   sg13_hv_pmos w=16u l=4u    $ amplifier load, 20 uA
-XCC1   ap     vss    cap_cmim w=10u l=10u                   $ sets loop bandwidth
+XCC1   ap     vss    cap_cmim w=24u l=24u                   $ sets loop bandwidth
 
 * half-size output pair
 XMN7   sp     gp     vss    vss   sg13_hv_nmos w=5u l=4u     $ one unit of the input
 XMN8   on     vcn    sp     vss   sg13_hv_nmos w=10u l=1u    $ 25 uA at the copy density
 XMP6   tp     ib     vdd    vdd   sg13_hv_pmos w=20u l=4u    $ cancels the 25 uA DC
 XMP7   on     vcp    tp     vdd   sg13_hv_pmos w=20u l=1u    $ wide, low Vdsat
-XCG1   gp     vss    cap_cmim w=12u l=12u                   $ damps the mirror loop
+XCG1   gp     vss    cap_cmim w=14u l=14u                   $ damps the mirror loop
 XCW4   gp     vss    cparasitic c=10f
 XCW5   ap     vss    cparasitic c=5f
 XCW6   iinp   vss    cparasitic c=10f
@@ -61,14 +61,14 @@ XMN10  iinn   gn     vss    vss   sg13_hv_nmos w=5u l=4u     $ mirror input, two
 XMN15  iinn   gn     vss    vss   sg13_hv_nmos w=5u l=4u
 XMN11  an     iinn   vss    vss   sg13_hv_nmos w=20u l=1u    $ amplifier, 20 uA
 XMP9   an     ib     vdd    vdd   sg13_hv_pmos w=16u l=4u    $ amplifier load, 20 uA
-XCC2   an     vss    cap_cmim w=10u l=10u                   $ sets loop bandwidth
+XCC2   an     vss    cap_cmim w=24u l=24u                   $ sets loop bandwidth
 
 * half-size output pair
 XMN12  sn     gn     vss    vss   sg13_hv_nmos w=5u l=4u     $ one unit of the input
 XMN13  op     vcn    sn     vss   sg13_hv_nmos w=10u l=1u    $ 25 uA at the copy density
 XMP10  tn     ib     vdd    vdd   sg13_hv_pmos w=20u l=4u    $ cancels the 25 uA DC
 XMP11  op     vcp    tn     vdd   sg13_hv_pmos w=20u l=1u    $ wide, low Vdsat
-XCG2   gn     vss    cap_cmim w=12u l=12u                   $ damps the mirror loop
+XCG2   gn     vss    cap_cmim w=14u l=14u                   $ damps the mirror loop
 XCW10  gn     vss    cparasitic c=10f
 XCW11  an     vss    cparasitic c=5f
 XCW12  iinn   vss    cparasitic c=10f

@@ -177,8 +177,12 @@ state at this commit.
      - Resonator 2's nmos output switch delivers 41.4 of 50 uA into the comparator input at
        ss_cold.
      - minor
-     - A transmission gate or a lower comparator input level. Not built.
-     - Not built: ``comparator_real_drive``.
+     - A transmission gate: a pmos on ``ph1b`` beside each nmos output switch
+       (``resonator_tap`` in ``cells/resonator.spice``). At ss_cold the tap now delivers
+       49.95 of 50 uA and 100.05 of 100 uA (comparator notes, section 5).
+     - Comparator testbench driven by si_int2's real tap through ``resonator_tap`` at every
+       corner, printing the tap current against its ideal value; rows
+       ``comparator_resolve``, ``comparator_hold``, ``dac1_delay``, ``bitstream_level``.
    * - C5
      - The whole-modulator transient stops with "timestep too small" at 1.1 us at ff_cold.
      - serious
@@ -188,8 +192,12 @@ state at this commit.
    * - C6
      - The stability testbench probes si_int2's loops only.
      - serious
-     - Every loop probed, both phases, both currents. Not built.
-     - Not built: ``stability_every_loop``.
+     - Every loop probed, both phases, both currents: the boosters and the CMFB of both
+       integrators inside the resonator, and the two regulation loops of each side of
+       si_input. The input stage's cascode-amplifier loop had 31 degrees at tt; its
+       compensation capacitors were enlarged (si_input notes).
+     - Stability testbench (cells si_int1, si_int2, si_input): locked rows ``pm_booster``
+       and ``pm_cmfb``, own row ``pm_input``, every loop's margin printed.
    * - C7
      - ``make modulator`` failed after 24 minutes on the unmeasured ``model_agreement`` row and
        never drew its plot, showed no progress and did not mark the band or the notch.
