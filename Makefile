@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit signoff modulator model-ideal benchmark clean
+.PHONY: all setup test unit signoff modulator model-ideal benchmark crossed clean
 
 all: modulator
 
@@ -51,6 +51,21 @@ model-ideal: $(SETUP)
 # CPU time of the whole-modulator run at tt, recorded in doc/benchmark.rst
 benchmark: modulator
 	$(PYTHON) benches/record_benchmark.py $(MODULATOR_RUN)
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI: each block's shortest testbench at corners that
+# cross process, supply, temperature and passives (benches/crossed/crossed.toml),
+# against the sign-off limits; the table goes to doc/crossed_corners.rst
+# ------------------------------------------------------------------------------
+CROSSED_BENCHES ?= clkgen comparator si_input integrator
+CROSSED_JOBS    ?= 3
+
+crossed: $(SETUP)
+	-$(SIGNOFF) sim benches/crossed/crossed.toml $(CROSSED_BENCHES) -j $(CROSSED_JOBS) \
+	  --samples 0 --out build/crossed
+	$(PYTHON) benches/crossed/table.py benches/crossed/crossed.toml build/crossed/spec/values.csv \
+	  "make crossed CROSSED_BENCHES='$(CROSSED_BENCHES)'" benches/crossed/analysis.rst \
+	  > doc/crossed_corners.rst
 
 clean:
 	rm -rf build

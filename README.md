@@ -49,9 +49,9 @@ in `signoff/pending`.
 |---|---|---|---|---|
 | Memory-cell error eps_mem (worse of J = 100 and 125 uA) | +-0.4 % | -0.050 % | -0.144 %, ss_hot mismatch | schematic, integrator testbench |
 | Resonator loop-gain error eps_res | +-1 % | -0.058 % | -2.995 %, ff_cold mismatch sample 2 (missed) | schematic, resonator testbench |
-| Booster loop phase margin (worst loop and phase) | >= 55 deg | 84.4 deg | 83.6 deg, ss_cold | schematic, stability testbench |
-| CMFB loop phase margin | >= 55 deg | 96.3 deg | 60.0 deg, ss_hot | schematic, stability testbench |
-| Comparator resolution, +-0.5 uA | <= 50 ns | 4.1 ns | 5.9 ns, ss_hot | schematic, comparator testbench |
+| Booster loop phase margin (worst loop and phase, both integrators in the resonator) | >= 55 deg | 84.4 deg | 83.6 deg, ss_cold | schematic, stability testbench |
+| CMFB loop phase margin (both integrators in the resonator) | >= 55 deg | 89.5 deg | 55.0 deg, ss_hot | schematic, stability testbench |
+| Comparator resolution, +-0.5 uA from the real resonator tap | <= 50 ns | 4.1 ns | 6.2 ns, ss_hot | schematic, comparator testbench |
 | Whole modulator, fitted tone less input (-6 dBFS, 2.51 MHz) | +-2 dB | -0.11 dB | -0.12 dB, ss_hot; ff_cold not measured | schematic, modulator testbench |
 | Largest held resonator state over the cell bias | <= 80 % | 57.5 % | 63.5 %, ss_hot; ff_cold not measured | schematic, modulator testbench |
 | Supply current | <= 9 mA | 5.15 mA | tt only | schematic, modulator testbench |
@@ -84,6 +84,7 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | `make test` | Unit tests of the measurement package and the model, then `signoff run` on every configuration in `signoff/` |
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
+| `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits, tabulated in `doc/crossed_corners.rst`; about 40 minutes on three cores |
 
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
