@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit signoff modulator model-ideal benchmark solver-check clean
+.PHONY: all setup test unit signoff modulator model-ideal benchmark solver-check crossed clean
 
 all: modulator
 
@@ -59,6 +59,21 @@ benchmark: modulator
 # tone at tt against reltol 1e-4 and a bounded step, recorded in doc/solver_check.rst
 solver-check: modulator
 	$(PYTHON) benches/solver_check.py $(MODULATOR_RUN)
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI: each block's shortest testbench at corners that
+# cross process, supply, temperature and passives (benches/crossed/crossed.toml),
+# against the sign-off limits; the table goes to doc/crossed_corners.rst
+# ------------------------------------------------------------------------------
+CROSSED_BENCHES ?= clkgen comparator si_input integrator
+CROSSED_JOBS    ?= 3
+
+crossed: $(SETUP)
+	-$(SIGNOFF) sim benches/crossed/crossed.toml $(CROSSED_BENCHES) -j $(CROSSED_JOBS) \
+	  --samples 0 --out build/crossed
+	$(PYTHON) benches/crossed/table.py benches/crossed/crossed.toml build/crossed/spec/values.csv \
+	  "make crossed CROSSED_BENCHES='$(CROSSED_BENCHES)'" benches/crossed/analysis.rst \
+	  > doc/crossed_corners.rst
 
 clean:
 	rm -rf build

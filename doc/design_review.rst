@@ -191,19 +191,30 @@ state at this commit.
      - Resonator 2's nmos output switch delivers 41.4 of 50 uA into the comparator input at
        ss_cold.
      - minor
-     - A transmission gate or a lower comparator input level. Not built.
-     - Not built: ``comparator_real_drive``.
+     - A transmission gate: a pmos on ``ph1b`` beside each nmos output switch
+       (``resonator_tap`` in ``cells/resonator.spice``). At ss_cold the tap now delivers
+       49.95 of 50 uA and 100.05 of 100 uA (comparator notes, section 5).
+     - Comparator testbench driven by si_int2's real tap through ``resonator_tap`` at every
+       corner, printing the tap current against its ideal value; rows
+       ``comparator_resolve``, ``comparator_hold``, ``dac1_delay``, ``bitstream_level``.
    * - C5
      - The whole-modulator transient stops with "timestep too small" at 1.1 us at ff_cold.
      - serious
-     - Not found. Solver settings were studied and none completes at ff_cold
-       (Whole-modulator testbench notes, Stops at clock edges).
-     - Locked rows ``tone`` and ``state_peak`` at ff_cold, pending.
+     - Every time step of the testbench is bounded to 1 ns. A run by hand at ff_cold then
+       completes with a tone of -0.156 dB, and a bound of 0.5 ns gives -0.119 dB at tt against
+       -0.114 dB at the earlier 2 ns (Whole-modulator testbench notes, Stops at clock edges).
+       Why the 2 ns step stops at ff_cold is not understood.
+     - Locked rows ``tone`` and ``state_peak`` at every corner. ``make solver-check`` records
+       the tone at tt against reltol 1e-4 with a 0.5 ns bound in ``doc/solver_check.rst``.
    * - C6
      - The stability testbench probes si_int2's loops only.
      - serious
-     - Every loop probed, both phases, both currents. Not built.
-     - Not built: ``stability_every_loop``.
+     - Every loop probed, both phases, both currents: the boosters and the CMFB of both
+       integrators inside the resonator, and the two regulation loops of each side of
+       si_input. The input stage's cascode-amplifier loop had 31 degrees at tt; its
+       compensation capacitors were enlarged (si_input notes).
+     - Stability testbench (cells si_int1, si_int2, si_input): locked rows ``pm_booster``
+       and ``pm_cmfb``, own row ``pm_input``, every loop's margin printed.
    * - C7
      - ``make modulator`` failed after 24 minutes on the unmeasured ``model_agreement`` row and
        never drew its plot, showed no progress and did not mark the band or the notch.

@@ -126,6 +126,7 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | `make test` | Unit tests of the measurement package and the model, then `signoff run` on every configuration in `signoff/` |
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
+| `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits, tabulated in `doc/crossed_corners.rst`; about 40 minutes on three cores |
 
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
