@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit signoff modulator model-ideal benchmark clean
+.PHONY: all setup test unit layout layout-plot signoff modulator model-ideal benchmark clean
 
 all: modulator
 
@@ -22,17 +22,35 @@ $(SETUP): requirements.txt
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
-test: unit signoff
+test: unit layout signoff
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
+signoff: $(SETUP) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Drawn layouts: KLayout scripts on the kit's PCells, GDS into build/gds
+# ------------------------------------------------------------------------------
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/si_int2.gds
+
+build/gds/si_int2.gds: layout/si_int2.py cells/si_int2.spice cells/si_memcell.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/si_int2.py -rd out=$@
+
+# The picture of the layout in the notes (doc/plots/si_int2_layout.png) is
+# drawn from the built GDS by layout/plot_layout.py; it is committed.
+layout-plot: build/gds/si_int2.gds
+	$(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/plots/si_int2_layout.png
 
 # ------------------------------------------------------------------------------
 # Main job: whole modulator on transistors at tt, fitted tone and spectrum

@@ -36,9 +36,67 @@ END_OF_PH1     = 0.52       # ph1 ends 55 ns after clk rises, ph1e 2 ns earlier
 END_OF_PH2     = 1.02
 
 # memory devices of cells A and B of every integrator, both sides
-STATE_PROBES = [f"@n.xcore.{resonator}.{integrator}.{cell}.{device}.nsg13_hv_nmos[ids]"
-                for resonator in ("xres1", "xres2") for integrator in ("xi1", "xi2")
-                for cell in ("xa", "xb") for device in ("xmmp", "xmmn")]
+INTEGRATORS = {"xi1": "si_int1", "xi2": "si_int2"}
+MEMORY = ("xmmp", "xmmn")
+
+
+def subckt_lines(lines, name):
+    start = next((i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name]), None)
+    if start is None:
+        return None
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    return [line.split("$")[0].split() for line in lines[start + 1:end]]
+
+
+def state_probes(netlist):
+    """{label: [(probe, sign)]}: drain currents that add up to one memory device.
+
+    A schematic integrator holds its memory cells, whose devices are probed by
+    name. A drawn one is flat and renumbered (and a device may be split into
+    fingers), so its memory devices are found by their nets: the gate and the
+    drain that the schematic gives them, as the extraction names them (node
+    ap of XA becomes xa_ap).
+    """
+    lines = [line for line in pathlib.Path(netlist).read_text().splitlines() if line.strip()]
+    cell = subckt_lines((ROOT / "cells" / "si_memcell.spice").read_text().splitlines(), "si_memcell")
+    header = next(line for line in (ROOT / "cells" / "si_memcell.spice").read_text().splitlines()
+                  if line.lower().startswith(".subckt"))
+    ports = header.lower().split()[2:]
+    memory = {t[0].lower(): (t[1].lower(), t[2].lower(), t[3].lower())
+              for t in cell if t and t[0].lower() in MEMORY}
+    probes = {}
+    for integrator, name in INTEGRATORS.items():
+        body = subckt_lines(lines, name)
+        if body is None:
+            raise SystemExit(f"modulator: no .subckt {name} in {netlist}")
+        instances = {t[0].lower(): dict(zip(ports, [n.lower() for n in t[1:-1]]))
+                     for t in body if t and t[-1].lower() == "si_memcell"}
+        for resonator in ("xres1", "xres2"):
+            path = f"xcore.{resonator}.{integrator}"
+            if instances:
+                for inst in ("xa", "xb"):
+                    for device in MEMORY:
+                        probes[f"{path}.{inst}.{device}"] = [
+                            (f"@n.{path}.{inst}.{device}.nsg13_hv_nmos[ids]", 1)]
+                continue
+            schematic = (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
+            cells = {t[0].lower(): dict(zip(ports, [n.lower() for n in t[1:-1]]))
+                     for t in subckt_lines(schematic, name) if t and t[-1].lower() == "si_memcell"}
+            for inst, nets in cells.items():
+                for device, terminals in memory.items():
+                    # the extraction may name drain and source either way round
+                    drain, gate, source = (nets.get(n, f"{inst}_{n}") for n in terminals)
+                    want = (gate, {drain, source})
+                    found = [(f"@n.{path}.{t[0].lower()}.nsg13_hv_nmos[ids]",
+                              1 if t[1].lower() == drain else -1) for t in body
+                             if len(t) > 5 and t[0][0] in "xX"
+                             and (t[2].lower(), {t[1].lower(), t[3].lower()}) == want]
+                    if not found:
+                        raise SystemExit(f"modulator: no device of {path} on drain and gate {want}")
+                    probes[f"{path}.{inst}.{device}"] = found
+    return probes
+
 
 FIT_FIRST = SETTLE_CLOCKS
 FIT_LAST = SETTLE_CLOCKS + FIT_CLOCKS
@@ -50,7 +108,7 @@ def deck(env, stop):
     amplitude = FULL_SCALE_A * 10 ** (LEVEL_DBFS / 20) / 2
     stdcell = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     saves = " ".join(["v(bs_pin)", "i(vsupply)", "i(vsupplyd)", "v(clk_pin)"]
-                     + STATE_PROBES)
+                     + [p for group in state_probes(env["SIGNOFF_NETLIST"]).values() for p, _ in group])
     return f"""* bpsd_core tone at {LEVEL_DBFS} dBFS, {TONE_HZ / 1e6} MHz
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -164,8 +222,8 @@ def measure(folder, env, stop):
     instants = np.concatenate([clock_starts[FIT_FIRST:] + END_OF_PH1 * PERIOD,
                                clock_starts[FIT_FIRST:] + END_OF_PH2 * PERIOD])
     peaks = []
-    for probe in STATE_PROBES:
-        current = np.abs(held(time, trace(traces, f"i({probe})"), instants))
+    for group in state_probes(env["SIGNOFF_NETLIST"]).values():
+        current = np.abs(held(time, sum(sign * trace(traces, f"i({probe})") for probe, sign in group), instants))
         bias = current.mean()
         peaks.append(np.abs(current - bias).max() / bias)
     print(f"state_peak_pct = {100 * max(peaks):.2f}")

@@ -230,8 +230,78 @@ def phase_margin(path):
 #------------------------------------------------------------------------------
 # Sweep
 #------------------------------------------------------------------------------
+#------------------------------------------------------------------------------
+# Flat netlists (a drawn si_int2, extracted)
+#------------------------------------------------------------------------------
+# An extracted si_int2 has no si_memcell inside. Its net names survive, and a
+# memory cell's ports are nets of si_int2, so the loops are broken on those
+# nets, found from the instances of the schematic.
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
+
+
+def schematic_ports():
+    """{instance: {cell port: si_int2 net}} of the memory cells of the schematic."""
+    def block(path, name):
+        lines = [line.split("$")[0].strip() for line in open(os.path.join(SCHEMATIC, path))]
+        start, end = subckt_block(lines, name)
+        return lines[start:end + 1]
+    ports = block("si_memcell.spice", CELL)[0].split()[2:]
+    found = {}
+    for line in block(f"{TOP}.spice", TOP)[1:-1]:
+        tokens = line.split()
+        if tokens and tokens[-1] == CELL:
+            found[tokens[0].lower()] = dict(zip(ports, tokens[1:-1]))
+    return found
+
+
+def flat_edit(lines, moves, extra):
+    """Move the gates named in moves ({net: new net}) inside TOP and add lines."""
+    start, end = subckt_block(lines, TOP)
+    block, moved = [], 0
+    for line in lines[start:end]:
+        tokens = line.split()
+        # an extraction may name drain and source either way round: a diode
+        # has its gate on either
+        if is_mos(tokens) and tokens[2] in moves and tokens[2] not in (tokens[1], tokens[3]):
+            tokens[2] = moves[tokens[2]]
+            line = " ".join(tokens)
+            moved += 1
+        block.append(line)
+    if moved == 0:
+        raise StabilityError(f"no gate on {sorted(moves)} in the extracted {TOP}")
+    return lines[:start] + block + extra + lines[end:]
+
+
+def flat_loops(lines):
+    cells = schematic_ports()
+    hold = [f"Rhold{inst}{side} {nets['g' + side]} {nets['io' + side]} 1g"
+            for inst, nets in cells.items() for side in "pn"]
+    names = {"ph2e": "A", "ph1e": "B"}
+    for net in BOOSTER_NETS:
+        for inst, nets in cells.items():
+            loop = nets[net]
+            probe = [f"Vtian {loop}_tian {loop} dc 0 ac {{tv}}",
+                     f"Itian 0 {loop}_tian dc 0 ac {{ti}}"]
+            yield (f"{net}_{names[nets['sw']]}", "booster",
+                   flat_edit(lines, {loop: f"{loop}_tian"}, hold + probe),
+                   f"xdut.{loop}_tian", "v.xdut.vtian")
+    sensed = {cells[i][port] for i in cells for port in SENSE_PORTS}
+    if len(sensed) != 2:
+        raise StabilityError(f"memory cells of {TOP} sense {sorted(sensed)}, not one pair")
+    nets = [next(iter(cells.values()))[port] for port in SENSE_PORTS]
+    probe = []
+    for side, net in zip("pn", nets):
+        probe += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv}}",
+                  f"Itian{side} 0 {net}_tian dc 0 ac {{ti}}"]
+    yield ("cmfb", "cmfb", flat_edit(lines, {n: f"{n}_tian" for n in nets}, hold + probe),
+           f"xdut.{nets[0]}_tian", "v.xdut.vtianp")
+
+
 def loops(lines):
     """Every loop to probe: its name, kind, edited netlist, probe node and source."""
+    if not any(re.match(rf"\.subckt\s+{CELL}\b", line, re.I) for line in lines):
+        yield from flat_loops(lines)
+        return
     for net in BOOSTER_NETS:
         for cell, instance in memory_instances(lines).items():
             yield (f"{net}_{cell}", "booster", probed_netlist(lines, net, instance),

@@ -56,4 +56,27 @@ XCW6  o1n  vss  cparasitic c=10f
 XCW7  dump vss  cparasitic c=10f
 XCW8  ib   vss  cparasitic c=10f
 XCWB  vbpc vss  cparasitic c=10f
+*
+* Wire loads of the two memory cells, moved here from si_memcell.spice when
+* si_int2 was drawn. Port nets of a cell take the load on the net it is
+* wired to; its inner nets are reached by their hierarchical names (xa.ap is
+* node ap inside XA), which ngspice joins to the cell's own node.
+XCMA1 xp       vss  cparasitic c=15f   $ iop of XA
+XCMA2 xn       vss  cparasitic c=15f   $ ion of XA
+XCMA3 gap      vss  cparasitic c=10f   $ gp of XA
+XCMA4 gan      vss  cparasitic c=10f   $ gn of XA
+XCMA5 xa.ap    vss  cparasitic c=5f   $ ap of XA
+XCMA6 xa.an    vss  cparasitic c=5f   $ an of XA
+XCMA7 cgap     vss  cparasitic c=10f   $ cgp of XA
+XCMA8 cgan     vss  cparasitic c=10f   $ cgn of XA
+XCMA9 xa.cmfb  vss  cparasitic c=10f   $ cmfb of XA
+XCMB1 xp       vss  cparasitic c=15f   $ iop of XB
+XCMB2 xn       vss  cparasitic c=15f   $ ion of XB
+XCMB3 gbp      vss  cparasitic c=10f   $ gp of XB
+XCMB4 gbn      vss  cparasitic c=10f   $ gn of XB
+XCMB5 xb.ap    vss  cparasitic c=5f   $ ap of XB
+XCMB6 xb.an    vss  cparasitic c=5f   $ an of XB
+XCMB7 cgbp     vss  cparasitic c=10f   $ cgp of XB
+XCMB8 cgbn     vss  cparasitic c=10f   $ cgn of XB
+XCMB9 xb.cmfb  vss  cparasitic c=10f   $ cmfb of XB
 .ends si_int1

@@ -60,18 +60,6 @@ XTJN  j1n  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u    $ J, trimmed for CLM
 XTKP  o1p  vbpc j1p  vdd  sg13_hv_pmos w=30u  l=0.5u  $ as the cell cascode
 XTKN  o1n  vbpc j1n  vdd  sg13_hv_pmos w=30u  l=0.5u  $ as the cell cascode
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-XCW1  xp   vss  cparasitic c=20f
-XCW2  xn   vss  cparasitic c=20f
-XCW3  inp  vss  cparasitic c=10f
-XCW4  inn  vss  cparasitic c=10f
-XCW5  o1p  vss  cparasitic c=10f
-XCW6  o1n  vss  cparasitic c=10f
-XCW7  dump vss  cparasitic c=10f
-XCW8  ib   vss  cparasitic c=10f
-XCWB  vbpc vss  cparasitic c=10f
-XCW9  fbp  vss  cparasitic c=10f
-XCW10 fbn  vss  cparasitic c=10f
+* No wire-load estimates: the cell is drawn (layout/si_int2.py), and every
+* deck simulates its extracted netlist (signoff/modulator.toml).
 .ends si_int2

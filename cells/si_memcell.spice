@@ -55,16 +55,7 @@ XDMN  gn   swb  gn   vss  sg13_hv_nmos w=0.5u l=0.6u  $ half-size dummy
 XRSP  iop  rst  gp   vss  sg13_hv_nmos w=1u   l=0.6u  $ as memory switch
 XRSN  ion  rst  gn   vss  sg13_hv_nmos w=1u   l=0.6u  $ as memory switch
 
-*------------------------------------------------------------------------------
-* Wire loads
-*------------------------------------------------------------------------------
-XCW1  iop  vss  cparasitic c=15f
-XCW2  ion  vss  cparasitic c=15f
-XCW3  gp   vss  cparasitic c=10f
-XCW4  gn   vss  cparasitic c=10f
-XCW5  ap   vss  cparasitic c=5f
-XCW6  an   vss  cparasitic c=5f
-XCW7  cgp  vss  cparasitic c=10f
-XCW8  cgn  vss  cparasitic c=10f
-XCW9  cmfb vss  cparasitic c=10f
+* No wire loads here: the cell is drawn inside si_int2, whose extracted
+* netlist carries its wiring. si_int1, still a schematic, holds the estimates
+* of its two memory cells at its own level.
 .ends si_memcell
