@@ -116,29 +116,32 @@ CC_LEFT = ["xfp1", "a.xmmp", "xtp", "b.xmmp", "xfp2",
 CC_WMAX = 14.0                     # finger width limit in the group
 CC_DUMMIES = 1                     # dummy units at each end (gate, drain, source on vss)
 
+# The CMFB devices of a cell join both halves, so they sit next to the axis
+# (cell A left, cell B right), which keeps their single-ended nets short.
 NMOS_ROW = {
     "rail": "vss",
     "centre": "cc",
-    "pairs": [("xfcp", "xfcn"), ("xtcp", "xtcn"),
+    "pairs": [("a.xmx1", "b.xmx1"), ("a.xmx2", "b.xmx2"),
+              ("xfcp", "xfcn"), ("xtcp", "xtcn"),
               ("a.xmcp", "a.xmcn"), ("a.xmbp", "a.xmbn"), ("a.xswp", "a.xswn"),
               ("a.xdmp", "a.xdmn"), ("a.xrsp", "a.xrsn"),
               ("b.xmcp", "b.xmcn"), ("b.xmbp", "b.xmbn"), ("b.xswp", "b.xswn"),
               ("b.xdmp", "b.xdmn"), ("b.xrsp", "b.xrsn"),
               ("xsip", "xsin"), ("xsdp", "xsdn")],
-    "ends_left": ["a.xmx1", "a.xmx2", "xnr", "xnc"],
-    "ends_right": ["b.xmx1", "b.xmx2", "xnd"],
+    "ends_left": ["xnr", "xnc"],
+    "ends_right": ["xnd"],
 }
 PMOS_ROW = {
     "rail": "vdd",
-    "centre": ["xpc1", "xpc2", "xpb", "xpr", "xpd"],
-    "pairs": [("a.xmlp", "a.xmln"), ("b.xmlp", "b.xmln"), ("xfkp", "xfkn"), ("xtkp", "xtkn"),
+    "centre": ["a.xmz", "xpc1", "xpc2", "xpb", "xpr", "xpd", "b.xmz"],
+    "pairs": [("a.xms1", "a.xms2"), ("b.xms1", "b.xms2"), ("a.xms3", "a.xms4"),
+              ("b.xms3", "b.xms4"), ("a.xmtp", "a.xmtn"), ("b.xmtp", "b.xmtn"),
+              ("a.xmjp", "a.xmjn"), ("b.xmjp", "b.xmjn"),
+              ("a.xmlp", "a.xmln"), ("b.xmlp", "b.xmln"), ("xfkp", "xfkn"), ("xtkp", "xtkn"),
               ("xfjp1", "xfjn1"), ("xfjp2", "xfjn2"), ("xtjp", "xtjn"),
-              ("a.xmkp", "a.xmkn"), ("a.xmjp", "a.xmjn"), ("a.xms1", "a.xms2"),
-              ("a.xms3", "a.xms4"), ("a.xmtp", "a.xmtn"),
-              ("b.xmkp", "b.xmkn"), ("b.xmjp", "b.xmjn"), ("b.xms1", "b.xms2"),
-              ("b.xms3", "b.xms4"), ("b.xmtp", "b.xmtn")],
-    "ends_left": ["a.xmz"],
-    "ends_right": ["b.xmz"],
+              ("a.xmkp", "a.xmkn"), ("b.xmkp", "b.xmkn")],
+    "ends_left": [],
+    "ends_right": [],
 }
 # A net that a differential pair mirrors: the track of its partner is shared.
 PARTNER_SUFFIX = ("p", "n")
