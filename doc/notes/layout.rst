@@ -1,0 +1,181 @@
+Drawn core of si_int2
+=====================
+
+1. Scope
+--------
+
+``si_int2`` (integrator I2 of each resonator, ``cells/si_int2.spice`` with two
+``cells/si_memcell.spice`` instances, 86 transistors) is drawn by the script
+``layout/si_int2.py`` from the kit's PCells of library SG13_dev (``nmosHV``,
+``pmosHV``, ``ptap1``, ``ntap1``, ``via_stack``). ``make layout`` writes
+``build/gds/si_int2.gds``; ``make test`` builds it before sign-off, and
+``make layout-plot`` draws ``doc/plots/si_int2_layout.png`` from it.
+
+The script reads devices, sizes and nets from the schematic and flattens it.
+Its tables (section 2 of the script) hold only where each device goes: the
+two rows, the mirrored pairs from the axis outwards, the unpaired devices,
+the common-centroid group and the nets that get shielded tracks. A change of
+sizes needs no edit; a change of the memory cell's topology edits the tables.
+The script stops if a device of the schematic has no place in them.
+
+.. image:: ../plots/si_int2_layout.png
+
+2. Floorplan
+------------
+
+From bottom to top:
+
+=====================  ======================================================
+ptap row, vss rail     ptap1 and a 1.2 um Metal1 rail over the whole width
+nmos row               channel side (gates) at the top edge; strips on vss run
+                       down to the rail in Metal1
+channel                one horizontal Metal3 track per net; nmos stubs rise on
+                       Metal4, pmos stubs fall on Metal2, and a via joins a
+                       stub to its own track only
+pmos row               channel side at the bottom edge; strips on vdd run up
+ntap row, vdd rail     ntap1 1 um high (NBL.a), NWell over the pmos row
+=====================  ======================================================
+
+Every transistor finger is a PCell instance (98 instances for 86 devices;
+fingers at most 7 um wide, 13.5 um in the memory group). A poly strap on the
+channel side joins a device's fingers and ends in a poly-to-metal via_stack
+beside the device, on the side of an outer strip that sits on the rail, so
+that the gate stub runs beside no other stub. Every track and stub is a
+straight rectangle placed from the device positions; there is no router.
+
+Channel order, from the nmos row up:
+
+1. the held memory gates ``gap``, ``gan``, ``gbp``, ``gbn`` and the cascode
+   gates ``cgap``, ``cgan``, ``cgbp``, ``cgbn``, one line each, with a vss
+   shield line between every two and at both ends;
+2. the other analog nets, packed left-edge first; a net and its mirrored
+   partner share a line where their spans stand apart;
+3. a vss barrier line;
+4. the clocks ``ph1*``, ``ph2*`` and ``rst``.
+
+The shields and the barrier join the vss rail through one Metal4 connector at
+the left edge. Ports are labelled on Metal3 (pin 30/2, text 30/2 and 30/25) at
+the left end of their tracks, vdd and vss on the Metal1 rails. ``ph1`` and
+``ph1b`` reach no device in si_int2; they have short labelled tracks.
+
+3. Matching
+-----------
+
+* Memory group: the memory devices of cells A and B and the nmos copies of
+  the x2 and x1 taps (10 devices of 27/5 um, all on the held gates) are cut
+  into 20 units of 13.5/5 um at the centre of the nmos row. The left half is
+  ``xfp1 a.xmmp xtp b.xmmp xfp2 xfn2 b.xmmn xtn a.xmmn xfn1`` from the outside
+  in, and the right half is its mirror image, so every device has one unit at
+  +x and one at -x: common centroid and interdigitated. One dummy unit (gate,
+  drain and source on vss) stands at each end.
+* Every differential pair is mirrored about the same axis, x = 0: p-side
+  devices left, n-side devices right, drawn as mirror images.
+* The CMFB devices of a cell join both halves; they stand next to the axis
+  (cell A left, cell B right), which keeps their single-ended nets short.
+* Bias devices without a partner stand at the row ends (nmos) or at the
+  centre (pmos).
+
+4. Area
+-------
+
+351.9 um x 59.7 um = 21,010 um2 (``si_int2.area_um2``; row ``area`` of
+``signoff/si_int2.toml`` holds it under 24,000 um2, room for the memory
+cell's coming change). The rows are long because the memory group alone is
+20 units of 5 um gates plus their vias.
+
+5. Sign-off
+-----------
+
+``signoff run signoff/si_int2.toml`` (kind analog, corners tt, ss_cold and
+ff_cold at the locked values): SIGNOFF PASS.
+
+* DRC: zero errors in the kit's KLayout deck (density and antenna rules are
+  not run for this block).
+* LVS: Magic extraction and netgen match the schematic (86 devices after
+  parallel fingers are merged; the two dummies are dropped as shorted).
+* Extraction: 1,850 fF of wiring capacitance in all, 118 fF on ``gap``
+  (108 fF of it to vss).
+* Testbench ``rest`` (si_int2 alone, both cells in reset, taps into fixed
+  voltages): supply current 1,148 uA at tt, 1,139 uA at ss_cold and 1,153 uA
+  at ff_cold; x1 tap current 1.37, 2.47 and 1.06 uA; x2 tap current 2.77,
+  4.95 and 2.11 uA.
+* Fault ``tests/faults/si_int2_pair_tracks_joined.patch``: the packer lets a
+  net share a line with its mirrored partner even where their spans overlap;
+  the p and n memory gates merge and LVS fails (52 nets against 56).
+
+In ``signoff/modulator.toml`` si_int2 has its layout key, so every deck
+simulates the extracted netlist. The schematics compared by LVS carry no wire
+loads: the memory cell's estimates moved into ``si_int1.spice`` (still a
+schematic), on the same nets (inner nets by their hierarchical names, such as
+``xa.ap``), and those of ``si_int2.spice`` are gone.
+
+6. Integrator testbench on the drawn cell
+-----------------------------------------
+
+``signoff sim signoff/modulator.toml integrator --corner tt --samples 0``:
+
+==========================  ============  ============  ============  ===========
+run                          eps_gq j100   eps_s j100    eps_gq j125   eps_mem
+==========================  ============  ============  ============  ===========
+schematic (before)           -0.033 %      -0.017 %      -0.032 %      -0.050 %
+first drawing                -2.33 %       +0.61 %       -3.03 %       -2.85 %
+gate tracks shielded         -1.13 %       +0.68 %       -1.22 %       -0.97 %
+cascode gates shielded,      -1.11 %       -0.001 %      -1.09 %       -1.11 %
+clocks apart
+CMFB at the axis (as         -1.12 %       -0.011 %      -1.10 %       -1.13 %
+committed)
+==========================  ============  ============  ============  ===========
+
+The locked row eps_mem (+-0.4 %) is not met on the drawn cell; see section 7.
+
+7. Design failures met
+----------------------
+
+Rail short of the last device
+   The first LVS found one nmos too many and the dump net split: the vss rail
+   was sized from the stubs, and the rightmost device (xnd, whose outer
+   strips are on vss and so have no stub) stood past its end. The outline is
+   now taken from every strip and gate via.
+
+Minimum metal area
+   The first DRC found 98 Metal1, 183 Metal2 and 183 Metal3 areas under the
+   minimum (0.09 and 0.144 um2): a one-cut via_stack leaves 0.29 x 0.2 um
+   landing pads on its inner layers. Every inner pad is now 0.3 x 0.6 um.
+
+Clock coupling into the held gates
+   On the first drawing eps_mem fell from -0.05 % to -2.85 %. The extraction
+   showed 22.6 fF from ``gap`` to ``ph2eb`` against 2.6 fF on ``gan``, and
+   other unequal neighbours: left-edge packing put the p and n gate tracks,
+   which overlap in the common-centroid group, beside different nets. With
+   the gates on shielded lines the coupling left is under 3 fF a net, and
+   eps_mem read -0.97 %. Moving every coupling of the four gate nets to vss
+   in the extracted netlist (a test, not a design) gave eps_gq -0.39 %.
+
+Settling error from the cascode gates
+   eps_s rose from -0.02 % to +0.68 % at J = 100 uA. The cascode gate
+   ``cgap`` had 48 fF of wiring (10 fF estimated), 4 fF of it to ``ph2eb``;
+   with the cascode gates shielded and the clocks on lines of their own,
+   eps_s is back to -0.01 %.
+
+Pole error left on the drawn cell (open)
+   eps_gq stays at -1.1 %. Two test netlists, made from the extraction by
+   hand and simulated through the project's ``extracted`` key (not kept),
+   split it. With every coupling of the four gate nets moved to vss, eps_gq
+   read -0.39 % (J = 100 uA) and -0.53 % (125 uA), eps_mem -0.28 %. With
+   only their coupling to the input nodes ``xp`` and ``xn`` (0.8 to 1.6 fF)
+   moved, eps_gq read -1.46 %: that coupling helps, and the rest of the gate
+   coupling, mostly to their own drains and the taps' drains (``f1p``
+   2.9 fF, ``xa_ap`` 1.6 fF, ``t1p`` 1.4 fF, along the contact strips beside
+   the 13.5 um fingers), costs about 1 %. Moving the strip vias 0.7 um
+   further from the gate strap changed these couplings by under 0.1 fF.
+
+   The comparison with the schematic is not like for like: the kit's MOS
+   model adds an outer fringe (``cfrw``, 0.12 fF a um of width) and 10 nm
+   more gate overlap when ``pre_layout = 1`` (schematic), and Magic's
+   extraction sets ``pre_layout = 0`` and extracts the fringe instead. So
+   the schematic's -0.05 % already held estimated gate-to-drain
+   capacitance. Which device's coupling the error follows, and whether the
+   half-size dummy switches still cancel their switch's charge with the
+   extracted fringe, is not yet found. The item stays open in the pending
+   row ``modulator:spec:eps_mem``; the device sizes and topology are the
+   schematic's and were not changed.

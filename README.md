@@ -28,6 +28,7 @@ decision, DAC1 two clocks after it, which gives NTF = (1 + z^-2)^2 and STF = z^-
 |---|---|---|
 | `si_memcell` | `cells/si_memcell.spice` | Fully differential second-generation memory cell, regulated cascodes, CMFB |
 | `si_int1`, `si_int2` | `cells/si_int1.spice`, `cells/si_int2.spice` | Backward-Euler integrators I1 and I2 from two memory cells with output taps |
+| `si_int2` layout | `layout/si_int2.py` | I2 drawn from the kit's PCells (`make layout`, `build/gds/si_int2.gds`), signed off by `signoff/si_int2.toml`; every deck simulates its extracted netlist (`doc/notes/layout.rst`) |
 | `resonator` | `cells/resonator.spice` | I1 and I2 in a loop with gain 1 x 2, tap steering |
 | `si_input` | `cells/si_input.spice` | Regulated input mirror, ratio 1/2 |
 | `comparator` | `cells/comparator.spice` | Regenerative latch current comparator, RS latch, `bs` at `vddd` |
@@ -59,6 +60,11 @@ in `signoff/pending`.
 | Model and transistors, tone power | +-1 dB | not built | | model and schematic |
 | Peak SQNR with every error at zero | none | 89.9 dB | | model, zero-error record |
 
+Since `si_int2` is drawn, every transistor deck simulates its extracted netlist. On it the
+integrator testbench reads eps_mem -1.13 % at tt (-0.050 % on the schematic), outside the
++-0.4 % row; the cause and the attempts are in `doc/notes/layout.rst`. The other transistor
+figures of the table are from the schematic run and are not yet repeated on the drawn cell.
+
 At ff_cold the whole-modulator transient stops with "timestep too small" at 1.1 us, so that
 corner has no tone figure yet. The stops and the solver settings tried are described in the
 Whole-modulator testbench notes (Stops at clock edges). The whole-modulator run at tt needs
@@ -81,7 +87,8 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | Command | What it does |
 |---|---|
 | `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` with the band, notch and tone marked. It takes about 35 minutes of one core, and it draws the plot although `signoff sim` reports the unbuilt `model_agreement` row |
-| `make test` | Unit tests of the measurement package and the model, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Unit tests of the measurement package and the model, the drawn layouts (`make layout`), then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws `build/gds/si_int2.gds` with KLayout from `layout/si_int2.py`; `make layout-plot` redraws `doc/plots/si_int2_layout.png` from it |
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
 
@@ -95,6 +102,7 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `benches/` | ngspice decks and command testbenches with their post scripts |
 | `bpsd/` | Python measurement package (raw files, spectrum, sine fit, SI errors, model runner) |
 | `model/` | Real-number SystemVerilog model of the loop, run in Verilator |
+| `layout/` | KLayout scripts of the drawn blocks and of their pictures |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Design review, design notes, model figures and plots |
