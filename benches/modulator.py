@@ -50,7 +50,7 @@ def subckt_lines(lines, name):
 
 
 def state_probes(netlist):
-    """{label: [(probe, sign)]}: drain currents that add up to one memory device.
+    """{label: [probes]}: drain currents that add up to one memory device.
 
     A schematic integrator holds its memory cells, whose devices are probed by
     name. A drawn one is flat and renumbered (and a device may be split into
@@ -78,18 +78,18 @@ def state_probes(netlist):
                 for inst in ("xa", "xb"):
                     for device in MEMORY:
                         probes[f"{path}.{inst}.{device}"] = [
-                            (f"@n.{path}.{inst}.{device}.nsg13_hv_nmos[ids]", 1)]
+                            f"@n.{path}.{inst}.{device}.nsg13_hv_nmos[ids]"]
                 continue
             schematic = (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
             cells = {t[0].lower(): dict(zip(ports, [n.lower() for n in t[1:-1]]))
                      for t in subckt_lines(schematic, name) if t and t[-1].lower() == "si_memcell"}
             for inst, nets in cells.items():
                 for device, terminals in memory.items():
-                    # the extraction may name drain and source either way round
+                    # the extraction may name drain and source either way round;
+                    # the kit's PSP gives ids in the channel's own direction
                     drain, gate, source = (nets.get(n, f"{inst}_{n}") for n in terminals)
                     want = (gate, {drain, source})
-                    found = [(f"@n.{path}.{t[0].lower()}.nsg13_hv_nmos[ids]",
-                              1 if t[1].lower() == drain else -1) for t in body
+                    found = [f"@n.{path}.{t[0].lower()}.nsg13_hv_nmos[ids]" for t in body
                              if len(t) > 5 and t[0][0] in "xX"
                              and (t[2].lower(), {t[1].lower(), t[3].lower()}) == want]
                     if not found:
@@ -108,7 +108,7 @@ def deck(env, stop):
     amplitude = FULL_SCALE_A * 10 ** (LEVEL_DBFS / 20) / 2
     stdcell = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     saves = " ".join(["v(bs_pin)", "i(vsupply)", "i(vsupplyd)", "v(clk_pin)"]
-                     + [p for group in state_probes(env["SIGNOFF_NETLIST"]).values() for p, _ in group])
+                     + [p for group in state_probes(env["SIGNOFF_NETLIST"]).values() for p in group])
     return f"""* bpsd_core tone at {LEVEL_DBFS} dBFS, {TONE_HZ / 1e6} MHz
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -223,7 +223,7 @@ def measure(folder, env, stop):
                                clock_starts[FIT_FIRST:] + END_OF_PH2 * PERIOD])
     peaks = []
     for group in state_probes(env["SIGNOFF_NETLIST"]).values():
-        current = np.abs(held(time, sum(sign * trace(traces, f"i({probe})") for probe, sign in group), instants))
+        current = np.abs(held(time, sum(trace(traces, f"i({probe})") for probe in group), instants))
         bias = current.mean()
         peaks.append(np.abs(current - bias).max() / bias)
     print(f"state_peak_pct = {100 * max(peaks):.2f}")
