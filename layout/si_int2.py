@@ -106,7 +106,12 @@ def flatten(subckts, top):
 # Each row: ends_left and ends_right hold devices with no mirror partner,
 # pairs run from the centre outwards as (p-side, n-side), centre is either a
 # list of unpaired devices or the common-centroid group.
-WMAX = {"nmos": 7.0, "pmos": 7.0}     # finger width limit of ordinary devices
+WMAX = {"nmos": 7.0, "pmos": 7.0}     # finger width limit of cascodes and switches
+# A device with its source on a rail sets a current by its gate voltage, and
+# the kit's model gives a narrow finger a little more or less current a um
+# (about 1 % between 20.8 um and 6.9 um). The schematic draws every device as
+# one finger, and its mirror ratios were trimmed so, so such a device keeps
+# the schematic's one finger. Only the memory group is cut, into equal units.
 
 # Common-centroid group: the left half, outside to centre; the right half is
 # its mirror, so every device has one unit at +x and one at -x. A device named
@@ -164,6 +169,7 @@ POLY0 = 0.34         # first poly edge from the Activ edge
 STRAP = (0.12, 0.62)  # gate strap (poly) beyond the Activ edge, channel side
 GVIA_U = 0.37        # gate via centre beyond the Activ edge
 GVIA_DX = 0.45       # gate via centre beyond the last strip's Activ edge
+GVIA_FAR = 2.00      # the same beside a strip on a shielded net
 SVIA_V = 0.30        # strip via centre inside the Activ edge
 SIDE = 0.75          # room for the gate via beside a device
 GAP = 1.0            # Activ-free gap between devices
@@ -171,6 +177,8 @@ STUB = 0.30          # stub and track width
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
 TRACK_PITCH = 0.70
 TRACK_CLEAR = 1.20   # first track centre from the row edge
+LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
+INNER_TAP_U = 1.2    # a second ntap row on the channel side of a tall pmos row
 TRACK_SPACE = 0.60   # end-to-end distance of two tracks on one line
 RAIL_GAP = 1.0       # tallest device to the tap's Activ
 TAP_H = {"nmos": 0.6, "pmos": 1.0}   # ntap1 at 1 um for NBL.a
@@ -199,17 +207,27 @@ class Unit:
         self.wact = 2 * STRIP0 + ng * self.pitch
         self.wf = w / ng
 
+    def gate_place(self, rail):
+        """Side and distance of the gate via. It goes beside an outer strip on
+        the rail, which has no stub, so the gate stub runs beside no signal;
+        else beside one that is not a shielded net (a held gate keeps its
+        switch's clock away); else beside the last strip, further out when
+        that strip is a shielded net. A mirrored unit is drawn the other way
+        round. Returns (left, distance from the Activ edge)."""
+        first, last = self.strip_nets()[0], self.strip_nets()[-1]
+        if first == rail and last != rail:
+            left = True
+        elif first not in SHIELDED and last in SHIELDED:
+            left = True
+        else:
+            left = False
+        near = first if left else last
+        dx = GVIA_FAR if near in SHIELDED else GVIA_DX
+        return left != self.mirror, dx
+
     @property
     def width(self):
-        return self.wact + SIDE
-
-    def gate_left(self, rail):
-        """The gate via goes beside an outer strip on the rail, which has no
-        stub, so the gate stub runs beside no signal; else beside the last
-        strip. A mirrored unit is drawn the other way round."""
-        first, last = self.strip_nets()[0], self.strip_nets()[-1]
-        left = first == rail and last != rail
-        return left != self.mirror
+        return self.wact + self.gate_place(rail_net(self.kind))[1] + SIDE - GVIA_DX
 
     def strip_nets(self):
         return [self.s if i % 2 == 0 else self.d for i in range(self.ng + 1)]
@@ -226,8 +244,8 @@ def fingers(w, wmax):
 def units_of(devices, name, wmax, mirror=False, parts=1):
     kind, d, g, s, b, w, l = devices[name]
     wu = w / parts
-    return [Unit(name, kind, d, g, s, wu, l, fingers(wu, wmax), mirror)
-            for _ in range(parts)]
+    ng = 1 if parts == 1 and rail_net(kind) in (s, d) else fingers(wu, wmax)
+    return [Unit(name, kind, d, g, s, wu, l, ng, mirror) for _ in range(parts)]
 
 
 def row_units(devices, row):
@@ -263,13 +281,19 @@ def row_units(devices, row):
 # 5. Drawing
 #------------------------------------------------------------------------------
 class Drawer:
-    def __init__(self):
-        self.ly = pya.Layout()
-        self.ly.technology_name = "sg13g2"
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(CELL)
-        self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
-        self.pcells = {}
+    def __init__(self, share=None):
+        """A new layout with its top cell, or (share) a scratch cell in
+        another drawer's layout, to learn where a row's stubs fall."""
+        if share:
+            self.ly, self.li, self.pcells = share.ly, share.li, share.pcells
+            self.top = self.ly.create_cell("scratch")
+        else:
+            self.ly = pya.Layout()
+            self.ly.technology_name = "sg13g2"
+            self.ly.dbu = 0.001
+            self.top = self.ly.create_cell(CELL)
+            self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+            self.pcells = {}
         self.stubs = {}        # net -> list of (x, kind, from_y)
         self.xext = []         # x of every strip and gate via, for the outline
 
@@ -304,9 +328,10 @@ class Drawer:
         """side = +1: channel above (nmos); -1: channel below (pmos)."""
         x = x_start
         for u in units:
-            gleft = u.gate_left(rail_net(u.kind))
+            gleft, gdx = u.gate_place(rail_net(u.kind))
+            room = gdx + SIDE - GVIA_DX            # beside the Activ, for the gate via
             if gleft:
-                x += SIDE
+                x += room
             x0 = x                                   # Activ left edge
             name = "nmosHV" if u.kind == "nmos" else "pmosHV"
             cell = self.pcell(name, {"w": "%gu" % u.w, "l": "%gu" % u.l, "ng": u.ng})
@@ -335,17 +360,17 @@ class Drawer:
                     self.stubs.setdefault(net, []).append((xs, u.kind, yv))
             # gate strap and gate via
             if gleft:
-                xg = x0 - GVIA_DX
+                xg = x0 - gdx
                 xp1, xp2 = xg - 0.15, x0 + u.wact - POLY0
             else:
-                xg = x0 + u.wact + GVIA_DX
+                xg = x0 + u.wact + gdx
                 xp1, xp2 = x0 + POLY0, xg + 0.15
             self.box("GatPoly", xp1, y_edge + side * STRAP[0], xp2, y_edge + side * STRAP[1])
             yg = y_edge + side * GVIA_U
             self.xext.append(xg)
             self.via("GatPoly", stub_layer, xg, yg)
             self.stubs.setdefault(u.g, []).append((xg, u.kind, yg))
-            x = x0 + u.wact + (0 if gleft else SIDE) + GAP
+            x = x0 + u.wact + (0 if gleft else room) + GAP
         return x
 
 
@@ -431,21 +456,18 @@ def build():
         xc = -width_of(centre) / 2.0
         return xc - GAP - width_of(left), xc, xc + width_of(centre) + GAP
 
-    # pass 1: nmos row and the channel's stub lists, with the rows at y = 0 for now
+    # nmos row, with its channel edge at y = 0
     y_n = 0.0
     rail_n = y_n - wmax_row["nmos"] - RAIL_GAP - TAP_H["nmos"] / 2
-    # we need the channel height before the pmos row: collect nmos stubs first
     xl, xc, xr = row_x("nmos")
     dr.row(rows["nmos"][0], xl, y_n, +1, rail_n)
     dr.row(rows["nmos"][1], xc, y_n, +1, rail_n)
     dr.row(rows["nmos"][2], xr, y_n, +1, rail_n)
     nmos_stubs = {k: list(v) for k, v in dr.stubs.items()}
 
-    # pmos row: placed later at y_p; draw it into a scratch drawer to learn stub x
-    scratch = Drawer()
-    scratch.ly = dr.ly
-    scratch.top = dr.ly.create_cell("scratch")
-    scratch.li, scratch.pcells = dr.li, dr.pcells
+    # the pmos row's place hangs on the channel's height, which hangs on its
+    # stubs: draw it once in a scratch cell to learn where they fall
+    scratch = Drawer(share=dr)
     pxl, pxc, pxr = row_x("pmos")
     for part, x0 in zip(rows["pmos"], (pxl, pxc, pxr)):
         scratch.row(part, x0, 0.0, -1, 0.0)
@@ -490,7 +512,10 @@ def build():
     others = set(spans) - set(guarded) - clocks - {barrier}
     assign, nlines = pack_tracks(spans, [guarded, others, [barrier], clocks])
     track_y = {n: y_n + TRACK_CLEAR + i * TRACK_PITCH for n, i in assign.items()}
-    y_p = y_n + 2 * TRACK_CLEAR + (nlines - 1) * TRACK_PITCH
+    # a pmos row too tall for the ntap row above it gets a second one below
+    inner_tap = wmax_row["pmos"] + RAIL_GAP > LU_MAX
+    clear_p = TRACK_CLEAR + (INNER_TAP_U + TAP_H["pmos"] + 0.6 if inner_tap else 0.0)
+    y_p = y_n + TRACK_CLEAR + (nlines - 1) * TRACK_PITCH + clear_p
     rail_p = y_p + wmax_row["pmos"] + RAIL_GAP + TAP_H["pmos"] / 2
 
     # pmos row for real
@@ -534,8 +559,17 @@ def build():
     dr.box("Metal1", xmin, rail_n - RAIL_H / 2, xmax, rail_n + RAIL_H / 2)
     dr.box("Metal1", xmin, rail_p - RAIL_H / 2, xmax, rail_p + RAIL_H / 2)
     ptop = y_p + wmax_row["pmos"]
-    dr.box("NWell", xmin - 0.5, y_p - 1.5, xmax + 0.5, rail_p + TAP_H["pmos"] / 2 + 1.0)
-    dr.box("pSD", xmin + 0.5, y_p - 1.0, xmax - 0.5, ptop + 0.5)
+    if inner_tap:
+        y_tap = y_p - INNER_TAP_U - TAP_H["pmos"]
+        tap = dr.pcell("ntap1", {"w": "%gu" % round(L - 1.0, 3), "l": "%gu" % TAP_H["pmos"]})
+        dr.place(tap, pya.DTrans(xmin + 0.5, y_tap))
+        for x1, x2 in ((xmin + 0.1, xmin + 0.7), (xmax - 0.7, xmax - 0.1)):
+            dr.box("Metal1", x1, y_tap + TAP_H["pmos"] / 2, x2, rail_p)   # tie to the vdd rail
+        well_bottom, psd_bottom = y_tap - 0.8, y_p - 0.6    # NW.e1: 0.62
+    else:
+        well_bottom, psd_bottom = y_p - 1.5, y_p - 1.0
+    dr.box("NWell", xmin - 0.5, well_bottom, xmax + 0.5, rail_p + TAP_H["pmos"] / 2 + 1.0)
+    dr.box("pSD", xmin + 0.5, psd_bottom, xmax - 0.5, ptop + 0.5)
     dr.box("ThickGateOx", xmin - 0.5, rail_n - TAP_H["nmos"] / 2 - 1.0,
            xmax + 0.5, rail_p + TAP_H["pmos"] / 2 + 1.0)
 
