@@ -284,11 +284,89 @@ def phase_margin(path):
 
 
 #------------------------------------------------------------------------------
+# Flat netlists (a drawn si_int2, extracted)
+#------------------------------------------------------------------------------
+# An extracted integrator has no si_memcell inside. Its net names survive, and a
+# memory cell's ports are nets of the integrator, so the loops are broken on
+# those nets, found from the instances of the schematic.
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells")
+
+
+def is_flat(lines, top):
+    start, end = subckt_block(lines, top)
+    return not any(line.split() and line.split()[-1] == CELL for line in lines[start + 1:end])
+
+
+def schematic_ports(top):
+    """{instance: {cell port: integrator net}} of the memory cells of the schematic."""
+    def block(path, name):
+        with open(os.path.join(SCHEMATIC, path)) as source:
+            lines = [line.split("$")[0].strip() for line in source]
+        start, end = subckt_block(lines, name)
+        return lines[start:end + 1]
+    ports = block(f"{CELL}.spice", CELL)[0].split()[2:]
+    found = {}
+    for line in block(f"{top}.spice", top)[1:-1]:
+        tokens = line.split()
+        if tokens and tokens[-1] == CELL:
+            found[tokens[0].lower()] = dict(zip(ports, tokens[1:-1]))
+    if not found:
+        raise StabilityError(f"no {CELL} in the schematic of {top}")
+    return found
+
+
+def flat_edit(lines, top, moves, extra):
+    """Move the gates named in moves ({net: new net}) inside top and add lines."""
+    lines = held(lines) if any(re.match(rf"\.subckt\s+{CELL}\b", line, re.I) for line in lines) else lines
+    start, end = subckt_block(lines, top)
+    block, moved = [], 0
+    for line in lines[start:end]:
+        tokens = line.split()
+        # an extraction may name drain and source either way round: a diode
+        # has its gate on either
+        if is_mos(tokens) and tokens[2] in moves and tokens[2] not in (tokens[1], tokens[3]):
+            tokens[2] = moves[tokens[2]]
+            line = " ".join(tokens)
+            moved += 1
+        block.append(line)
+    if moved == 0:
+        raise StabilityError(f"no gate on {sorted(moves)} in the extracted {top}")
+    return lines[:start] + block + extra + lines[end:]
+
+
+def flat_loops(lines, top, xi, roles):
+    cells = schematic_ports(top)
+    hold = [f"Rhold{instance}{side} {nets['g' + side]} {nets['io' + side]} 1g"
+            for instance, nets in cells.items() for side in "pn"]
+    for instance, nets in sorted(cells.items()):
+        for net in BOOSTER_NETS:
+            loop = nets[net]
+            probe = [f"Vtian {loop}_tian {loop} dc 0 ac {{tv}}",
+                     f"Itian 0 {loop}_tian dc 0 ac {{ti}}"]
+            yield (f"{top}_{roles[nets['sw']]}_{net}", "booster",
+                   flat_edit(lines, top, {loop: f"{loop}_tian"}, hold + probe),
+                   resonator_circuit, STATES, f"xdut.{xi}.{loop}_tian", f"v.xdut.{xi}.vtian")
+    sensed = {cells[instance][port] for instance in cells for port in SENSE_PORTS}
+    if len(sensed) != 2:
+        raise StabilityError(f"memory cells of {top} sense {sorted(sensed)}, not one pair")
+    nets = [next(iter(cells.values()))[port] for port in SENSE_PORTS]
+    probe = []
+    for side, net in zip("pn", nets):
+        probe += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv}}",
+                  f"Itian{side} 0 {net}_tian dc 0 ac {{ti}}"]
+    yield (f"{top}_cmfb", "cmfb", flat_edit(lines, top, {n: f"{n}_tian" for n in nets}, hold + probe),
+           resonator_circuit, STATES, f"xdut.{xi}.{nets[0]}_tian", f"v.xdut.{xi}.vtianp")
+
+
+#------------------------------------------------------------------------------
 # Sweep
 #------------------------------------------------------------------------------
 def loops(lines):
     """Every loop to probe: name, kind, edited netlist, circuit, states, probe node and source."""
     for top, (xi, roles) in INTEGRATORS.items():
+        if is_flat(lines, top):
+            yield from flat_loops(lines, top, xi, roles)
+            continue
         for role, instance in sorted(memory_instances(lines, top, roles).items()):
             for net in BOOSTER_NETS:
                 yield (f"{top}_{role}_{net}", "booster", booster_netlist(lines, top, instance, net),
