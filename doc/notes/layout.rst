@@ -36,11 +36,21 @@ pmos row               channel side at the bottom edge; strips on vdd run up
 ntap row, vdd rail     ntap1 1 um high (NBL.a), NWell over the pmos row
 =====================  ======================================================
 
-Every transistor finger is a PCell instance (98 instances for 86 devices;
-fingers at most 7 um wide, 13.5 um in the memory group). A poly strap on the
-channel side joins a device's fingers and ends in a poly-to-metal via_stack
-beside the device, on the side of an outer strip that sits on the rail, so
-that the gate stub runs beside no other stub. Every track and stub is a
+The pmos row is 20.8 um high, more than LU.a allows between a source or drain
+and its well tie (20 um), so a second ntap row runs on its channel side,
+1.2 um below it, tied to the vdd rail by Metal1 at both ends of the cell.
+
+Each device is one PCell instance (98 instances for 86 devices, with the
+memory group's units and dummies). A device whose source is on a rail sets a
+current by its gate voltage and keeps the schematic's single finger, because
+the kit's model gives a narrow finger about 1 % more or less current a um
+and the schematic's mirror ratios were trimmed with single fingers. Cascodes
+and switches are cut into fingers of at most 7 um; the memory group into
+equal 13.5 um units. A poly strap on the channel side joins a device's
+fingers and ends in a poly-to-metal via_stack beside the device: beside an
+outer strip on the rail (which has no stub) where there is one, else beside
+a strip that is not a held or cascode gate, else 2 um away from the strip.
+So no clock stub runs next to a held gate's stub. Every track and stub is a
 straight rectangle placed from the device positions; there is no router.
 
 Channel order, from the nmos row up:
@@ -78,10 +88,11 @@ the left end of their tracks, vdd and vss on the Metal1 rails. ``ph1`` and
 4. Area
 -------
 
-351.9 um x 59.7 um = 21,010 um2 (``si_int2.area_um2``; row ``area`` of
-``signoff/si_int2.toml`` holds it under 24,000 um2, room for the memory
+352.6 um x 78.7 um = 27,749 um2 (``si_int2.area_um2``; row ``area`` of
+``signoff/si_int2.toml`` holds it under 32,000 um2, room for the memory
 cell's coming change). The rows are long because the memory group alone is
-20 units of 5 um gates plus their vias.
+20 units of 5 um gates plus their vias; the cell is high because the pmos
+sources keep one finger (up to 20.8 um) and need a second tap row.
 
 5. Sign-off
 -----------
@@ -93,12 +104,12 @@ ff_cold at the locked values): SIGNOFF PASS.
   not run for this block).
 * LVS: Magic extraction and netgen match the schematic (86 devices after
   parallel fingers are merged; the two dummies are dropped as shorted).
-* Extraction: 1,850 fF of wiring capacitance in all, 118 fF on ``gap``
-  (108 fF of it to vss).
+* Extraction: 1,870 fF of wiring capacitance in all, 118 fF on ``gap``
+  (109 fF of it to vss); no held gate has more than 0.6 fF to a clock.
 * Testbench ``rest`` (si_int2 alone, both cells in reset, taps into fixed
-  voltages): supply current 1,148 uA at tt, 1,139 uA at ss_cold and 1,153 uA
-  at ff_cold; x1 tap current 1.37, 2.47 and 1.06 uA; x2 tap current 2.77,
-  4.95 and 2.11 uA.
+  voltages): supply current 1,136 uA at tt, 1,125 uA at ss_cold and 1,137 uA
+  at ff_cold; x1 tap current 0.53, 1.49 and 2.06 uA; x2 tap current 1.08,
+  3.00 and 4.10 uA (rows ``idd``, ``tap_offset``, ``fb_offset``).
 * Fault ``tests/faults/si_int2_pair_tracks_joined.patch``: the packer lets a
   net share a line with its mirrored partner even where their spans overlap;
   the p and n memory gates merge and LVS fails (52 nets against 56).
@@ -122,11 +133,39 @@ first drawing                -2.33 %       +0.61 %       -3.03 %       -2.85 %
 gate tracks shielded         -1.13 %       +0.68 %       -1.22 %       -0.97 %
 cascode gates shielded,      -1.11 %       -0.001 %      -1.09 %       -1.11 %
 clocks apart
-CMFB at the axis (as         -1.12 %       -0.011 %      -1.10 %       -1.13 %
-committed)
+CMFB at the axis             -1.12 %       -0.011 %      -1.10 %       -1.13 %
+switch gate vias away from   -0.49 %       -0.018 %      -0.49 %       -0.51 %
+the held gates
+single-finger current        -0.37 %       -0.014 %      -0.37 %       -0.39 %
+sources, inner ntap row
+(as committed)
 ==========================  ============  ============  ============  ===========
 
-The locked row eps_mem (+-0.4 %) is not met on the drawn cell; see section 7.
+The locked row eps_mem (+-0.4 %) is met at tt on the drawn cell, by little;
+the other corners and the mismatch samples are listed in section 8.
+
+Other decks on the drawn cell, at tt:
+
+* ``stability`` (``benches/stability.py``) now also breaks the loops of a
+  flat, extracted si_int2: it finds the memory cells' port nets from the
+  schematic's instances and moves the gates on the cascode-gate and sense
+  nets of the extracted netlist. Booster margin 83.3 deg (84.4 deg on the
+  schematic), CMFB margin 95.1 deg (96.3 deg).
+* ``resonator``: eps_res +0.363 % (-0.058 % on the schematic), pulse signs
+  right; the common-mode rows miss: decay 0.13 after 10 clocks (0.067 on the
+  schematic, limit 0.1), and after forcing the common mode settles at
+  1.38 uA against a quiet level alternating between 0.54 and -0.83 uA, 2.2 uA
+  off at one parity (limit 2 uA). The first drawing (split current sources,
+  clocks beside the gates) read 0.159 and 3.3 uA. The cause is not studied.
+* ``modulator`` (``benches/modulator.py``) probed the memory devices of I2 by
+  name, which an extraction renumbers and splits into fingers. It now finds
+  them by their gate and drain nets and adds up the fingers (the kit's PSP
+  gives ``ids`` in the channel's direction, so the extraction's order of
+  drain and source does not matter). A 2.3 us run of the whole modulator on
+  the drawn cells (the drawing before the last two steps of the table), by
+  hand, read 98 to 104 uA in the four memory devices of
+  each I2 after start-up (97 to 133 uA in I1); the whole 32.7 us run was not
+  repeated on the drawn cell.
 
 7. Design failures met
 ----------------------
@@ -157,8 +196,8 @@ Settling error from the cascode gates
    with the cascode gates shielded and the clocks on lines of their own,
    eps_s is back to -0.01 %.
 
-Pole error left on the drawn cell (open)
-   eps_gq stays at -1.1 %. Two test netlists, made from the extraction by
+Pole error from the switch clocks
+   With the tracks shielded eps_gq stayed at -1.1 %. Two test netlists, made from the extraction by
    hand and simulated through the project's ``extracted`` key (not kept),
    split it. With every coupling of the four gate nets moved to vss, eps_gq
    read -0.39 % (J = 100 uA) and -0.53 % (125 uA), eps_mem -0.28 %. With
@@ -174,8 +213,25 @@ Pole error left on the drawn cell (open)
    more gate overlap when ``pre_layout = 1`` (schematic), and Magic's
    extraction sets ``pre_layout = 0`` and extracts the fringe instead. So
    the schematic's -0.05 % already held estimated gate-to-drain
-   capacitance. Which device's coupling the error follows, and whether the
-   half-size dummy switches still cancel their switch's charge with the
-   extracted fringe, is not yet found. The item stays open in the pending
-   row ``modulator:spec:eps_mem``; the device sizes and topology are the
-   schematic's and were not changed.
+   capacitance. The next suspect was the switches' own stubs: the gate via
+   of each memory switch, reset switch and half-size dummy sat 0.6 um from
+   the stub of the held gate, and the two ran side by side up to the gate's
+   line (0.5 to 1.3 fF of ``gbp``, ``gbn``, ``gap``, ``gan`` to ``ph1eb``,
+   ``ph2eb``, against 3.3 V swings). With the gate via beside the strip on
+   the input node instead, or 2 um away on the dummies, eps_gq read -0.49 %.
+   Moving the strip vias 0.7 um further from the gate strap, tried before,
+   changed the couplings to the drains by under 0.1 fF and was not kept.
+
+Tap offset from split fingers
+   At rest the x1 tap put 1.37 uA into its output at tt (the schematic's
+   note says under 0.1 uA). The J sources of the taps (20.8 um) were cut into
+   three 6.9 um fingers while their reference (2 um) and the schematic's
+   trimmed ratio have single fingers; at the same bias the kit's model gives
+   three 6.93 um fingers 1.08 % more current than one 20.8 um finger, and
+   two 13.5 um nmos fingers 0.9 % less than one of 27 um. Devices that set a
+   current now keep one finger: 0.53 uA at tt, and eps_gq -0.37 %.
+
+Latch-up distance and well enclosure
+   With 20.8 um pmos fingers DRC found 41 LU.a errors (a pmos source or
+   drain more than 20 um from a well tie). A second ntap row on the channel
+   side mends it; its NWell needed 0.62 um of enclosure (NW.e1).

@@ -60,10 +60,12 @@ in `signoff/pending`.
 | Model and transistors, tone power | +-1 dB | not built | | model and schematic |
 | Peak SQNR with every error at zero | none | 89.9 dB | | model, zero-error record |
 
-Since `si_int2` is drawn, every transistor deck simulates its extracted netlist. On it the
-integrator testbench reads eps_mem -1.13 % at tt (-0.050 % on the schematic), outside the
-+-0.4 % row; the cause and the attempts are in `doc/notes/layout.rst`. The other transistor
-figures of the table are from the schematic run and are not yet repeated on the drawn cell.
+Since `si_int2` is drawn, every transistor deck simulates its extracted netlist. At tt on
+the drawn cell: eps_mem -0.385 % (-0.050 % on the schematic), eps_res +0.363 %, booster and
+CMFB margins 83.3 and 95.1 deg; the resonator's common-mode rows miss there (decay 0.13,
+recovery 2.2 uA off), see `signoff/pending`. How the layout got there is in
+`doc/notes/layout.rst`. The other figures of the table are from the schematic run and are
+not yet repeated on the drawn cell.
 
 At ff_cold the whole-modulator transient stops with "timestep too small" at 1.1 us, so that
 corner has no tone figure yet. The stops and the solver settings tried are described in the
