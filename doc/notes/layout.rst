@@ -142,7 +142,7 @@ sources, inner ntap row
 ==========================  ============  ============  ============  ===========
 
 The locked row eps_mem (+-0.4 %) is met at tt on the drawn cell, by little;
-the other corners and the mismatch samples are listed in section 8.
+the other corners are in section 8.
 
 Other decks on the drawn cell, at tt:
 
@@ -235,3 +235,28 @@ Latch-up distance and well enclosure
    With 20.8 um pmos fingers DRC found 41 LU.a errors (a pmos source or
    drain more than 20 um from a well tie). A second ntap row on the channel
    side mends it; its NWell needed 0.62 um of enclosure (NW.e1).
+
+8. eps_mem at the corners
+-------------------------
+
+``signoff sim signoff/modulator.toml integrator --corner C --samples 0`` on
+the committed drawing:
+
+=========  ============  ============  ============  ============  ==========
+corner      eps_gq j100   eps_s j100    eps_gq j125   eps_s j125    eps_mem
+=========  ============  ============  ============  ============  ==========
+tt          -0.369 %      -0.014 %      -0.372 %      -0.014 %      -0.385 %
+ss_hot      -0.196 %      -0.060 %      -0.164 %      -0.013 %      -0.256 %
+ff_cold     -0.409 %      -0.010 %      -0.470 %      -0.009 %      -0.479 %
+ss_cold     -0.430 %      -0.021 %      -0.427 %      -0.019 %      -0.451 %
+=========  ============  ============  ============  ============  ==========
+
+The row (+-0.4 % at every corner) misses at ff_cold and ss_cold, and its mismatch
+samples (32 runs) were not run on the drawn cell; both stay in
+``signoff/pending``. What is left of eps_gq follows the coupling of the held
+gates to the clocks (0.3 to 0.5 fF each to ``ph1eb``, ``rst`` and ``ph2``
+on cell B, through the half-size dummies and the switches' own fringe) and
+to the drains (section 7); the next steps would be a shield stub between a
+dummy's gate and its strips, and a look at whether the dummies' size still
+cancels their switch's charge once the fringe comes from the extraction
+(``pre_layout = 0``), which is a schematic question.
