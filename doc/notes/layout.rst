@@ -251,6 +251,15 @@ ff_cold     -0.409 %      -0.010 %      -0.470 %      -0.009 %      -0.479 %
 ss_cold     -0.430 %      -0.021 %      -0.427 %      -0.019 %      -0.451 %
 =========  ============  ============  ============  ============  ==========
 
+A last test netlist (not kept) moved to vss the 18 couplings left between
+the held gates and the clocks (each under 0.6 fF, 3.3 fF in all): at ff_cold
+eps_gq went from -0.41 % to +0.48 % (J = 100 uA) and eps_mem to +0.47 %. So
+the cell's pole error moves by about 0.25 % a fF of clock coupling into a
+held gate, and the drawn cell sits between the two. A layout cannot hold
+such couplings to a tenth of a fF at every corner; a margin needs the
+schematic's help (more held-gate capacitance, or a dummy sized against the
+extracted fringe).
+
 The row (+-0.4 % at every corner) misses at ff_cold and ss_cold, and its mismatch
 samples (32 runs) were not run on the drawn cell; both stay in
 ``signoff/pending``. What is left of eps_gq follows the coupling of the held
