@@ -125,21 +125,17 @@ schematic), on the same nets (inner nets by their hierarchical names, such as
 
 ``signoff sim signoff/modulator.toml integrator --corner tt --samples 0``:
 
-==========================  ============  ============  ============  ===========
-run                          eps_gq j100   eps_s j100    eps_gq j125   eps_mem
-==========================  ============  ============  ============  ===========
-schematic (before)           -0.033 %      -0.017 %      -0.032 %      -0.050 %
-first drawing                -2.33 %       +0.61 %       -3.03 %       -2.85 %
-gate tracks shielded         -1.13 %       +0.68 %       -1.22 %       -0.97 %
-cascode gates shielded,      -1.11 %       -0.001 %      -1.09 %       -1.11 %
-clocks apart
-CMFB at the axis             -1.12 %       -0.011 %      -1.10 %       -1.13 %
-switch gate vias away from   -0.49 %       -0.018 %      -0.49 %       -0.51 %
-the held gates
-single-finger current        -0.37 %       -0.014 %      -0.37 %       -0.39 %
-sources, inner ntap row
-(as committed)
-==========================  ============  ============  ============  ===========
+======================================  ===========  ==========  ===========  ========
+run                                     eps_gq j100  eps_s j100  eps_gq j125  eps_mem
+======================================  ===========  ==========  ===========  ========
+schematic (before)                      -0.033 %     -0.017 %    -0.032 %     -0.050 %
+first drawing                           -2.33 %      +0.61 %     -3.03 %      -2.85 %
+held-gate tracks shielded               -1.13 %      +0.68 %     -1.22 %      -0.97 %
+cascode gates shielded, clocks apart    -1.11 %      -0.001 %    -1.09 %      -1.11 %
+CMFB devices at the axis                -1.12 %      -0.011 %    -1.10 %      -1.13 %
+switch gate vias off the held gates     -0.49 %      -0.018 %    -0.49 %      -0.51 %
+single fingers, inner ntap (committed)  -0.37 %      -0.014 %    -0.37 %      -0.39 %
+======================================  ===========  ==========  ===========  ========
 
 The locked row eps_mem (+-0.4 %) is met at tt on the drawn cell, by little;
 the other corners are in section 8.
