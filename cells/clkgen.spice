@@ -42,11 +42,11 @@ XMP7    rst_hv  rsb     vdd   vdd   sg13_hv_pmos w=10u l=0.5u
 * phase 1 set by ckb, phase 2 by ck
 XMN8    e1      ckb     vss   vss   sg13_hv_nmos w=1u l=0.6u       $ stacked pmos 5x
 XMN9    e1      fb2     vss   vss   sg13_hv_nmos w=1u l=0.6u
-XMP8    e1m     fb2     vdd   vdd   sg13_hv_pmos w=10u l=0.5u
+XMP8    e1m     fb2     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
 XMP9    e1      ckb     e1m   vdd   sg13_hv_pmos w=5u l=0.5u
 XMN10   e2      ck      vss   vss   sg13_hv_nmos w=1u l=0.6u       $ stacked pmos 5x
 XMN11   e2      fb1     vss   vss   sg13_hv_nmos w=1u l=0.6u
-XMP10   e2m     fb1     vdd   vdd   sg13_hv_pmos w=10u l=0.5u
+XMP10   e2m     fb1     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
 XMP11   e2      ck      e2m   vdd   sg13_hv_pmos w=5u l=0.5u
 XCW7    e1      vss   cparasitic c=5f
 XCW8    e2      vss   cparasitic c=5f
@@ -55,15 +55,12 @@ XCW8    e2      vss   cparasitic c=5f
 * Phase 1
 *------------------------------------------------------------------------------
 
-* delay of the late fall: an RC of poly resistor and MIM capacitor between two
-* inverters, which spreads less over the corners than a gate chain
-XMN12   de1_1   e1      vss   vss   sg13_hv_nmos w=2u l=0.6u       $ drives the RC, R dominates
-XMP12   de1_1   e1      vdd   vdd   sg13_hv_pmos w=5u l=0.5u
-XRD1    de1_1   de1_r   vss   rppd w=0.5u l=24u                    $ sets the early lead
-XCD1    vss de1_r vss vss sg13_hv_nmos w=7u l=7u  $ gate capacitor
-XMN13   e1d     de1_r   vss   vss   sg13_hv_nmos w=2u l=0.6u       $ receiver, sharpens the RC edge
-XMP13   e1d     de1_r   vdd   vdd   sg13_hv_pmos w=5u l=0.5u
+* delay of the late fall
+XMN12   de1_1   e1      vss   vss   sg13_hv_nmos w=0.6u l=2.1u     $ long L sets the delay
+XMP12   de1_1   e1      vdd   vdd   sg13_hv_pmos w=1.5u l=2.1u
 XCW9    de1_1   vss   cparasitic c=5f
+XMN13   e1d     de1_1   vss   vss   sg13_hv_nmos w=0.6u l=2.1u     $ long L sets the delay
+XMP13   e1d     de1_1   vdd   vdd   sg13_hv_pmos w=1.5u l=2.1u
 XCW10   e1d     vss   cparasitic c=5f
 
 * late phase is early OR delayed
@@ -108,29 +105,24 @@ XCW16   d1e_a   vss   cparasitic c=5f
 XCW17   d1e_b   vss   cparasitic c=5f
 XCW18   d1e_c   vss   cparasitic c=5f
 
-* non-overlap feedback from the late output, through an RC as above
-XMN28   dn1_1   ph1     vss   vss   sg13_hv_nmos w=2u l=0.6u       $ drives the RC, R dominates
-XMP28   dn1_1   ph1     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
-XRN1    dn1_1   dn1_r   vss   rppd w=0.5u l=15u                    $ sets the non-overlap
-XCN1    vss dn1_r vss vss sg13_hv_nmos w=7u l=7u  $ gate capacitor
-XMN29   fb1     dn1_r   vss   vss   sg13_hv_nmos w=2u l=0.6u       $ receiver, sharpens the RC edge
-XMP29   fb1     dn1_r   vdd   vdd   sg13_hv_pmos w=5u l=0.5u
+* non-overlap feedback from the late output
+XMN28   dn1_1   ph1     vss   vss   sg13_hv_nmos w=0.6u l=1.6u     $ long L sets the delay
+XMP28   dn1_1   ph1     vdd   vdd   sg13_hv_pmos w=1.5u l=1.6u
 XCW19   dn1_1   vss   cparasitic c=5f
+XMN29   fb1     dn1_1   vss   vss   sg13_hv_nmos w=0.6u l=1.6u     $ long L sets the delay
+XMP29   fb1     dn1_1   vdd   vdd   sg13_hv_pmos w=1.5u l=1.6u
 XCW20   fb1     vss   cparasitic c=5f
 
 *------------------------------------------------------------------------------
 * Phase 2
 *------------------------------------------------------------------------------
 
-* delay of the late fall: an RC of poly resistor and MIM capacitor between two
-* inverters, which spreads less over the corners than a gate chain
-XMN30   de2_1   e2      vss   vss   sg13_hv_nmos w=2u l=0.6u       $ drives the RC, R dominates
-XMP30   de2_1   e2      vdd   vdd   sg13_hv_pmos w=5u l=0.5u
-XRD2    de2_1   de2_r   vss   rppd w=0.5u l=24u                    $ sets the early lead
-XCD2    vss de2_r vss vss sg13_hv_nmos w=7u l=7u  $ gate capacitor
-XMN31   e2d     de2_r   vss   vss   sg13_hv_nmos w=2u l=0.6u       $ receiver, sharpens the RC edge
-XMP31   e2d     de2_r   vdd   vdd   sg13_hv_pmos w=5u l=0.5u
+* delay of the late fall
+XMN30   de2_1   e2      vss   vss   sg13_hv_nmos w=0.6u l=2.1u     $ long L sets the delay
+XMP30   de2_1   e2      vdd   vdd   sg13_hv_pmos w=1.5u l=2.1u
 XCW21   de2_1   vss   cparasitic c=5f
+XMN31   e2d     de2_1   vss   vss   sg13_hv_nmos w=0.6u l=2.1u     $ long L sets the delay
+XMP31   e2d     de2_1   vdd   vdd   sg13_hv_pmos w=1.5u l=2.1u
 XCW22   e2d     vss   cparasitic c=5f
 
 * late phase is early OR delayed
@@ -175,13 +167,11 @@ XCW28   d2e_a   vss   cparasitic c=5f
 XCW29   d2e_b   vss   cparasitic c=5f
 XCW30   d2e_c   vss   cparasitic c=5f
 
-* non-overlap feedback from the late output, through an RC as above
-XMN46   dn2_1   ph2     vss   vss   sg13_hv_nmos w=2u l=0.6u       $ drives the RC, R dominates
-XMP46   dn2_1   ph2     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
-XRN2    dn2_1   dn2_r   vss   rppd w=0.5u l=15u                    $ sets the non-overlap
-XCN2    vss dn2_r vss vss sg13_hv_nmos w=7u l=7u  $ gate capacitor
-XMN47   fb2     dn2_r   vss   vss   sg13_hv_nmos w=2u l=0.6u       $ receiver, sharpens the RC edge
-XMP47   fb2     dn2_r   vdd   vdd   sg13_hv_pmos w=5u l=0.5u
+* non-overlap feedback from the late output
+XMN46   dn2_1   ph2     vss   vss   sg13_hv_nmos w=0.6u l=1.6u     $ long L sets the delay
+XMP46   dn2_1   ph2     vdd   vdd   sg13_hv_pmos w=1.5u l=1.6u
 XCW31   dn2_1   vss   cparasitic c=5f
+XMN47   fb2     dn2_1   vss   vss   sg13_hv_nmos w=0.6u l=1.6u     $ long L sets the delay
+XMP47   fb2     dn2_1   vdd   vdd   sg13_hv_pmos w=1.5u l=1.6u
 XCW32   fb2     vss   cparasitic c=5f
 .ends clkgen
