@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit signoff modulator model-ideal benchmark crossed clean
+.PHONY: all setup test unit signoff modulator model-ideal benchmark crossed crossed-long crossed-table clean
 
 all: modulator
 
@@ -60,12 +60,22 @@ benchmark: modulator
 CROSSED_BENCHES ?= clkgen comparator si_input integrator
 CROSSED_JOBS    ?= 3
 
+CROSSED_VALUES  := build/crossed/spec/values.csv,build/crossed_long/spec/values.csv
+
 crossed: $(SETUP)
 	-$(SIGNOFF) sim benches/crossed/crossed.toml $(CROSSED_BENCHES) -j $(CROSSED_JOBS) \
 	  --samples 0 --out build/crossed
-	$(PYTHON) benches/crossed/table.py benches/crossed/crossed.toml build/crossed/spec/values.csv \
-	  "make crossed CROSSED_BENCHES='$(CROSSED_BENCHES)'" benches/crossed/analysis.rst \
-	  > doc/crossed_corners.rst
+	$(MAKE) --no-print-directory crossed-table
+
+# the stability and resonator testbenches at the same corners, the longest (after crossed)
+crossed-long: $(SETUP)
+	-$(SIGNOFF) sim benches/crossed/crossed.toml stability resonator -j $(CROSSED_JOBS) \
+	  --samples 0 --out build/crossed_long
+	$(MAKE) --no-print-directory crossed-table
+
+crossed-table:
+	$(PYTHON) benches/crossed/table.py benches/crossed/crossed.toml $(CROSSED_VALUES) \
+	  "make crossed; make crossed-long" benches/crossed/analysis.rst > doc/crossed_corners.rst
 
 clean:
 	rm -rf build

@@ -1,9 +1,11 @@
 #------------------------------------------------------------------------------
 # table.py  doc/crossed_corners.rst from the values of the crossed-corner run
 #------------------------------------------------------------------------------
-# usage: python3 benches/crossed/table.py CONFIG VALUES_CSV COMMAND [ANALYSIS_RST] > doc/crossed_corners.rst
+# usage: python3 benches/crossed/table.py CONFIG VALUES_CSV[,VALUES_CSV] COMMAND [ANALYSIS_RST] > doc/crossed_corners.rst
+# A values file that does not exist is skipped.
 # ANALYSIS_RST, written by hand, follows the table: what fails, why, and the mend.
 import csv
+import os
 import sys
 import tomllib
 
@@ -31,23 +33,29 @@ def main():
     specs = {spec["name"]: spec for spec in config["spec"]}
     corners = [corner for corner in config["corner"]]
     values = {}
-    with open(values_path) as source:
-        for row in csv.DictReader(source):
-            try:
-                values[(row["row"], row["where"])] = float(row["value"])
-            except ValueError:
-                values[(row["row"], row["where"])] = None
+    for path in values_path.split(","):
+        if not os.path.exists(path):
+            continue
+        with open(path) as source:
+            for row in csv.DictReader(source):
+                try:
+                    values[(row["row"], row["where"])] = float(row["value"])
+                except ValueError:
+                    values[(row["row"], row["where"])] = None
 
     out = []
     out.append("Crossed corners")
     out.append("===============")
     out.append("")
-    out.append("Each block's shortest testbench at corners that cross process, supply, temperature")
-    out.append("and passives, against the limits of ``signoff/modulator.toml``. The corners are in")
+    out.append("Each block's shortest testbench (clock generator, comparator, input stage, integrator),")
+    out.append("then the stability and resonator testbenches, at corners that cross process, supply,")
+    out.append("temperature and passives, against the limits of ``signoff/modulator.toml``, on the")
+    out.append("schematics without mismatch samples. The corners are in")
     out.append("``benches/crossed/crossed.toml``, outside ``signoff/``, so CI does not run them and the")
     out.append("locked corners are unchanged. This file was written by::")
     out.append("")
-    out.append(f"    {command}")
+    for line in command.split(";"):
+        out.append(f"    {line.strip()}")
     out.append("")
     out.append("Corners")
     out.append("-------")
