@@ -47,6 +47,9 @@ Rrst   rsts   rst    100
 * rest, and gives the tap's common mode and offset there.
 .param s1=-50u s2=0.5u s3=50u s4=-0.5u s5=100u s6=-100u s7=50u s8=-50u
 .param d1={s1} d2={s2-s1} d3={s3-s2} d4={s4-s3} d5={s5-s4} d6={s6-s5} d7={s7-s6} d8={s8-s7}
+* Ip injects into xinp and In draws from xinn. The tap carries the negative of
+* the summed input, hence tsign = -1 (a parameter named sgn would be read as
+* ngspice's sign function and give zero).
 .param tsign=-1
 Ip     0     xinp  pwl(0 0
 +  55n 0  56n {tsign*d1/2} 99n {tsign*d1/2} 100n 0
