@@ -95,3 +95,6 @@ it is the integrator's own transmission error summed over the sequence at
 mode at rest (tap_cm_rest_ua) is 6.5 uA at ss_hot; with large states it moves
 by up to 5 uA (ff_cold), which is review C2's CMFB steering, and the
 comparator rejects it.
+
+The planted fault ``tests/faults/dac1_master_on_ph2.patch`` still fails
+``dac1_delay`` with this testbench: 6 clocks of 8 show DAC1's lag lost at tt.
