@@ -96,5 +96,9 @@ mode at rest (tap_cm_rest_ua) is 6.5 uA at ss_hot; with large states it moves
 by up to 5 uA (ff_cold), which is review C2's CMFB steering, and the
 comparator rejects it.
 
+The transmission gate also sits on resonator 1's output. The resonator
+testbench gives eps_res -0.057 % and cm_decay 0.070 at tt (before: -0.058 % and
+0.067), and cm_decay 0.1030 at ss_hot (before 0.1026, still pending).
+
 The planted fault ``tests/faults/dac1_master_on_ph2.patch`` still fails
 ``dac1_delay`` with this testbench: 6 clocks of 8 show DAC1's lag lost at tt.
