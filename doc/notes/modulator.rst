@@ -128,3 +128,18 @@ one record and moves by a few percent with any change of the run.
 A budget of 900 s needs about 210,000 iterations at the CI run's speed and 134,000 at that
 of ``make benchmark``. Solver settings cannot give that without the stops above, so the
 budget needs fewer transistors or fewer edges in the clock generator, and it stays pending.
+
+Stop at tt after the clock-generator and output-switch changes
+--------------------------------------------------------------
+
+One run of ``signoff sim signoff/modulator.toml modulator --corner tt
+--samples 0`` on the commit that gave the clock generator its RC delays and
+the resonator outputs their transmission gates stopped at 24.0065 us with
+"Timestep too small ... trouble with node iref_pin" after 542,136 iterations
+and 62,675 time points, so tone_tt, state_peak and supply_current were not
+measured. The earlier CI run at tt, before those changes, finished. The stop
+falls 6.5 ns after a clock edge, in the non-overlap interval where the new RC
+delay nodes are in transition (ph2 falls about 5.7 ns and ph1 rises about
+8.6 ns after the clock at tt). Which change causes it is not isolated yet: the
+next step is two runs, one with the previous ``cells/clkgen.spice`` and one with
+the previous output switches, each at tt.
