@@ -78,3 +78,15 @@ Limits: non-overlap 2 to 4 ns, early lead 1.5 to 3 ns, high time at least
 current, so the clock generator draws 469 uA at ff_cold against 404 uA before.
 The clock-to-ph1 latency grew by about 0.8 ns (6.55 ns at ff_cold), which no
 row and no block depends on, as every block is timed by the phases.
+
+RC delays withdrawn
+-------------------
+
+With the RC delays in place, the whole-modulator transient at tt stopped with
+"timestep too small", at 24.0 us with a 2 ns step bound and at 1.16 us with a
+1 ns bound, each time a few ns after a clock edge while the RC nodes switch
+(Whole-modulator testbench notes). The RC delays were also changed together
+with the resonator's output switches, so the cause was not separated. The clock
+generator went back to its inverter-chain delays, and the non-overlap and early
+lead at ff_cold (1.84 ns and 1.37 ns) stay pending until a delay is found that
+the whole-modulator run accepts.
