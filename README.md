@@ -102,21 +102,25 @@ Rows not met, in the words of the sign-off:
 
 <!-- results table: end -->
 
-Since `si_int2` is drawn, every transistor deck simulates its extracted netlist. At tt on
-the drawn cell: eps_mem -0.385 % (-0.050 % on the schematic), eps_res +0.363 %, booster and
-CMFB margins 83.3 and 95.1 deg; the resonator's common-mode rows miss there (decay 0.13,
-recovery 2.2 uA off), see `signoff/pending`. How the layout got there is in
-`doc/notes/layout.rst`. The other figures of the table are from the schematic run and are
-not yet repeated on the drawn cell.
+`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
+`signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
+rest and a planted layout fault (layout notes). The decks of `signoff/modulator.toml` still
+simulate the schematic of `si_int2`, because on the extracted cell eps_mem misses its limit at
+three corners (-0.385 % at tt, -0.465 % at ss_cold, -0.479 % at ff_cold at 1 FS, from
+`signoff sim` runs of the integrator testbench without mismatch) and its runs take about twice
+as long, which would put CI past its time limit. Both are listed in `signoff/pending`.
 
-At ff_cold the whole-modulator transient stops with "timestep too small" at 1.1 us, so that
-corner has no tone figure yet. The stops and the solver settings tried are described in the
-Whole-modulator testbench notes (Stops at clock edges). The whole-modulator run at tt needs
-313,808 Newton iterations, which took 1330 CPU seconds in an earlier CI run, 1768 s in the
-latest and 2114 s in a run of `make benchmark` (Whole-modulator CPU time), against a budget of
-900 s. Three recorded attempts show that solver settings cannot reach the budget, so it stays
-pending. A CI run took 63 minutes on 8 cores, and 90 minutes with the main job running beside
-it, most of it in the resonator mismatch runs and the four whole-modulator runs.
+The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse.
+At ss_hot the held state then does not settle within the phase (eps_mem -3.1 % on the
+schematic), and the resonator's common-mode decay misses the project's row at large states.
+The memory cell that keeps every device saturated at large states was designed and reviewed
+outside the project and is not built yet (Design review, section 4).
+
+Every step of the whole-modulator transient is bounded to 1 ns, which lets the run at
+ff_cold complete (Whole-modulator testbench notes, Stops at clock edges). `make
+solver-check` records the tone at tt against reltol 1e-4 in `doc/solver_check.rst`. The
+whole-modulator run at tt needs over 300,000 Newton iterations, against a CPU budget of 900 s
+that solver settings cannot reach (Whole-modulator CPU time), so that row stays pending.
 
 The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
 on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
@@ -135,7 +139,8 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | `make layout` | Draws `build/gds/si_int2.gds` with KLayout from `layout/si_int2.py`; `make layout-plot` redraws `doc/plots/si_int2_layout.png` from it |
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
-| `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits, tabulated in `doc/crossed_corners.rst`; about 40 minutes on three cores |
+| `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits; `make crossed-long` adds the stability and resonator testbenches, and `make crossed-table` writes `doc/crossed_corners.rst` |
+| `make solver-check` | The main job, then the same run at reltol 1e-4 with a 0.5 ns step bound, compared in `doc/solver_check.rst`; over two hours of one core |
 
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
