@@ -160,9 +160,10 @@ state at this commit.
        used pulses of 25 % of J only.
      - serious
      - The integrator and resonator testbenches now apply a pulse of 8 ib a side (80 % of J)
-       beside the 1 FS pulse, and the locked figures are the worse of the two. At ss_cold the
-       large pulse gives eps_mem of -0.246 % and eps_res of -0.744 %, both within their
-       limits. A folded memory cell that holds the shared node within 11 mV at every state was
+       beside the 1 FS pulse, and the locked figures are the worse of the two. On the
+       schematic the large pulse gives eps_mem of -0.219 % at ss_cold but -3.12 % at ss_hot,
+       where the held state does not settle within the phase, and eps_res of -0.65 % at tt and
+       2.11 % at ss_hot (``signoff sim`` runs without mismatch). A folded memory cell that holds the shared node within 11 mV at every state was
        designed and simulated outside the project (section 4). It keeps every signal-path
        device saturated, but a resonator of two such integrators shows a fixed notch error of
        1 to 2 %, so it is not built.
@@ -172,8 +173,8 @@ state at this commit.
      - With +-160 uA of differential input the CMFB sense pairs steer fully, and at 80 % of J
        the output common mode drifts by several uA within 20 clocks.
      - serious
-     - The common-mode pulse of the resonator testbench now also comes at 80 % of J. At
-       ss_cold its decay after 10 clocks is 0.123, which misses the project's row of 0.1. The
+     - The common-mode pulse of the resonator testbench now also comes at 80 % of J. Its decay
+       after 10 clocks is 0.19 at tt and 1.0 at ss_hot, which miss the project's row of 0.1. The
        folded cell's CMFB senses current through replicas of the memory, which stays linear
        over the whole swing, but that cell is not built.
      - Row ``resonator_cm_decay`` at both pulses, pending. ``pm_cmfb`` at +-80 % of held
@@ -314,3 +315,13 @@ with the project's testbenches, mismatch samples, charge injection and noise wer
 checked. Every row stays open with the cell, under ``large_state_cells`` in
 ``signoff/pending``, and each will be covered by the integrator and resonator testbenches at
 both pulses, at every corner and sample, and by the stability testbench.
+
+A second version answers R-F1 to R-F6 in scratch runs: a cascode under every memory and tap
+device, a folding sink of J, cell B's gate loaded like cell A's, transmission-gate memory
+switches, and memories of a quarter of the gate area so that 7 time constants take 37.5 ns at
+ss_hot. Its scratch resonator keeps the z^-1 coefficient within +0.08 to +0.34 % at every
+corner, both currents and both pulses, every signal-path device stays saturated, and the
+memory and CMFB loops keep 56 and 66 degrees. Charge injection of the smaller memory then
+moves the peak samples by about 1.4 % an integrator, from ff_cold to ss_hot, and the smaller
+memory misses the plan's matching and noise budgets, so this version is not built either.
+The trade between settling, charge injection, matching and noise is open.
