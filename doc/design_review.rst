@@ -201,7 +201,7 @@ state at this commit.
    * - C5
      - The whole-modulator transient stops with "timestep too small" at 1.1 us at ff_cold.
      - serious
-     - Every time step of the testbench is bounded to 1 ns. A run by hand at ff_cold then
+     - Every time step of the testbench is bounded to 1 ns. A run outside CI at ff_cold then
        completes with a tone of -0.156 dB, and a bound of 0.5 ns gives -0.119 dB at tt against
        -0.114 dB at the earlier 2 ns (Whole-modulator testbench notes, Stops at clock edges).
        Why the 2 ns step stops at ff_cold is not understood.
@@ -247,10 +247,10 @@ sampled gate is driven from the high-impedance folding node. Its CMFB senses cur
 replicas of the memory, and the tap sources copy the reference that sets J. The cell was
 simulated on schematics outside the project, and before it is built it was reviewed by a
 reviewer with no part in it, given the specification, the plan and the proposal. The
-figures below come from the reviewer's scratch runs, on schematics with the kit's corner
+figures below come from the review's scratch runs, on schematics with the kit's corner
 models. The resonator figure is the z^-1 coefficient of a scratch resonator of two folded
 integrators, taken from the growth of its zero samples. The cell is not built, and a second
-version is being designed against these findings.
+version made against these findings is described below the table.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ version is being designed against these findings.
        current), until 7 time constants fit in 40 ns at ss_hot for both cells.
      - Integrator and resonator testbenches at 80 % of J at ss_hot and ss_cold.
 
-The reviewer found sound the supply current (about 5.7 mA for the whole modulator by count,
+The review found sound the supply current (about 5.7 mA for the whole modulator by count,
 6.1 mA with the sink of R-F2), the CMFB margins with cell B sampling (76 to 91 degrees), the
 common-mode decay at rest, start-up at ss_cold, the CMFB's linear range over the whole state
 swing, and the tap balance against J under mismatch (a hand estimate). eps_mem and eps_res
