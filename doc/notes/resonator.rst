@@ -79,3 +79,49 @@ common-mode recovery run when signoff gives it a seed. The free response is
 fitted over 14 held outputs instead of 24, which shortens the pulse runs from
 2.6 to 1.6 us. On the 1 FS run at tt the shorter fit gives an eps_res within
 0.0001 % of the longer one (-0.0574 % against -0.0575 %).
+
+Large states at the four corners
+--------------------------------
+
+The table below comes from `signoff sim` runs of the resonator testbench without
+mismatch on the schematic, after the output switches became transmission gates and
+si_int2 lost its wire-load estimate for LVS. At ss_hot the held state does not
+settle within the phase at 80 % of J, so eps_res reaches 2.11 % and the pulse
+response leaves its 0, +1, 0, -1 pattern. At ff_cold the common mode does not decay
+at large states, and the dump falls to 0.30 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - eps_res, 1 FS
+     - eps_res, 80 % of J
+     - Common-mode decay, 1 FS
+     - Common-mode decay, 80 % of J
+     - Lowest dump voltage
+   * - tt
+     - -0.056 %
+     - -0.649 %
+     - 0.068
+     - 0.191
+     - 0.596 V
+   * - ss_cold
+     - -0.031 %
+     - -0.730 %
+     - 0.068
+     - 0.129
+     - 0.684 V
+   * - ss_hot
+     - -0.030 %
+     - 2.109 %
+     - 0.100
+     - 1.000
+     - 0.656 V
+   * - ff_cold
+     - -0.190 %
+     - -0.687 %
+     - 0.088
+     - 3.222
+     - 0.297 V
+
+Each entry is the worse of J = 100 and 125 uA.

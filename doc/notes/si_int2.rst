@@ -76,3 +76,10 @@ against -0.043 % and -0.037 % at 1 FS. Most of the change is in the
 settling part (eps_s of -0.145 % and -0.177 %), because the holding cell's
 nmos cascode leaves saturation at large states and slows the shared node
 (third review C1).
+
+At the four corners (`signoff sim` integrator testbench without mismatch, schematic,
+si_int2 without its wire-load estimate) the large pulse gives eps_mem of +0.105 % at
+tt, -0.219 % at ss_cold, -0.139 % at ff_cold and -3.12 % at ss_hot, where eps_s is
+-3.54 % at J = 125 uA. At ss_hot the holding cell cannot settle the shared node
+within the phase at 80 % of J, so the row misses there until the memory cell is
+changed (design review, section 4).
