@@ -56,3 +56,11 @@ node, checked against ``resonator_cm_decay``.
 
 si_input's cascode-amplifier loop had 31 degrees at tt (36 at ss_hot) before
 its compensation capacitors were enlarged (si_input notes).
+
+After si_int2 lost its wire-load estimate (they were taken out of the schematic
+for LVS), the same testbench without mismatch gave a worst CMFB margin of
+58.2 degrees at ss_hot, a worst booster margin of 81.8 degrees at ss_cold and a
+worst input-loop margin of 59.97 degrees at ff_cold. The CMFB margin therefore
+depends on the input node's wiring by about 3 degrees, and the drawn cell, whose
+CMFB nets carry 45 to 55 fF of wiring (layout notes), must be checked again when
+its extracted netlist returns to the decks.
