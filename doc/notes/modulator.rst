@@ -107,6 +107,16 @@ percent with any change of the time steps, because the loop's trajectory is chao
 the tone moves by a few hundredths of a dB. The testbench bounds every step to 1 ns. Why a
 2 ns step across a clock edge at ff_cold ends in "timestep too small" is not understood.
 
+``benches/solver_check.py`` (``make solver-check``) compares the tone at tt with a run at
+reltol 1e-4 and every step bounded to 0.5 ns. Its first run was made on commit ``2b5691f``,
+on the circuit before the output transmission gates, against the testbench's run of that
+commit with a 2 ns bound. The tone moved by +0.006 dB (-0.114 dB against -0.108 dB), the
+state peak from 57.5 % to 64.0 %, and the tight run needed 1,025,204 iterations and
+6,699 CPU s against 313,808 and 2,239 s. Its record file was not kept, because the script
+then named the commit at which it ended rather than the one it simulated; it now records
+the commit at the start, and the record will be written by its next run on the present
+circuit.
+
 CPU time
 --------
 
