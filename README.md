@@ -118,7 +118,9 @@ outside the project and is not built yet (Design review, section 4).
 
 Every step of the whole-modulator transient is bounded to 1 ns, which lets the run at
 ff_cold complete (Whole-modulator testbench notes, Stops at clock edges). `make
-solver-check` records the tone at tt against reltol 1e-4 in `doc/solver_check.rst`. The
+solver-check` compares the tone at tt with a run at reltol 1e-4 and a 0.5 ns step bound;
+its first run, on the circuit before the output transmission gates, moved the tone by
++0.006 dB. The
 whole-modulator run at tt needs over 300,000 Newton iterations, against a CPU budget of 900 s
 that solver settings cannot reach (Whole-modulator CPU time), so that row stays pending.
 
