@@ -1,9 +1,8 @@
-* integrator testbench
+* integrator testbench circuit, run by integrator.py
 *------------------------------------------------------------------------------
 * integrator.sp  Pulse response of si_int2 for eps_mem
 *------------------------------------------------------------------------------
 
-.option num_threads=1
 .param period=100n ib=10u pulse=25u
 
 *------------------------------------------------------------------------------
@@ -66,76 +65,3 @@ Vtlp  lop  0    1.4
 Vtln  lon  0    1.4
 Vtfp  fbp  0    1.2
 Vtfn  fbn  0    1.2
-
-*------------------------------------------------------------------------------
-* J 100 and 125 uA, 1 FS and 80 % of J, normal and three times longer phases
-*------------------------------------------------------------------------------
-* Runs without the pulse repeat the offset ramp of the same mismatch sample,
-* which is subtracted before the short and long phases are compared.
-.control
-set num_threads=1
-save i(vmp) i(vmn)
-
-alterparam ib = 10u
-alterparam period = 100n
-alterparam pulse = 25u
-reset
-tran 1n 1400n
-write int_j100_t100.raw i(vmp) i(vmn)
-
-alterparam pulse = 80u
-reset
-tran 1n 1400n
-write int_j100_t100_large.raw i(vmp) i(vmn)
-
-alterparam period = 300n
-reset
-tran 1n 800n
-write int_j100_t300_large.raw i(vmp) i(vmn)
-
-alterparam pulse = 25u
-reset
-tran 1n 800n
-write int_j100_t300.raw i(vmp) i(vmn)
-
-alterparam pulse = 0
-reset
-tran 1n 800n
-write int_j100_t300_base.raw i(vmp) i(vmn)
-
-alterparam period = 100n
-reset
-tran 1n 300n
-write int_j100_t100_base.raw i(vmp) i(vmn)
-
-alterparam ib = 12.5u
-reset
-tran 1n 300n
-write int_j125_t100_base.raw i(vmp) i(vmn)
-
-alterparam period = 300n
-reset
-tran 1n 800n
-write int_j125_t300_base.raw i(vmp) i(vmn)
-
-alterparam pulse = 25u
-reset
-tran 1n 800n
-write int_j125_t300.raw i(vmp) i(vmn)
-
-alterparam pulse = 100u
-reset
-tran 1n 800n
-write int_j125_t300_large.raw i(vmp) i(vmn)
-
-alterparam period = 100n
-reset
-tran 1n 1400n
-write int_j125_t100_large.raw i(vmp) i(vmn)
-
-alterparam pulse = 25u
-reset
-tran 1n 1400n
-write int_j125_t100.raw i(vmp) i(vmn)
-.endc
-.end

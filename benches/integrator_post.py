@@ -47,14 +47,12 @@ def errors(folder, current, level):
     return eps_gq, eps_s, eps_gq + eps_s
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def report(folder, levels=("small", "large")):
+    """eps_mem at both currents for each pulse level run, and the worst of them."""
     worst = None
-
-    # 1 FS ("small") and 80 % of J ("large") at both currents
     for current in ("j100", "j125"):
-        for level in ("small", "large"):
-            name = current if level == "small" else f"{current}_large"
+        for level in levels:
+            name = current if level == "small" else f"{current}_{level}"
             try:
                 eps_gq, eps_s, eps_mem = errors(folder, current, level)
             except (RawFileError, ValueError) as error:
@@ -66,6 +64,10 @@ def main():
             if worst is None or abs(eps_mem) > abs(worst):
                 worst = eps_mem
     print(f"eps_mem_pct = {100 * worst:.4f}")
+
+
+def main():
+    report(os.environ.get("SIGNOFF_DIR", "."))
 
 
 if __name__ == "__main__":

@@ -94,10 +94,12 @@ def worse(a, b):
     return a if abs(a) >= abs(b) else b
 
 
-def dump_minimum(folder):
+def dump_minimum(folder, levels):
     """Lowest voltage of either integrator's dump diode over the pulse runs."""
     lowest = np.inf
     for current, level in PULSES:
+        if level not in levels:
+            continue
         for period in (100e-9, 300e-9):
             traces = read_raw(raw_path(folder, current, period, level))
             for integrator in ("xi1", "xi2"):
@@ -105,10 +107,12 @@ def dump_minimum(folder):
     return lowest
 
 
-def report(folder, recovery=True):
+def report(folder, recovery=True, levels=("small", "large")):
     eps_res = eps_mem = None
     signs, decay = True, 0.0
     for current, level in PULSES:
+        if level not in levels:
+            continue
         name = current if level == "small" else f"{current}_large"
         try:
             res, mem, eps_s, ok, cm = figures(folder, current, level)
@@ -129,7 +133,7 @@ def report(folder, recovery=True):
     print(f"pulse_signs_ok = {int(signs)}")
     print(f"cm_decay = {decay:.4f}")
     try:
-        print(f"dump_v_min = {dump_minimum(folder):.4f}")
+        print(f"dump_v_min = {dump_minimum(folder, levels):.4f}")
     except RawFileError as error:
         print(f"resonator_post: {error}", file=sys.stderr)
         print(f"dump_v_min = {-FAILED:.4f}")

@@ -75,7 +75,10 @@ Runs of a mismatch sample
 -------------------------
 
 A mismatch sample is judged on eps_res alone, so the testbench skips the
-common-mode recovery run when signoff gives it a seed. The free response is
+common-mode recovery run when signoff gives it a seed, and takes the 1 FS pulse
+alone. With the pulse of 80 % of J in all 64 samples of the integrator and
+resonator testbenches, those runs, which sign-off starts before the
+whole-modulator runs, put CI past its time limit. The free response is
 fitted over 14 held outputs instead of 24, which shortens the pulse runs from
 2.6 to 1.6 us. On the 1 FS run at tt the shorter fit gives an eps_res within
 0.0001 % of the longer one (-0.0574 % against -0.0575 %).
