@@ -167,8 +167,9 @@ state at this commit.
        designed and simulated outside the project (section 4). It keeps every signal-path
        device saturated, but a resonator of two such integrators shows a fixed notch error of
        1 to 2 %, so it is not built.
-     - Integrator and resonator testbenches, both pulses, every corner and sample. The cell is
-       listed in ``signoff/pending`` (``large_state_cells``).
+     - Integrator and resonator testbenches, both pulses at every corner, the 1 FS pulse in
+       every mismatch sample (``large_state_samples``, for CI time). The cell is listed in
+       ``signoff/pending`` (``large_state_cells``).
    * - C2
      - With +-160 uA of differential input the CMFB sense pairs steer fully, and at 80 % of J
        the output common mode drifts by several uA within 20 clocks.

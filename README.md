@@ -110,8 +110,9 @@ three corners (-0.385 % at tt, -0.465 % at ss_cold, -0.479 % at ff_cold at 1 FS,
 `signoff sim` runs of the integrator testbench without mismatch) and its runs take about twice
 as long, which would put CI past its time limit. Both are listed in `signoff/pending`.
 
-The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse.
-At ss_hot the held state then does not settle within the phase (eps_mem -3.1 % on the
+The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse at
+the four corners (the mismatch samples take the 1 FS pulse alone, to keep CI within its
+time). At ss_hot the held state then does not settle within the phase (eps_mem -3.1 % on the
 schematic), and the resonator's common-mode decay misses the project's row at large states.
 The memory cell that keeps every device saturated at large states was designed and reviewed
 outside the project and is not built yet (Design review, section 4).
