@@ -205,8 +205,10 @@ state at this commit.
      - Every time step of the testbench is bounded to 1 ns. A run outside CI at ff_cold then
        completes with a tone of -0.156 dB, and a bound of 0.5 ns gives -0.119 dB at tt against
        -0.114 dB at the earlier 2 ns (Whole-modulator testbench notes, Stops at clock edges).
-       Why the 2 ns step stops at ff_cold is not understood.
-     - Locked rows ``tone`` and ``state_peak`` at every corner. ``make solver-check`` compares
+       With the output transmission gates of C4 the run at ff_cold stops again, at 6.10 us,
+       so the cause is still not found.
+     - Locked rows ``tone`` and ``state_peak`` at every corner, pending at ff_cold.
+       ``make solver-check`` compares
        the tone at tt with a run at reltol 1e-4 and a 0.5 ns bound. Its first run, on the
        circuit before the output transmission gates, moved the tone by +0.006 dB
        (Whole-modulator testbench notes).

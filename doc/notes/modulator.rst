@@ -173,3 +173,10 @@ delay nodes are in transition (ph2 falls about 5.7 ns and ph1 rises about
 8.6 ns after the clock at tt). Which change causes it is not isolated yet: the
 next step is two runs, one with the previous ``cells/clkgen.spice`` and one with
 the previous output switches, each at tt.
+
+With the 1 ns step bound and si_int2's schematic without its wire-load estimate, the same
+two changes stopped the run at tt at 1.157 us, 7 ns after a falling clock edge. The clock
+generator went back to its inverter-chain delays and the transmission gates stayed. That
+circuit then stopped at ff_cold at 6.10 us, 1 ns bound and all, while tt, ss_cold and
+ss_hot ran on past 7 us. The transmission gates therefore bring the stop at ff_cold back,
+and the tone and state rows at ff_cold stay pending.

@@ -117,8 +117,10 @@ schematic), and the resonator's common-mode decay misses the project's row at la
 The memory cell that keeps every device saturated at large states was designed and reviewed
 outside the project and is not built yet (Design review, section 4).
 
-Every step of the whole-modulator transient is bounded to 1 ns, which lets the run at
-ff_cold complete (Whole-modulator testbench notes, Stops at clock edges). `make
+Every step of the whole-modulator transient is bounded to 1 ns, which let the run at
+ff_cold complete on the circuit before the output transmission gates. With them it stops
+at 6.10 us again, so the tone and state rows at ff_cold stay pending (Whole-modulator
+testbench notes, Stops at clock edges). `make
 solver-check` compares the tone at tt with a run at reltol 1e-4 and a 0.5 ns step bound;
 its first run, on the circuit before the output transmission gates, moved the tone by
 +0.006 dB. The
