@@ -195,7 +195,8 @@ state at this commit.
      - minor
      - A transmission gate: a pmos on ``ph1b`` beside each nmos output switch
        (``resonator_tap`` in ``cells/resonator.spice``). At ss_cold the tap now delivers
-       49.95 of 50 uA and 100.05 of 100 uA (comparator notes, section 5).
+       49.95 of 50 uA and 100.05 of 100 uA (comparator notes, section 5). With them the
+       whole-modulator run at ff_cold stops again (C5).
      - Comparator testbench driven by si_int2's real tap through ``resonator_tap`` at every
        corner, printing the tap current against its ideal value; rows
        ``comparator_resolve``, ``comparator_hold``, ``dac1_delay``, ``bitstream_level``.
