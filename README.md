@@ -105,9 +105,9 @@ Rows not met, in the words of the sign-off:
 `si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
 rest and a planted layout fault (layout notes). The decks of `signoff/modulator.toml` still
-simulate the schematic of `si_int2`, because on the extracted cell eps_mem misses its limit at
-three corners (-0.385 % at tt, -0.465 % at ss_cold, -0.479 % at ff_cold at 1 FS, from
-`signoff sim` runs of the integrator testbench without mismatch) and its runs take about twice
+simulate the schematic of `si_int2`, because on the extracted cell eps_mem at 1 FS misses its
+limit at ss_cold (-0.465 %) and ff_cold (-0.479 %) and reaches -0.385 % at tt (`signoff sim`
+runs of the integrator testbench without mismatch), and its runs take about twice
 as long, which would put CI past its time limit. Both are listed in `signoff/pending`.
 
 The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse at
