@@ -179,4 +179,7 @@ two changes stopped the run at tt at 1.157 us, 7 ns after a falling clock edge. 
 generator went back to its inverter-chain delays and the transmission gates stayed. That
 circuit then stopped at ff_cold at 6.10 us, 1 ns bound and all, while tt, ss_cold and
 ss_hot ran on past 7 us. The transmission gates therefore bring the stop at ff_cold back,
-and the tone and state rows at ff_cold stay pending.
+and the tone and state rows at ff_cold stay pending. A second set of the four runs, made beside a
+whole CI run on the same 8 cores, passed 30 us of 32.7 us at tt, ss_cold and ss_hot
+without a stop and was then ended by the testbench's own 55-minute limit, so the
+whole-modulator runs need a core each to finish within it.
