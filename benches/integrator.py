@@ -14,7 +14,8 @@ import integrator_post  # noqa: E402
 from bpsd.runs import RunError, deck, simulate  # noqa: E402
 
 CURRENTS = {"j100": 10e-6, "j125": 12.5e-6}
-PULSES   = {"small": 25e-6, "large": 8.0}      # large: 8 ib a side, 80 % of J
+SMALL_PULSE = 25e-6          # a side, 1 FS
+LARGE_IB    = 8              # ib a side, 80 % of J
 T100_STOP = 1400e-9
 T300_STOP = 800e-9
 
@@ -27,7 +28,7 @@ def runs(levels):
         found.append((f"int_{current}_t300_base", {"ib": ib, "period": 300e-9, "pulse": 0}, T300_STOP))
         for level in levels:
             suffix = "" if level == "small" else f"_{level}"
-            pulse = PULSES[level] if level == "small" else PULSES[level] * ib
+            pulse = SMALL_PULSE if level == "small" else LARGE_IB * ib
             found.append((f"int_{current}_t100{suffix}", {"ib": ib, "period": 100e-9, "pulse": pulse}, T100_STOP))
             found.append((f"int_{current}_t300{suffix}", {"ib": ib, "period": 300e-9, "pulse": pulse}, T300_STOP))
     return found

@@ -172,14 +172,14 @@ def main():
     print(f"tran_points = {points}")
 
 
-def simulate(folder):
+def simulate(folder, minutes=55):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         # stays under the bench's own limit of 60 minutes, so a slow corner fails here, named
         result = subprocess.run(["ngspice", "-b", "-r", "modulator.raw", "modulator.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=55 * 60)
+                                capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
-        sys.exit("modulator: ngspice ran past 55 minutes")
+        sys.exit(f"modulator: ngspice ran past {minutes} minutes")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = result.stdout + result.stderr
     (folder / "modulator.log").write_text(log)

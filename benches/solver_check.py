@@ -8,8 +8,6 @@ import io
 import os
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,13 +15,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import modulator  # noqa: E402
-from bpsd.raw import RawFileError, run_counts  # noqa: E402
 from record_benchmark import commit, figures, run_name  # noqa: E402
 
 TITLE = "Whole-modulator solver check"
 TOLERANCE_DB = 0.1
 TIGHT = {"reltol": "1e-4"}
 MAX_STEP = "0.5n"
+TIGHT_MINUTES = 240          # about three times the testbench's run
 
 
 def tight_deck(env, stop):
@@ -59,24 +57,16 @@ def simulate(folder, env, stop):
         return done.read_text()
 
     (folder / "modulator.sp").write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", "-r", "modulator.raw", "modulator.sp"], cwd=folder,
-                            capture_output=True, text=True, env=env)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        sys.exit(f"solver_check: ngspice failed, see {folder / 'modulator.log'}")
-    try:
-        iterations, points = run_counts(log)
-    except RawFileError as error:
-        sys.exit(f"solver_check: {error}")
+    os.environ.update(env)
+    cpu, iterations, points = modulator.simulate(folder, minutes=TIGHT_MINUTES)
 
     # the testbench's own measurement, on this run's raw file
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         modulator.measure(folder, env, stop)
     text = printed.getvalue() + f"cpu_s = {cpu:.1f}\ntran_iterations = {iterations}\ntran_points = {points}\n"
-    (folder / "modulator.log").write_text(log + text)
+    with open(folder / "modulator.log", "a") as log:
+        log.write(text)
     return mark + "\n" + text
 
 
