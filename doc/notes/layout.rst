@@ -114,8 +114,10 @@ ff_cold at the locked values): SIGNOFF PASS.
   net share a line with its mirrored partner even where their spans overlap;
   the p and n memory gates merge and LVS fails (52 nets against 56).
 
-In ``signoff/modulator.toml`` si_int2 has its layout key, so every deck
-simulates the extracted netlist. The schematics compared by LVS carry no wire
+The decks of ``signoff/modulator.toml`` still simulate the schematic of
+si_int2, because the extracted netlist misses eps_mem at two corners (section 8)
+and makes the runs about 2.7 times slower (CI notes, section 3). Sections 6 and 8
+were run with the layout key added by hand. The schematics compared by LVS carry no wire
 loads: the memory cell's estimates moved into ``si_int1.spice`` (still a
 schematic), on the same nets (inner nets by their hierarchical names, such as
 ``xa.ap``), and those of ``si_int2.spice`` are gone.
