@@ -28,7 +28,7 @@ decision, DAC1 two clocks after it, which gives NTF = (1 + z^-2)^2 and STF = z^-
 |---|---|---|
 | `si_memcell` | `cells/si_memcell.spice` | Fully differential second-generation memory cell, regulated cascodes, CMFB |
 | `si_int1`, `si_int2` | `cells/si_int1.spice`, `cells/si_int2.spice` | Backward-Euler integrators I1 and I2 from two memory cells with output taps |
-| `si_int2` layout | `layout/si_int2.py` | I2 drawn from the kit's PCells (`make layout`, `build/gds/si_int2.gds`), signed off by `signoff/si_int2.toml`; every deck simulates its extracted netlist (`doc/notes/layout.rst`) |
+| `si_int2` layout | `layout/si_int2.py` | I2 drawn from the kit's PCells (`make layout`, `build/gds/si_int2.gds`), signed off by `signoff/si_int2.toml`; the decks still simulate its schematic (`doc/notes/layout.rst`, `doc/notes/ci.rst`) |
 | `resonator` | `cells/resonator.spice` | I1 and I2 in a loop with gain 1 x 2, tap steering |
 | `si_input` | `cells/si_input.spice` | Regulated input mirror, ratio 1/2 |
 | `comparator` | `cells/comparator.spice` | Regenerative latch current comparator, RS latch, `bs` at `vddd` |
@@ -110,8 +110,9 @@ Rows not met, in the words of the sign-off:
 rest and a planted layout fault (layout notes). The decks of `signoff/modulator.toml` still
 simulate the schematic of `si_int2`, because on the extracted cell eps_mem at 1 FS misses its
 limit at ss_cold (-0.465 %) and ff_cold (-0.479 %) and reaches -0.385 % at tt (`signoff sim`
-runs of the integrator testbench without mismatch), and its runs take about twice
-as long, which would put CI past its time limit. Both are listed in `signoff/pending`.
+runs of the integrator testbench without mismatch), and its runs take about 2.7 times
+as long, which would put CI at its time limit of 120 minutes (CI notes). Both are listed in
+`signoff/pending`. CI prints the run time of every testbench after the results.
 
 The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse at
 the four corners (the mismatch samples take the 1 FS pulse alone, to keep CI within its
