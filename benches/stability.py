@@ -1,13 +1,16 @@
 #------------------------------------------------------------------------------
 # stability.py  Booster and CMFB phase margins by Tian injection
 #------------------------------------------------------------------------------
-import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from bpsd import loopgain  # noqa: E402
 
 CELL = "si_memcell"
 PROBE = "si_memcell_tian"
@@ -27,6 +30,17 @@ STATES = {
     "ph1": {"ph1": 1, "ph1b": 0, "ph1e": 1, "ph1eb": 0, "ph2": 0, "ph2b": 1, "ph2e": 0, "ph2eb": 1},
     "ph2": {"ph1": 0, "ph1b": 1, "ph1e": 0, "ph1eb": 1, "ph2": 1, "ph2b": 0, "ph2e": 1, "ph2eb": 0},
 }
+EARLY = {"ph1": "ph1e", "ph2": "ph2e"}
+
+# large states: a pulse of 80 % of J a side, as in the resonator testbench,
+# followed through eight frozen phases of its response
+LARGE_SHARE = 0.8
+LARGE_PHASES = ("ph1", "ph2") * 4
+SIGNS = {"p80": max, "m80": min}
+
+# hold fixtures: 1 GOhm either to the cell's own drain or to the held level
+OPEN = "1e18"
+FAILED = 0.0
 
 
 class StabilityError(Exception):
@@ -49,19 +63,45 @@ def is_mos(tokens):
     return len(tokens) >= 6 and tokens[0][0] in "xX" and tokens[5].lower().startswith("sg13_")
 
 
-def hold_resistors(block):
-    # A held gate has no DC path. 1 GOhm across each memory switch gives it the
-    # sampled operating point and is open at every frequency of interest.
-    ports = block[0].split()
-    if "gp" not in ports or "iop" not in ports:
-        raise StabilityError(f"{CELL} has no gp/iop ports to hold")
-    return block[:-1] + ["Rholdp gp iop 1g", "Rholdn gn ion 1g"] + block[-1:]
+def memory_ports(lines, top):
+    """{instance: {cell port: net of top}} of the memory cells of top."""
+    start, end = subckt_block(lines, CELL)
+    ports = lines[start].split()[2:]
+    top_start, top_end = subckt_block(lines, top)
+    found = {}
+    for line in lines[top_start + 1:top_end]:
+        tokens = line.split()
+        if tokens and tokens[-1] == CELL:
+            found[tokens[0].lower()] = dict(zip(ports, tokens[1:-1]))
+    return found
+
+
+def fixtures(top, cells):
+    """Hold fixtures of every memory gate of top, set by .param per case.
+
+    A held gate has no DC path. In a cell that samples, or at rest, 1 GOhm to
+    the cell's drain gives the gate its sampled operating point. A cell that
+    holds a large state gets 1 GOhm to the level its gate took when it sampled
+    in the phase before. Both are open at every frequency of interest."""
+    lines = []
+    for instance, nets in sorted(cells.items()):
+        for side in "pn":
+            gate, drain, keep = nets[f"g{side}"], nets[f"io{side}"], f"keep{instance}{side}"
+            lines += [f"Rdrain{instance}{side} {gate} {drain} {{rd_{top}_{instance}}}",
+                      f"Rkeep{instance}{side} {gate} {keep} {{rk_{top}_{instance}}}",
+                      f"Vkeep{instance}{side} {keep} 0 dc {{keep_{top}_{instance}_{side}}}"]
+    return lines
 
 
 def held(lines):
-    """Every memory cell of the netlist with its hold resistors."""
-    start, end = subckt_block(lines, CELL)
-    return lines[:start] + hold_resistors(lines[start:end + 1]) + lines[end + 1:]
+    """The netlist with hold fixtures in every integrator that instantiates CELL."""
+    lines = list(lines)
+    for top in INTEGRATORS:
+        if is_flat(lines, top):
+            continue
+        start, end = subckt_block(lines, top)
+        lines = lines[:end] + fixtures(top, memory_ports(lines, top)) + lines[end:]
+    return lines
 
 
 def break_loop(block, net, name=None):
@@ -115,8 +155,7 @@ def cmfb_netlist(lines, top):
     """Break the common-mode loop at the CMFB sense gates of both cells of top.
 
     Both cells sense the same input node, so their CMFB amplifiers form one
-    loop. The sense gates move to new ports, and equal probes on both sides
-    excite the common mode alone.
+    loop. The sense gates move to new ports with a probe on each side.
     """
     lines = held(lines)
     start, end = subckt_block(lines, CELL)
@@ -150,10 +189,10 @@ def cmfb_netlist(lines, top):
         raise StabilityError(f"no instance of {CELL} in {top}")
     injection = []
     for side, net in zip("pn", nets):
-        injection += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv}}",
-                      f"Itian{side} 0 {net}_tian dc 0 ac {{ti}}"]
+        injection += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv{side}}}",
+                      f"Itian{side} 0 {net}_tian dc 0 ac {{ti{side}}}"]
     lines = lines[:top_end] + injection + lines[top_end:]
-    return probe + [""] + lines, nets[0]
+    return probe + [""] + lines, nets
 
 
 def input_netlist(lines, net):
@@ -186,8 +225,13 @@ def phases(state, vdd):
                      for name, level in STATES[state].items())
 
 
-def resonator_circuit(state, current, vdd):
+def resonator_circuit(state, current, vdd, pulse=0.0):
     """Both integrators in their resonator, with the loads of bpsd_core."""
+    source = "" if not pulse else f"""* pulse of the large-state runs, a current into the input as the input
+* stage and DAC deliver it
+Idp    0      inp    dc {pulse:g}
+Idn    0      inn    dc {-pulse:g}
+"""
     return f"""Iib1   ib1    0 {current:g}
 Iib2   ib2    0 {current:g}
 Vrst   rst    0 0
@@ -200,7 +244,7 @@ Rinn   inn    vin 10meg
 Vin    vin    0 1.2
 XCWip  inp    0 cparasitic c=40f
 XCWin  inn    0 cparasitic c=40f
-* output: the next block's input through the output switches in ph1
+{source}* output: the next block's input through the output switches in ph1
 Vop    outp   0 1.4
 Von    outn   0 1.4
 
@@ -230,57 +274,97 @@ Xdut iinp iinn op on ib vdd 0 {INPUT}
 """
 
 
-def deck(header, netlist, circuit, title, node, source, data):
+def tian(run, node, source, prefix):
+    """Two AC runs of one probe and its loop gain, as lines of a control block.
+
+    The probe is switched by alter, because a reset would parse the circuit
+    again for every run."""
+    first, second = f"ac{run}", f"ac{run + 1}"
+    voltage = f"@{source}[acmag]"
+    head, _, name = source.rpartition(".")
+    current = f"@i{head[1:]}.i{name[1:]}[acmag]"
+    return f"""alter {voltage}=1
+ac dec 40 1e4 1e10
+let vx = v({node})
+let iv = i({source})
+alter {voltage}=0
+alter {current}=1
+ac dec 40 1e4 1e10
+let vx = v({node})
+let iv = i({source})
+let loop{prefix} = -1/(1-1/(2*({first}.iv*{second}.vx-{first}.vx*{second}.iv)+{first}.vx+{second}.iv))
+alter {current}=0
+"""
+
+
+def deck(header, netlist, circuit, title, node, source, data, extra=()):
+    """A loop broken at one net, or at both sides of a pair (node and source as lists)."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+    settings = "".join(f"{line}\n" for line in extra)
+    if isinstance(node, str):
+        prefixes, nodes, sources = [""], [node], [source]
+    else:
+        prefixes, nodes, sources = list("pn"), node, source
+    control = "".join(tian(1 + 2 * k, node, source, prefix)
+                      for k, (node, source, prefix) in enumerate(zip(nodes, sources, prefixes)))
+    loops = " ".join(f"{plot}.loop{prefix}" for plot, prefix in
+                     zip([f"ac{2 + 2 * k}" for k in range(len(prefixes))], prefixes))
+    parameters = " ".join(f"tv{prefix}=0 ti{prefix}=0" for prefix in prefixes)
     return f"""* stability: {title}
 .include {header}
 .include {netlist}
 .option num_threads=1
-.param tv=1 ti=0
-
+.param {parameters}
+{settings}
 Vdd    vdd    0 {vdd:g}
 {circuit}
 .control
 set num_threads=1
-ac dec 40 1e4 1e10
-let vx1 = v({node})
-let iv1 = i({source})
-alterparam tv=0
-alterparam ti=1
-reset
-ac dec 40 1e4 1e10
-let vx2 = v({node})
-let iv2 = i({source})
-let loop = -1/(1-1/(2*(ac1.iv1*vx2-ac1.vx1*iv2)+ac1.vx1+iv2))
-wrdata {data} loop
+{control}wrdata {data} {loops}
 .endc
 .end
 """
 
 
-def phase_margin(path):
-    """Phase margin in degrees at the first unity crossing of the loop gain."""
+def op_deck(header, netlist, circuit, title, extra, currents, output):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+    settings = "".join(f"{line}\n" for line in extra)
+    report = f"print {' '.join(currents)} > {output}.cells\n" if currents else ""
+    return f"""* stability: {title}
+.include {header}
+.include {netlist}
+.option num_threads=1
+{settings}
+Vdd    vdd    0 {vdd:g}
+{circuit}
+.control
+set num_threads=1
+op
+print all > {output}.nodes
+{report}.endc
+.end
+"""
+
+
+def loop_figures(path):
+    """Loop gain at 10 kHz, phase margin and unity-gain frequency of a wrdata table.
+
+    A held cell at a large state can start near -180 degrees at 10 kHz. Its
+    open loop then has a slow pole in the right half plane, which the loop
+    encircles once counterclockwise, so the margin is still read at the
+    crossing."""
     table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] < 3:
+    if table.ndim != 2 or table.shape[1] not in (3, 6):
         raise StabilityError(f"{path}: no loop-gain table")
     frequency, gain = table[:, 0], table[:, 1] + 1j * table[:, 2]
-    magnitude = np.abs(gain)
-    if not np.all(np.isfinite(gain)):
-        raise StabilityError(f"{path}: loop gain is not finite")
-    if magnitude[0] <= 1:
-        raise StabilityError(f"{path}: loop gain {magnitude[0]:.3g} below 1 at {frequency[0]:.3g} Hz")
-    if abs(np.angle(gain[0], deg=True)) > 90:
-        raise StabilityError(f"{path}: loop is positive feedback at {frequency[0]:.3g} Hz")
-
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise StabilityError(f"{path}: no unity-gain crossing up to {frequency[-1]:.3g} Hz")
-    k = below[0]
-    phase = np.unwrap(np.angle(gain))
-    # interpolate on log magnitude between the two points around the crossing
-    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-    crossing = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + math.degrees(crossing), frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
+    if table.shape[1] == 6:
+        # the CMFB: both cells sense the same pair, and every path back to it
+        # runs through the CMFB node of a cell
+        gain = loopgain.pair_loop(gain, table[:, 4] + 1j * table[:, 5])
+    try:
+        return loopgain.loop_figures(frequency, gain)
+    except ValueError as error:
+        raise StabilityError(f"{path}: {error}")
 
 
 #------------------------------------------------------------------------------
@@ -336,14 +420,13 @@ def flat_edit(lines, top, moves, extra):
 
 def flat_loops(lines, top, xi, roles):
     cells = schematic_ports(top)
-    hold = [f"Rhold{instance}{side} {nets['g' + side]} {nets['io' + side]} 1g"
-            for instance, nets in cells.items() for side in "pn"]
+    hold = fixtures(top, cells)
     for instance, nets in sorted(cells.items()):
         for net in BOOSTER_NETS:
             loop = nets[net]
             probe = [f"Vtian {loop}_tian {loop} dc 0 ac {{tv}}",
                      f"Itian 0 {loop}_tian dc 0 ac {{ti}}"]
-            yield (f"{top}_{roles[nets['sw']]}_{net}", "booster",
+            yield (f"{top}_{roles[nets['sw']]}_{net}", "booster", top,
                    flat_edit(lines, top, {loop: f"{loop}_tian"}, hold + probe),
                    resonator_circuit, STATES, f"xdut.{xi}.{loop}_tian", f"v.xdut.{xi}.vtian")
     sensed = {cells[instance][port] for instance in cells for port in SENSE_PORTS}
@@ -352,50 +435,221 @@ def flat_loops(lines, top, xi, roles):
     nets = [next(iter(cells.values()))[port] for port in SENSE_PORTS]
     probe = []
     for side, net in zip("pn", nets):
-        probe += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv}}",
-                  f"Itian{side} 0 {net}_tian dc 0 ac {{ti}}"]
-    yield (f"{top}_cmfb", "cmfb", flat_edit(lines, top, {n: f"{n}_tian" for n in nets}, hold + probe),
-           resonator_circuit, STATES, f"xdut.{xi}.{nets[0]}_tian", f"v.xdut.{xi}.vtianp")
+        probe += [f"Vtian{side} {net}_tian {net} dc 0 ac {{tv{side}}}",
+                  f"Itian{side} 0 {net}_tian dc 0 ac {{ti{side}}}"]
+    yield (f"{top}_cmfb", "cmfb", top, flat_edit(lines, top, {n: f"{n}_tian" for n in nets}, hold + probe),
+           resonator_circuit, STATES, [f"xdut.{xi}.{net}_tian" for net in nets],
+           [f"v.xdut.{xi}.vtian{side}" for side in "pn"])
 
 
 #------------------------------------------------------------------------------
 # Sweep
 #------------------------------------------------------------------------------
 def loops(lines):
-    """Every loop to probe: name, kind, edited netlist, circuit, states, probe node and source."""
+    """Every loop to probe: name, kind, block, edited netlist, circuit, states, probe node and source."""
     for top, (xi, roles) in INTEGRATORS.items():
         if is_flat(lines, top):
             yield from flat_loops(lines, top, xi, roles)
             continue
         for role, instance in sorted(memory_instances(lines, top, roles).items()):
             for net in BOOSTER_NETS:
-                yield (f"{top}_{role}_{net}", "booster", booster_netlist(lines, top, instance, net),
+                yield (f"{top}_{role}_{net}", "booster", top, booster_netlist(lines, top, instance, net),
                        resonator_circuit, STATES, f"xdut.{xi}.{instance}.{net}_tian",
                        f"v.xdut.{xi}.{instance}.vtian")
-        netlist, net = cmfb_netlist(lines, top)
-        yield (f"{top}_cmfb", "cmfb", netlist, resonator_circuit, STATES,
-               f"xdut.{xi}.{net}_tian", f"v.xdut.{xi}.vtianp")
+        netlist, nets = cmfb_netlist(lines, top)
+        yield (f"{top}_cmfb", "cmfb", top, netlist, resonator_circuit, STATES,
+               [f"xdut.{xi}.{net}_tian" for net in nets], [f"v.xdut.{xi}.vtian{side}" for side in "pn"])
     for net in INPUT_NETS:
-        yield (f"{INPUT}_{net}", "input", input_netlist(lines, net), input_circuit, ("dc",),
+        yield (f"{INPUT}_{net}", "input", INPUT, input_netlist(lines, net), input_circuit, ("dc",),
                f"xdut.{net}_tian", "v.xdut.vtian")
 
 
-def measure(folder, header, name, netlist_path, circuit, node, source):
-    data = os.path.join(folder, f"{name}.txt")
+def run(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as target:
-        target.write(deck(header, netlist_path, circuit, name, node, source, data))
+        target.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    return result.returncode == 0
+
+
+def measure(folder, header, name, netlist_path, circuit, node, source, extra=()):
+    data = os.path.join(folder, f"{name}.txt")
     if os.path.exists(data):
         os.remove(data)
-
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    if run.returncode != 0 or not os.path.exists(data):
+    text = deck(header, netlist_path, circuit, name, node, source, data, extra)
+    if not run(folder, name, text) or not os.path.exists(data):
         raise StabilityError(f"{name}: ngspice failed, see {name}.log")
-    return phase_margin(data)
+    return loop_figures(data)
 
 
+#------------------------------------------------------------------------------
+# Operating points
+#------------------------------------------------------------------------------
+def read_values(path):
+    values = {}
+    with open(path) as source:
+        for line in source:
+            name, equals, value = line.partition("=")
+            try:
+                values[name.strip().lower()] = float(value.split()[0])
+            except (IndexError, ValueError):
+                continue
+    return values
+
+
+class Memory:
+    """The memory cells of both integrators, their hold fixtures and probes."""
+
+    def __init__(self, lines):
+        self.cells = {}
+        self.currents = {}
+        start, end = subckt_block(lines, CELL) if any(
+            re.match(rf"\.subckt\s+{CELL}\b", line, re.I) for line in lines) else (None, None)
+        memory = {}
+        if start is not None:
+            for tokens in map(str.split, lines[start + 1:end]):
+                if is_mos(tokens) and tokens[2] in ("gp", "gn"):
+                    memory[tokens[2][1]] = f"{tokens[0]}.n{tokens[5]}".lower()
+        for top, (xi, roles) in INTEGRATORS.items():
+            flat = is_flat(lines, top)
+            self.cells[top] = schematic_ports(top) if flat else memory_ports(lines, top)
+            # device currents only where the schematic cell is simulated
+            if flat or len(memory) != 2:
+                continue
+            for instance in self.cells[top]:
+                self.currents[top, instance] = [f"@n.xdut.{xi}.{instance}.{memory[side]}[ids]" for side in "pn"]
+
+    def gates(self, top, instance):
+        xi = INTEGRATORS[top][0]
+        nets = self.cells[top][instance]
+        return [f"xdut.{xi}.{nets['g' + side]}".lower() for side in "pn"]
+
+    def holding(self, top, phase):
+        """The instance of top that holds in phase."""
+        return next(instance for instance, nets in self.cells[top].items() if nets["sw"] != EARLY[phase])
+
+    def role(self, top, instance):
+        return INTEGRATORS[top][1][self.cells[top][instance]["sw"]]
+
+    def parameters(self, levels):
+        """.param lines of every fixture; levels {(top, instance): (gate p, gate n)} of held gates."""
+        lines = []
+        for top, cells in self.cells.items():
+            for instance in sorted(cells):
+                level = levels.get((top, instance))
+                key = f"{top}_{instance}"
+                if level is None:
+                    lines.append(f".param rd_{key}=1g rk_{key}={OPEN} keep_{key}_p=0 keep_{key}_n=0")
+                else:
+                    lines.append(f".param rd_{key}={OPEN} rk_{key}=1g "
+                                 f"keep_{key}_p={level[0]:.10g} keep_{key}_n={level[1]:.10g}")
+        return lines
+
+    def state(self, values, top, instance, current):
+        """Held differential state of a cell as a share of J, from its memory currents."""
+        names = self.currents.get((top, instance))
+        if not names or not all(name in values for name in names):
+            return None
+        return (values[names[0]] - values[names[1]]) / (2 * 10 * current)
+
+
+def nodeset(values, path):
+    """The operating point as .nodeset lines for the probed decks."""
+    with open(path, "w") as target:
+        for name, value in values.items():
+            if "#" in name or "(" in name or "@" in name or name.startswith("n."):
+                continue
+            target.write(f".nodeset v({name})={value:.10g}\n")
+    return f".include {path}"
+
+
+def operating_point(folder, header, netlist, memory, name, circuit, levels):
+    extra = memory.parameters(levels)
+    probes = [probe for names in memory.currents.values() for probe in names]
+    if not run(folder, name, op_deck(header, netlist, circuit, name, extra, probes, name)):
+        raise StabilityError(f"{name}: operating point failed, see {name}.log")
+    values = read_values(os.path.join(folder, f"{name}.nodes"))
+    if probes:
+        values |= read_values(os.path.join(folder, f"{name}.cells"))
+    return values, extra + [nodeset(values, os.path.join(folder, f"{name}.nodeset"))]
+
+
+def cases(folder, header, netlist, memory, vdd):
+    """Rest and large-state cases: {top: [(case, current, circuit, deck lines, comment)]}.
+
+    The large states are real ones. A pulse of 80 % of J a side is sampled by
+    I1 in ph1, and the response is followed through eight frozen phases, each
+    held gate kept at the level it settled to when its cell sampled in the
+    phase before. Every integrator then holds about +-80 % of J in both
+    phases. Per integrator and phase, the steps where its holding cell is
+    most positive and most negative are probed, and those where its sampling
+    cell is, if they are other steps."""
+    found = {top: [] for top in INTEGRATORS}
+    for current_name, current in CURRENTS.items():
+        rest = {}
+        for phase in STATES:
+            circuit = resonator_circuit(phase, current, vdd)
+            values, extra = operating_point(folder, header, netlist, memory, f"op_rest_{phase}_{current_name}",
+                                            circuit, {})
+            rest[phase] = values
+            for top in INTEGRATORS:
+                found[top].append((phase, current_name, circuit, extra, "rest"))
+
+        previous = rest[LARGE_PHASES[-1]]
+        steps = []
+        for step, phase in enumerate(LARGE_PHASES):
+            levels = {}
+            for top in INTEGRATORS:
+                instance = memory.holding(top, phase)
+                levels[top, instance] = tuple(previous[gate] for gate in memory.gates(top, instance))
+            pulse = LARGE_SHARE * 10 * current if step == 0 else 0.0
+            values, extra = operating_point(folder, header, netlist, memory,
+                                            f"op_step{step}_{current_name}",
+                                            resonator_circuit(phase, current, vdd, pulse), levels)
+            steps.append((step, phase, values, extra))
+            previous = values
+
+        for top in INTEGRATORS:
+            for phase in STATES:
+                holding = memory.holding(top, phase)
+                sampling = next(instance for instance in memory.cells[top] if instance != holding)
+                candidates = [(step, memory.state(values, top, holding, current),
+                               memory.state(values, top, sampling, current), extra)
+                              for step, step_phase, values, extra in steps[1:] if step_phase == phase]
+                if any(held is None for _, held, _, _ in candidates):
+                    # without device currents the gate difference gives the sign
+                    candidates = [(step, values[gates[0]] - values[gates[1]], None, extra)
+                                  for step, step_phase, values, extra in steps[1:] if step_phase == phase
+                                  for gates in [memory.gates(top, holding)]]
+                picked = {}
+                for sign, pick in SIGNS.items():
+                    picked[sign] = pick(candidates, key=lambda candidate: candidate[1])
+                # the pair swings most where the sampling cell is at its peak,
+                # which in I2 is a different step from the held peak
+                if all(candidate[2] is not None for candidate in candidates):
+                    for sign, pick in SIGNS.items():
+                        chosen = pick(candidates, key=lambda candidate: candidate[2])
+                        if chosen[0] not in (step for step, *_ in picked.values()):
+                            picked[f"s{sign}"] = chosen
+
+                for sign, (step, held, sampled, extra) in picked.items():
+                    comment = f"step {step}, cell {memory.role(top, holding)} holding"
+                    if sampled is not None:
+                        comment += (f" {100 * held:+.1f} %, cell {memory.role(top, sampling)} "
+                                    f"sampling {100 * sampled:+.1f} % of J")
+                    found[top].append((f"{phase}_{sign}", current_name, resonator_circuit(phase, current, vdd),
+                                       extra, comment))
+                    if sampled is not None:
+                        share = sampled if sign.startswith("s") else held
+                        print(f"state_{top}_{phase}_{sign}_{current_name}_pct = {100 * share:.1f}")
+    return found
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -406,29 +660,70 @@ def main():
     with open(os.path.join("cells", f"{RESONATOR}.spice")) as source:
         lines += [line.rstrip("\n") for line in source]
 
-    worst = {"booster": None, "cmfb": None, "input": None}
-    where = {}
-    for loop, kind, netlist, circuit, states, node, probe in loops(lines):
+    memory = Memory(lines)
+    plain = os.path.join(folder, "plain.spice")
+    with open(plain, "w") as target:
+        target.write("\n".join(held(lines)) + "\n")
+    found = cases(folder, header, plain, memory, vdd)
+
+    worst = {}
+    for loop, kind, top, netlist, circuit, states, node, probe in loops(lines):
         netlist_path = os.path.join(folder, f"{loop}.spice")
         with open(netlist_path, "w") as target:
             target.write("\n".join(netlist) + "\n")
 
-        for state in states:
-            for current, value in CURRENTS.items():
-                name = f"{loop}_{state}_{current}"
-                margin, unity = measure(folder, header, name, netlist_path,
-                                        circuit(state, value, vdd), node, probe)
-                print(f"# {name}: {margin:.1f} deg at {unity / 1e6:.1f} MHz")
-                print(f"pm_{name}_deg = {margin:.2f}")
-                if worst[kind] is None or margin < worst[kind]:
-                    worst[kind] = margin
-                    where[kind] = name
+        if kind == "input":
+            runs = [(state, current, circuit(state, value, vdd), (), "rest")
+                    for state in states for current, value in CURRENTS.items()]
+        else:
+            runs = found[top]
+        for case, current, text, extra, comment in runs:
+            name = f"{loop}_{case}_{current}"
+            group = "rest" if comment == "rest" else "large"
+            try:
+                low, margin, unity = measure(folder, header, name, netlist_path, text, node, probe, extra)
+                gain = abs(low)
+                turned = abs(np.angle(low, deg=True)) > 90
+            except StabilityError as error:
+                gain, margin, unity, turned = None, None, None, False
+                print(f"# {name}: {error}")
+            where = f"{name} ({comment})"
+            if gain is not None:
+                low_text = f"loop gain {gain:.3g} at 10 kHz" + (
+                    f" and {np.angle(low, deg=True):.0f} deg" if turned else "")
+                if margin is None:
+                    print(f"# {where}: {low_text}, no unity crossing")
+                else:
+                    print(f"# {where}: {margin:.1f} deg at {unity / 1e6:.1f} MHz, {low_text}")
+            if margin is None:
+                margin = FAILED
+            print(f"pm_{name}_deg = {margin:.2f}")
+            if kind == "cmfb" and gain is not None:
+                print(f"gain_{name} = {gain:.3f}")
+            for key in ((kind, group), (kind, "all")):
+                if key not in worst or margin < worst[key][0]:
+                    worst[key] = (margin, name, comment)
+            if kind == "cmfb" and gain is not None:
+                key = ("cmfb_gain", group)
+                if key not in worst or gain < worst[key][0]:
+                    worst[key] = (gain, name, comment)
 
-    for kind in worst:
-        print(f"# worst {kind} loop: {where[kind]}")
-    print(f"pm_booster_deg = {worst['booster']:.2f}")
-    print(f"pm_cmfb_deg = {worst['cmfb']:.2f}")
-    print(f"pm_input_deg = {worst['input']:.2f}")
+    for kind in ("booster", "cmfb"):
+        for group in ("rest", "large"):
+            margin, name, comment = worst[kind, group]
+            print(f"# worst {kind} loop, {group}: {name} ({comment})")
+            print(f"pm_{kind}_{group}_deg = {margin:.2f}")
+        margin, name, comment = worst[kind, "all"]
+        print(f"# worst {kind} loop: {name} ({comment})")
+    for group in ("rest", "large"):
+        gain, name, comment = worst["cmfb_gain", group]
+        print(f"# lowest CMFB loop gain, {group}: {name} ({comment})")
+        print(f"gain_cmfb_{group} = {gain:.3f}")
+    print(f"pm_booster_deg = {worst['booster', 'all'][0]:.2f}")
+    print(f"pm_cmfb_deg = {worst['cmfb', 'all'][0]:.2f}")
+    print(f"pm_input_deg = {worst['input', 'all'][0]:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
