@@ -60,8 +60,15 @@ def test_loop_without_crossing_is_refused():
         loop_figures(frequency, np.full(41, 10.0 + 0j))
 
 
-def test_loop_rising_above_unity_is_refused():
-    frequency = np.logspace(4, 6, 41)
-    gain = np.where(frequency < 1e5, 0.5, 2.0).astype(complex)
-    with pytest.raises(ValueError):
-        loop_figures(frequency, gain)
+def test_peaking_loop_has_margin_at_its_crossings():
+    frequency = np.logspace(4, 10, 241)
+    damping, natural = 0.2, 2e7
+    loop = 0.9 / (1 + 2j * damping * frequency / natural - (frequency / natural) ** 2)
+    low, margin, unity = loop_figures(frequency, loop)
+
+    fine = np.logspace(6, 9, 300001)
+    dense = 0.9 / (1 + 2j * damping * fine / natural - (fine / natural) ** 2)
+    crossings = np.nonzero(np.diff(np.abs(dense) >= 1))[0]
+    expected = min(180 + np.degrees(np.angle(dense[k])) for k in crossings)
+    assert abs(low) < 1
+    assert margin == pytest.approx(expected, abs=0.5)
