@@ -1,66 +1,272 @@
 Stability testbench notes
 =========================
 
-Every feedback amplifier, under its real load (review C6)
----------------------------------------------------------
+1. Testbench
+------------
 
-``benches/stability.py`` (a command bench on cells si_int1, si_int2 and
-si_input) breaks each loop by Tian injection (voltage and current probes at one
-point) with the clock phases frozen, and prints every loop's phase margin as
-``pm_<loop>_<phase>_<current>_deg`` with its unity-gain frequency:
+``benches/stability.py`` is a command testbench on cells si_int1, si_int2 and
+si_input. It breaks every feedback loop by Tian injection (a voltage and a
+current probe at one point) with the clock phases frozen, and prints each
+loop's phase margin as ``pm_<loop>_<case>_<current>_deg`` with its unity-gain
+frequency. The loops are listed in the table below.
 
-* the boosters (``cgp``, ``cgn``) of both memory cells (A and B) of both
-  integrators, and the CMFB of each integrator (both cells' sense gates broken
-  at once, common mode excited);
-* the two regulation loops of each side of si_input: the cascode amplifier
-  (broken at ``ap``/``an``, the gate of the regulated cascode) and the mirror
-  loop (broken at the gates that ``gp``/``gn`` drive).
+==================  ================================================  =====================
+Loop                Broken at                                         Cases
+==================  ================================================  =====================
+Booster             ``cgp``, ``cgn`` of cells A and B                 rest and large states
+CMFB                sense gates of both cells, both sides             rest and large states
+si_input amplifier  ``ap``, ``an`` (gate of the regulated cascode)    rest
+si_input mirror     gates driven by ``gp``, ``gn``                    rest
+==================  ================================================  =====================
 
-Each integrator is probed inside ``resonator`` (``cells/resonator.spice``, read
-from the project), so its input node carries the other integrator's tap, the
-wire loads and the output switches, as in bpsd_core. The resonator input sits
-behind 10 MOhm and 40 fF (the current outputs of the input stage and DAC), its
-outputs go to 1.4 V. si_input sits between the mixer model of its testbench
-(20 kOhm and 0.5 pF, DC blocked) and an integrator input at 1.2 V with 40 fF.
-Both phases (ph1 high, ph2 high) and both currents (ib 10 and 12.5 uA,
-J = 100 and 125 uA) are run for the integrators; si_input has no phase and is
-run at both ib as well. ``pm_booster_deg`` and ``pm_cmfb_deg`` are the worst
-over all integrator loops of their kind, ``pm_input_deg`` the worst si_input
-loop (own row ``pm_input``, min 55 degrees).
+Each integrator is probed inside ``resonator`` (``cells/resonator.spice``), so
+its input node carries the other integrator's tap, the wire loads and the
+output switches, as in bpsd_core. The resonator input sits behind 10 MOhm and
+40 fF (the current outputs of the input stage and DAC), and its outputs go to
+1.4 V. si_input sits between the mixer model of its testbench (20 kOhm and
+0.5 pF, DC blocked) and an integrator input at 1.2 V with 40 fF. Both phases
+and both currents (ib 10 and 12.5 uA, J = 100 and 125 uA) are run.
 
-``signoff sim signoff/modulator.toml stability --corner C --samples 0``:
+2. Operating points
+-------------------
 
-========  ===============  ===============  ================
-Corner    pm_booster_deg   pm_cmfb_deg      pm_input_deg
-========  ===============  ===============  ================
-tt        84.43            89.47            63.73
-ss_cold   83.58            81.37            63.99
-ss_hot    83.96            55.00            66.53
-ff_cold   84.33            91.79            59.97
-========  ===============  ===============  ================
+2.1 Rest
+~~~~~~~~
 
-Worst loops: boosters, cell B of either integrator while the other phase
-samples (si_int1 B in ph2 at ss_hot); CMFB, si_int2 while it samples (ph2) at
-J = 125 uA; input, the mirror loop (the amplifier loop is above 77 degrees
-everywhere after the si_input change below).
+A held gate has no DC path. At rest every memory gate gets 1 GOhm to its own
+drain, which gives it the voltage it sampled, and is open above 1 kHz. An
+operating point is solved once per phase and current, and its node voltages
+are passed to the probed decks as ``.nodeset`` lines, which cuts each
+probed deck to about a third of its time.
 
-The CMFB of si_int2 sampling at J = 125 uA at ss_hot has 55.004 degrees at
-53.5 MHz: it meets the locked 55 by nothing. Measured on si_int2 alone with an
-ideal high-resistance input the same loop had 60.0 degrees; the real input
-node carries I1's tap drains and 30 fF of wire more, which adds phase lag at the
-crossover. The same loop at J = 100 uA has 69.0 degrees, and si_int1 in its
-sampling phase 65.7 degrees. A mend, not made here because the memory cell is
+2.2 Held states of +-80 % of J
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The large states are reached as the loop reaches them. From the rest point of
+ph2, a pulse of 80 % of J a side (80 and 100 uA) is driven into the resonator
+input in ph1 and sampled by I1's cell A through the kit's input and memory
+switches. The response is then followed through eight frozen phases. In each
+phase the sampling cells keep their gates on their drains through 1 GOhm.
+Each holding cell's gates are tied through 1 GOhm to a DC level equal to the
+voltage that they settled to when the cell sampled in the phase before, which
+stands in for the charge on the gate. It carries no current at the operating
+point and is open above 1 kHz. The states are read from the memory
+devices' drain currents as ``(Ip - In) / 2J``. The table below gives them at
+tt and J = 100 uA (percent of J, with the shared pair ``x`` of each
+integrator in volts).
+
+====  =====  ======  ======  ======  ======  ===========  ===========
+Step  Phase  I1 A    I1 B    I2 A    I2 B    I1 xp / xn   I2 xp / xn
+====  =====  ======  ======  ======  ======  ===========  ===========
+0     ph1    +79.9   +0.0    -0.0    +0.0    1.419/0.924  1.198/1.198
+1     ph2    +79.9   -79.9   -79.8   -0.0    0.893/1.408  0.894/1.408
+2     ph1    -79.4   -79.9   -79.8   +79.8   0.875/1.401  1.413/0.908
+3     ph2    -79.4   +79.4   -0.2    +79.8   1.415/0.919  1.187/1.189
+4     ph1    -79.8   +79.4   -0.2    +0.2    0.917/1.416  1.201/1.200
+5     ph2    -79.8   +79.7   +79.5   +0.2    1.409/0.898  1.408/0.897
+6     ph1    +78.8   +79.7   +79.5   -79.4   1.398/0.876  0.910/1.412
+7     ph2    +78.8   -78.8   +0.5    -79.4   0.923/1.414  1.190/1.187
+====  =====  ======  ======  ======  ======  ===========  ===========
+
+For each integrator and phase, the steps where the holding cell is most
+positive (``p80``) and most negative (``m80``) are probed. Where the sampling
+cell peaks in another step, that step is probed too (``sp80``, ``sm80``). This
+adds steps 1 and 5 for I2 in ph2, where its holding cell is near zero but the
+pair swings fully, and step 4 for I1 in ph1. The steps fall at the same
+places at every corner and current.
+
+3. The CMFB loop of a pair
+--------------------------
+
+Both cells of an integrator sense the same pair, so the CMFB is broken at both
+sides at once. At a large state the two sides differ, and a common-mode probe
+read on one side no longer gives the loop gain. Every path from the sense
+gates back to the pair runs through the CMFB node of a cell, and both cells
+see the same gate voltages, so the loop matrix has rank one. Each side is
+probed with the other side closed, which gives T+ and T-, and the loop gain
+is
+
+    T = (T+ + T- + 2 T+ T-) / (1 - T+ T-)
+
+(``bpsd/loopgain.py``, tested in ``tests/test_loopgain.py``). At rest it
+returns the figures of the earlier common-mode probe to 0.02 degree, and the
+``p80`` and ``m80`` cases, which are mirror images, agree within 0.04 in loop
+gain at tt. The loop gain at 10 kHz is printed for every CMFB case
+(``gain_<loop>_<case>_<current>``).
+
+The margin is the least over every unity crossing of the sweep. A loop whose
+gain stays below 1 over the whole sweep has no unity crossing. It is stable,
+but it does not regulate, so no margin can be claimed for it and the
+testbench prints 0 degrees for it.
+
+4. Printed figures
+------------------
+
+The figures below are printed in addition to the per-loop margins.
+
+========================  ====================================================
+Figure                    Meaning
+========================  ====================================================
+``pm_booster_deg``        worst booster margin over rest and large states
+``pm_cmfb_deg``           worst CMFB margin over rest and large states
+``pm_input_deg``          worst si_input loop
+``pm_<kind>_rest_deg``    worst at rest (kind booster or cmfb)
+``pm_<kind>_large_deg``   worst at +-80 % of held state
+``gain_cmfb_rest``        lowest CMFB loop gain at 10 kHz at rest
+``gain_cmfb_large``       lowest CMFB loop gain at 10 kHz at large states
+``state_<case>_pct``      held (or, for ``s`` cases, sampled) state probed
+``cpu_s``                 CPU time of the ngspice runs
+========================  ====================================================
+
+A comment line names the worst case of each kind, with its step and states.
+
+5. Results
+----------
+
+The table below gives the figures of ``signoff sim signoff/modulator.toml
+stability --corner C --samples 0`` on the schematic, with the testbench of this
+change.
+
+========  ========  ========  ========  ========  ========  ========  ========
+Corner    Booster   Booster   CMFB      CMFB      CMFB      CMFB      Input
+          rest      large     rest      large     gain      gain
+                                                  rest      large
+========  ========  ========  ========  ========  ========  ========  ========
+tt        82.96     80.87     91.10     none      2.356     0.877     63.73
+ss_cold   81.80     80.53     84.01     none      2.383     0.853     63.99
+ss_hot    82.10     none      58.18     none      2.416     0.482     66.53
+ff_cold   83.10     81.59     92.36     none      2.318     0.912     59.97
+========  ========  ========  ========  ========  ========  ========  ========
+
+Margins are in degrees. "none" marks a worst case without a unity crossing,
+printed as 0. At rest the worst booster is cell B of I2 in ph1 at J = 125 uA, the
+worst CMFB is I2 while it samples (ph2) at J = 125 uA, and the worst input
+loop is the mirror loop.
+
+6. CMFB collapse at +-80 % of held state
+----------------------------------------
+
+Cause. The CMFB senses the shared pair ``x`` with one pmos pair a side
+(``XMS1``/``XMS3``, 8 um / 1 um, 10 uA tail) against ``vref``. The sampling
+cell's gate sets ``x``, and at a state of 80 % of J its two sides carry 0.2 J
+and 1.8 J. At tt and J = 125 uA the pair then sits 0.354 V below and 0.238 V
+above ``vref`` (0.334 V and 0.206 V at ss_cold), and the sense transconductance
+falls to 15 % of its rest value on one side and 56 % on the other (table
+below). At tt and J = 100 uA (step 6) the low side's pair is steered to 9.81
+of 9.95 uA and the high side's to 1.14 uA. The sum of both sides rises from
+9.85 to 10.95 uA, which moves J from 98.7 to 109.0 uA.
+
+The loop gain at 10 kHz falls from 2.4 at rest to between 0.85 and 1.4 where
+the pair swings by a state of 80 % of J (0.48 at ss_hot, where the state
+overshoots to 87 %). It is below 1 in I1 in ph1 at every corner, where both
+cells carry the same sign (steps 2 and 6), in I1 in ph2 at ss_cold and
+ss_hot, and in I2 while it samples a full state (steps 1 and 5) at ss_cold,
+ss_hot and at tt with J = 125 uA, as the third review's C2 found at ss_cold.
+At ss_hot and J = 125 uA the same I2 cases start at 0.89 and 0.93 and peak
+at 1.16 near 16 MHz, which gives a crossing with 96 and 99 degrees.
+A CMFB whose loop gain is below 1 passes more than half of a common-mode
+error, which is consistent with the common-mode drift that the resonator
+testbench shows at the pulse of 80 % of J.
+
+Where the pair swings and the loop still crosses unity, its margin is large
+(128 to 171 degrees), because the sense pair's gain is gone and with it the
+crossover. Where I2 holds a full state while its sampling cell is near zero
+(steps 3 and 7), the pair does not swing, and loop gain and margin stay near
+their rest values (59.7 degrees at ss_hot and J = 125 uA, against 58.18 at
+rest). Stability is therefore not the fault. The lost loop gain is.
+
+Fix, in figures. The sense must stay linear from 0.36 V below to 0.24 V above
+``vref`` at every corner and keep its transconductance there. A DC sweep of one
+sense side at its operating point (drain at the rest level of ``sum``, tail
+from ``ib``, J = 125 uA) gives the transconductance at the two ends of that
+range against its rest value in the table below (a scratch deck beside the
+testbench, tt and ss_cold).
+
+===============================  ========  ====================  ====================
+Sense side                       gm rest   At -0.36 V            At +0.24 V
+===============================  ========  ====================  ====================
+8 um / 1 um, tail 2 um / 2 um    24.6 uS   0.15 (ss_cold 0.06)   0.56 (ss_cold 0.41)
+2 um / 4 um, tail 2 um / 2 um    7.6 uS    0.99 (ss_cold 1.14)   0.90 (ss_cold 0.79)
+===============================  ========  ====================  ====================
+
+A longer pair holds its transconductance over the range, but its larger
+gate-source voltage pushes the tail pmos out of saturation, so at ss_cold the
+tail conducts only 7 of 12.5 uA, and the rest transconductance falls to a
+third. The rest loop gain is only 2.4 already, which is about the least that
+keeps the common-mode transmission of a cell at 0.3 (first review R2), so a
+sizing change alone trades the collapse for a loop that misses at rest. What
+the figures call for is a sense that stays linear over about +-0.4 V and a
+loop gain of at least 2.3 at +-80 % of J at every corner, which means more
+loop gain at rest than today. Source degeneration of the sense devices
+(estimated near 40 kOhm each, which takes 0.2 V of the tail's headroom)
+together with more gain after the sum node, or a sense stage at a lower level,
+would do it. Each of these changes the cell's topology and needs its review
+first, so none is made here.
+
+7. Boosters at large states
+---------------------------
+
+At tt, ss_cold and ff_cold the booster margins at large states are 80.5
+degrees or more. A holding cell whose side carries 1.8 J has its nmos cascode
+in triode (I2 step 6 at tt: drain 0.910 V, memory drain 0.832 V, third review
+C1), and its booster loop then starts near -170 degrees at 10 kHz with a gain
+of 61. A frozen-phase transient of that state with a 1 uA kick on ``cgap`` and
+a 2 uA kick on ``xp`` settled back within 0.4 us, so the loop is stable, and
+its margin is read at the crossing (92 degrees at 3.0 MHz).
+
+At ss_hot the boosters of I1 fail at large states. With cell A holding
++79.7 % of J at J = 100 uA (step 1), its booster on the 1.8 J side has a loop
+gain of 0.264 at 10 kHz and no unity crossing. The shared pair sits at
+0.890 V, the memory drain at 0.842 V and the cascode gate at 2.598 V of
+3.0 V, so the booster output is at its upper limit, the cascode has 48 mV
+across it, and the memory device (gate 1.533 V) is in triode as well. Eight
+booster cases of I1 and one of I2 have no crossing at ss_hot, down to a loop
+gain of 0.005. At J = 125 uA the frozen chain also overshoots, to states
+between -88.1 % and +86.7 % of J, because the integrators' gain errors grow
+at large states at ss_hot (resonator notes). This is the headroom fault of the
+third review's C1, and its fix is the cell that keeps every device saturated
+from -0.8 J to +0.8 J. The booster itself is not short of margin.
+
+8. Run time
+-----------
+
+The testbench runs once per corner in CI. The table below gives the CPU time
+(user and system) of one run on the shared 8-core machine at a load average
+of 6 to 7, which moves such figures by about a third. The earlier testbench
+was run on the same netlists and headers, and at tt the two were started
+together.
+
+========  ========================  ==========================
+Corner    At rest only, 48 decks    Rest and large, 178 decks
+========  ========================  ==========================
+tt        181 s                     253 s
+ss_cold   255 s                     273 s
+ss_hot    185 s                     265 s
+ff_cold   241 s                     282 s
+========  ========================  ==========================
+
+On a quiet machine the earlier testbench took 143 s at tt. The twenty
+operating points of the held-state chain take about 45 s. The probed decks
+start from nodesets and switch their probes with ``alter``, because
+``alterparam`` needs a ``reset``, which parses the circuit again for every
+run. A probed deck then takes about a third of its earlier time, and the
+testbench runs 3.3 times as many at 1.1 to 1.4 times the CPU time.
+
+9. Earlier findings
+-------------------
+
+The CMFB of si_int2 sampling at J = 125 uA at ss_hot had 55.004 degrees at
+53.5 MHz while si_int2's schematic carried its wire-load estimate. Measured on
+si_int2 alone with an ideal high-resistance input the same loop had
+60.0 degrees. The real input node carries I1's tap drains and 30 fF of wire
+more, which adds phase lag at the crossover. Without the estimate (taken out
+for LVS) the same loop has 58.18 degrees, so the margin depends on the input
+node's wiring by about 3 degrees, and the drawn cell, whose CMFB nets carry 45
+to 55 fF of wiring (layout notes), must be checked again when its extracted
+netlist returns to the decks. A mend, not made because the memory cell is
 shared by every row: move the CMFB crossover down with a larger dominant-pole
-device (``XMJP``/``XMJN`` and ``XMZ``) or a small MIM capacitor on the ``cmfb``
-node, checked against ``resonator_cm_decay``.
+device (``XMJP``/``XMJN`` and ``XMZ``) or a small MIM capacitor on the
+``cmfb`` node, checked against ``resonator_cm_decay``.
 
 si_input's cascode-amplifier loop had 31 degrees at tt (36 at ss_hot) before
 its compensation capacitors were enlarged (si_input notes).
-
-After si_int2 lost its wire-load estimate (they were taken out of the schematic
-for LVS), the same testbench without mismatch gave a worst CMFB margin of
-58.2 degrees at ss_hot, a worst booster margin of 81.8 degrees at ss_cold and a
-worst input-loop margin of 59.97 degrees at ff_cold. The CMFB margin therefore
-depends on the input node's wiring by about 3 degrees, and the drawn cell, whose
-CMFB nets carry 45 to 55 fF of wiring (layout notes), must be checked again when
-its extracted netlist returns to the decks.
