@@ -695,30 +695,39 @@ def main():
                     print(f"# {where}: {low_text}, no unity crossing")
                 else:
                     print(f"# {where}: {margin:.1f} deg at {unity / 1e6:.1f} MHz, {low_text}")
-            if margin is None:
+
+            # A loop whose gain stays below 1 has no phase margin to judge. Its lost
+            # regulation is judged by the loop-gain figures instead.
+            if gain is None:
                 margin = FAILED
-            print(f"pm_{name}_deg = {margin:.2f}")
-            if kind == "cmfb" and gain is not None:
+            if margin is not None:
+                print(f"pm_{name}_deg = {margin:.2f}")
+                for key in ((kind, group), (kind, "all")):
+                    if key not in worst or margin < worst[key][0]:
+                        worst[key] = (margin, name, comment)
+            if kind in ("booster", "cmfb"):
+                if gain is None:
+                    gain = FAILED
                 print(f"gain_{name} = {gain:.3f}")
-            for key in ((kind, group), (kind, "all")):
-                if key not in worst or margin < worst[key][0]:
-                    worst[key] = (margin, name, comment)
-            if kind == "cmfb" and gain is not None:
-                key = ("cmfb_gain", group)
-                if key not in worst or gain < worst[key][0]:
-                    worst[key] = (gain, name, comment)
+                for key in ((f"{kind}_gain", group), (f"{kind}_gain", "all")):
+                    if key not in worst or gain < worst[key][0]:
+                        worst[key] = (gain, name, comment)
 
     for kind in ("booster", "cmfb"):
         for group in ("rest", "large"):
+            if (kind, group) not in worst:
+                print(f"# {kind} loops, {group}: no case has a unity crossing")
+                continue
             margin, name, comment = worst[kind, group]
             print(f"# worst {kind} loop, {group}: {name} ({comment})")
             print(f"pm_{kind}_{group}_deg = {margin:.2f}")
         margin, name, comment = worst[kind, "all"]
         print(f"# worst {kind} loop: {name} ({comment})")
-    for group in ("rest", "large"):
-        gain, name, comment = worst["cmfb_gain", group]
-        print(f"# lowest CMFB loop gain, {group}: {name} ({comment})")
-        print(f"gain_cmfb_{group} = {gain:.3f}")
+        for group in ("rest", "large", "all"):
+            gain, name, comment = worst[f"{kind}_gain", group]
+            suffix = "" if group == "all" else f"_{group}"
+            print(f"# lowest {kind} loop gain, {group}: {name} ({comment})")
+            print(f"gain_{kind}{suffix} = {gain:.3f}")
     print(f"pm_booster_deg = {worst['booster', 'all'][0]:.2f}")
     print(f"pm_cmfb_deg = {worst['cmfb', 'all'][0]:.2f}")
     print(f"pm_input_deg = {worst['input', 'all'][0]:.2f}")

@@ -178,8 +178,13 @@ state at this commit.
        after 10 clocks is 0.19 at tt and 1.0 at ss_hot, which miss the project's row of 0.1. The
        folded cell's CMFB senses current through replicas of the memory, which stays linear
        over the whole swing, but that cell is not built.
-     - Row ``resonator_cm_decay`` at both pulses, pending. ``pm_cmfb`` at +-80 % of held
-       state is not built.
+     - Row ``resonator_cm_decay`` at both pulses, pending. The stability testbench takes
+       every booster and CMFB loop also with the integrators at +80 % and -80 % of held
+       state, reached by a real pulse through the kit's switches. The CMFB keeps its phase
+       margin (58.2 degrees or more) but its loop gain at 10 kHz falls from 2.3 to 2.4 at
+       rest to 0.48 (ss_hot) to 0.91 (ff_cold), so the own row ``cmfb_gain`` (at least 2.3)
+       misses at every corner and is pending. At ss_hot the boosters of I1 lose their loop
+       gain at large states as well (C1).
    * - C3
      - The taps' nmos sinks and pmos sources are set by different loops, and the excess
        starves the dump. Mismatch sample 2 at ff_cold gives eps_res of -3.0 %.

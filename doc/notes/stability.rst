@@ -95,9 +95,14 @@ gain at tt. The loop gain at 10 kHz is printed for every CMFB case
 (``gain_<loop>_<case>_<current>``).
 
 The margin is the least over every unity crossing of the sweep. A loop whose
-gain stays below 1 over the whole sweep has no unity crossing. It is stable,
-but it does not regulate, so no margin can be claimed for it and the
-testbench prints 0 degrees for it.
+gain stays below 1 over the whole sweep has no unity crossing. It is stable but
+does not regulate, so it has no phase margin to judge, and the worst margins
+are taken over the cases that cross. Its lost regulation is judged by the loop
+gain at 10 kHz, which is printed for every booster and CMFB case
+(``gain_<loop>_<case>_<current>``). The own row ``cmfb_gain`` holds the least CMFB
+loop gain over rest and both states at 2.3 or more, which keeps a cell's
+common-mode transmission 1/(1 + T) at 0.3 or less. The booster's loop gain is
+printed without a row, because its loss at large states shows in ``eps_mem``.
 
 4. Printed figures
 ------------------
@@ -112,8 +117,9 @@ Figure                    Meaning
 ``pm_input_deg``          worst si_input loop
 ``pm_<kind>_rest_deg``    worst at rest (kind booster or cmfb)
 ``pm_<kind>_large_deg``   worst at +-80 % of held state
-``gain_cmfb_rest``        lowest CMFB loop gain at 10 kHz at rest
-``gain_cmfb_large``       lowest CMFB loop gain at 10 kHz at large states
+``gain_<kind>_rest``      lowest loop gain at 10 kHz at rest
+``gain_<kind>_large``     lowest loop gain at 10 kHz at large states
+``gain_<kind>``           lowest loop gain at 10 kHz over both (row ``cmfb_gain``)
 ``state_<case>_pct``      held (or, for ``s`` cases, sampled) state probed
 ``cpu_s``                 CPU time of the ngspice runs
 ========================  ====================================================
@@ -138,8 +144,12 @@ ss_hot    82.10     none      58.18     none      2.416     0.482     66.53
 ff_cold   83.10     81.59     92.36     none      2.318     0.912     59.97
 ========  ========  ========  ========  ========  ========  ========  ========
 
-Margins are in degrees. "none" marks a worst case without a unity crossing,
-printed as 0. At rest the worst booster is cell B of I2 in ph1 at J = 125 uA, the
+Margins are in degrees. "none" marks a worst case without a unity crossing.
+The testbench now takes the worst margin over the cases that cross, which are
+90.2, 83.3, 59.7 and 91.7 degrees (CMFB, large) and 80.9, 80.5, 75.6 and 81.6
+degrees (booster, large) at tt, ss_cold, ss_hot and ff_cold, read from the same
+runs. A rerun at ss_hot with that rule printed ``pm_booster_deg`` 75.64,
+``pm_cmfb_deg`` 58.18, ``gain_cmfb`` 0.482 and ``gain_booster`` 0.005. At rest the worst booster is cell B of I2 in ph1 at J = 125 uA, the
 worst CMFB is I2 while it samples (ph2) at J = 125 uA, and the worst input
 loop is the mirror loop.
 
