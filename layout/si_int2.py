@@ -159,6 +159,15 @@ PARTNER_SUFFIX = ("p", "n")
 SHIELDED = ["gap", "gan", "gbp", "gbn", "cgap", "cgan", "cgbp", "cgbn"]
 CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst"]
 SHIELD_NET = "vss"
+# The ph2 via of an input switch would face the held-gate strip of cell B's
+# reset switch, and ph2 rises while cell B holds; these vias go outwards.
+VIA_OUTWARD = {"xsip", "xsin"}
+# A clock via beside a held-gate strip (the half-size dummies) gets a vss
+# guard stub between it and that strip, from the row up to the last shielded
+# line. Its far side is left open on purpose: the coupling to the next
+# switch's strip stands in for the dummy charge that the extracted fringe
+# takes away (layout notes, section 9).
+GUARD_SPLIT = 0.5    # guard between the via and the strip, fraction of the gap
 
 #------------------------------------------------------------------------------
 # 3. Geometry constants (um), from the kit's PCells and rules
@@ -215,7 +224,9 @@ class Unit:
         that strip is a shielded net. A mirrored unit is drawn the other way
         round. Returns (left, distance from the Activ edge)."""
         first, last = self.strip_nets()[0], self.strip_nets()[-1]
-        if first == rail and last != rail:
+        if self.name in VIA_OUTWARD:
+            left = True
+        elif first == rail and last != rail:
             left = True
         elif first not in SHIELDED and last in SHIELDED:
             left = True
@@ -295,6 +306,7 @@ class Drawer:
             self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
             self.pcells = {}
         self.stubs = {}        # net -> list of (x, kind, from_y)
+        self.guards = []       # x of vss guard stubs beside clock vias
         self.xext = []         # x of every strip and gate via, for the outline
 
     def box(self, layer, x1, y1, x2, y2):
@@ -370,6 +382,12 @@ class Drawer:
             self.xext.append(xg)
             self.via("GatPoly", stub_layer, xg, yg)
             self.stubs.setdefault(u.g, []).append((xg, u.kind, yg))
+
+            # guard of a clock via beside a held-gate strip
+            near = u.strip_nets()[0 if gleft != u.mirror else -1]
+            if u.g in CLOCKS and near in SHIELDED:
+                strip = xg + (1 if gleft else -1) * (gdx + STRIP0)
+                self.guards.append(xg + GUARD_SPLIT * (strip - xg))
             x = x0 + u.wact + (0 if gleft else room) + GAP
         return x
 
@@ -464,6 +482,7 @@ def build():
     dr.row(rows["nmos"][1], xc, y_n, +1, rail_n)
     dr.row(rows["nmos"][2], xr, y_n, +1, rail_n)
     nmos_stubs = {k: list(v) for k, v in dr.stubs.items()}
+    nmos_guards = list(dr.guards)
 
     # the pmos row's place hangs on the channel's height, which hangs on its
     # stubs: draw it once in a scratch cell to learn where they fall
@@ -541,6 +560,16 @@ def build():
         dr.box(LAYER_TRACK, a, yt - STUB / 2, b, yt + STUB / 2)
     for name in shields:                  # shields join the vss connector
         dr.via("Metal3", "Metal4", conn[SHIELD_NET][1], track_y[name])
+
+    # guard stubs: Metal4 from the nmos row to the last shield line, joined
+    # to every shield line they cross
+    top_shield = max(track_y[n] for n in shields if n != barrier)
+    for x in nmos_guards:
+        dr.box(LAYER_STUB["nmos"], x - STUB / 2, -PAD[1], x + STUB / 2, top_shield)
+        for name in shields:
+            a, b = spans[name]
+            if name != barrier and a < x < b:
+                dr.via("Metal3", "Metal4", x, track_y[name])
     for net, (kind, x) in conn.items():
         yt = max(track_y[n] for n in track_y if n == net or n.startswith(net + "#"))
         ry = rail_n if kind == "nmos" else rail_p
