@@ -50,8 +50,14 @@ equal 13.5 um units. A poly strap on the channel side joins a device's
 fingers and ends in a poly-to-metal via_stack beside the device: beside an
 outer strip on the rail (which has no stub) where there is one, else beside
 a strip that is not a held or cascode gate, else 2 um away from the strip.
-So no clock stub runs next to a held gate's stub. Every track and stub is a
-straight rectangle placed from the device positions; there is no router.
+So no clock stub runs next to a held gate's stub. Two exceptions follow from
+section 9. The input switches (``ph2``) put their via on the outer side,
+away from the held-gate strip of cell B's reset switch. The half-size
+dummies, whose strips are all on a held gate, get a vss guard stub (Metal4)
+halfway between the via and their own strip; it runs from the nmos row to
+the last shield line and is joined to every shield line it crosses. Every
+track and stub is a straight rectangle placed from the device positions;
+there is no router.
 
 Channel order, from the nmos row up:
 
@@ -104,8 +110,11 @@ ff_cold at the locked values): SIGNOFF PASS.
   not run for this block).
 * LVS: Magic extraction and netgen match the schematic (86 devices after
   parallel fingers are merged; the two dummies are dropped as shorted).
-* Extraction: 1,870 fF of wiring capacitance in all, 118 fF on ``gap``
-  (109 fF of it to vss); no held gate has more than 0.6 fF to a clock.
+* Extraction: 1,876 fF of wiring capacitance in all, 118 fF on ``gap``
+  (109 fF of it to vss). The clocks that switch while a gate holds couple
+  0.23 fF into ``gap``, 0.29 fF into ``gan``, 0.41 fF into ``gbp`` and
+  0.47 fF into ``gbn`` (section 9); ``rst``, which is still then, adds 0.14
+  to 0.35 fF a gate.
 * Testbench ``rest`` (si_int2 alone, both cells in reset, taps into fixed
   voltages): supply current 1,136 uA at tt, 1,125 uA at ss_cold and 1,137 uA
   at ff_cold; x1 tap current 0.53, 1.49 and 2.06 uA; x2 tap current 1.08,
@@ -236,7 +245,7 @@ Latch-up distance and well enclosure
 -------------------------
 
 ``signoff sim signoff/modulator.toml integrator --corner C --samples 0`` on
-the committed drawing:
+the drawing before the guard stubs of section 9 (extracted):
 
 =========  ============  ============  ============  ============  ==========
 corner      eps_gq j100   eps_s j100    eps_gq j125   eps_s j125    eps_mem
@@ -256,12 +265,91 @@ such couplings to a tenth of a fF at every corner; a margin needs the
 schematic's help (more held-gate capacitance, or a dummy sized against the
 extracted fringe).
 
-The row (+-0.4 % at every corner) misses at ff_cold and ss_cold, and its mismatch
-samples (32 runs) were not run on the drawn cell; both stay in
-``signoff/pending``. What is left of eps_gq follows the coupling of the held
-gates to the clocks (0.3 to 0.5 fF each to ``ph1eb``, ``rst`` and ``ph2``
-on cell B, through the half-size dummies and the switches' own fringe) and
-to the drains (section 7); the next steps would be a shield stub between a
-dummy's gate and its strips, and a look at whether the dummies' size still
-cancels their switch's charge once the fringe comes from the extraction
-(``pre_layout = 0``), which is a schematic question.
+On that drawing the row (+-0.4 % at every corner) missed at ff_cold and
+ss_cold. What was left of eps_gq followed the coupling of the held gates to
+the clocks (0.3 to 0.5 fF each to ``ph1eb``, ``rst`` and ``ph2`` on cell B)
+and to the drains (section 7). Section 9 takes the clock coupling down.
+
+9. Clock coupling of the dummies
+--------------------------------
+
+Only the clocks that switch while a gate holds move its held current;
+``rst`` is still from the first clock on and adds capacitance only. Such
+clocks put 2.30 fF into the four held gates of the drawing of section 8,
+from two places:
+
+* the dummy's gate stub (``ph2eb`` on cell A, ``ph1eb`` on cell B) rose
+  2 um beside the dummy's own held-gate strips and 1.45 um beside the
+  memory switch's held-gate strip, up to the gate's line. The coupling grew
+  with the height of that line: 0.22 fF on ``gap``, 0.32 fF on ``gan``,
+  0.42 fF on ``gbp`` and 0.51 fF on ``gbn``.
+* the ``ph2`` stubs of the input switches rose 1.45 um beside the held-gate
+  strip of cell B's reset switch, 0.20 fF on ``gbp`` and 0.26 fF on ``gbn``.
+
+Both clocks rise while the gate holds (``ph1eb`` as cell B opens, ``ph2``
+while cell A takes cell B's output), so they raise the held currents and
+push the pole past 1, which reads as a negative eps_gq.
+
+The attempts below are integrator runs on the extracted cell
+(``signoff sim signoff/modulator.toml integrator --corner C --samples 0
+--out RUN``), each run folder named after its attempt and corner. The
+coupling is that of the switching clocks into the four held gates, from
+``signoff extract signoff/si_int2.toml``. "1 FS" is the worse of J = 100 and
+125 uA with the 1 FS pulse, "80 %" the same with the pulse of 80 % of J.
+
+======  ================================  ========  =======  ==========  ==========
+run     drawing                           coupling  corner   1 FS        80 %
+======  ================================  ========  =======  ==========  ==========
+base    section 8                         2.30 fF   tt       -0.385 %    +0.059 %
+base    section 8                         2.30 fF   ff_cold  -0.479 %    -0.297 %
+a1      guards on both sides of the       0.70 fF   tt       +0.350 %    +0.384 %
+        dummy's via, input vias outward
+a1      as above                          0.70 fF   ss_hot   +0.399 %    -2.805 %
+a2      guard on the strip side only,     1.39 fF   tt       +0.102 %    +0.270 %
+        input vias outward
+a2      as above                          1.39 fF   ff_cold  +0.182 %    +0.140 %
+a2      as above                          1.39 fF   ss_cold  +0.069 %    -0.219 %
+a2      as above                          1.39 fF   ss_hot   +0.212 %    -2.844 %
+a3      guard on the strip side only,     1.85 fF   tt       -0.239 %    +0.105 %
+        input vias as before
+======  ================================  ========  =======  ==========  ==========
+
+The second guard of a1, on the far side of the dummy's via, faces the
+memory switch's strip. With it the extracted cell erred by +0.35 % at tt
+and +0.40 % at ss_hot. Without the wiring's clock coupling the cell loses
+state every clock, and on section 8's drawing the clock coupling more than
+cancelled that loss. The 80 % figure at ss_hot is the known settling fault
+of the cell (eps_s -3.39 % in a1, -3.37 % in a2), which the schematic shows
+as well. The pole error moves by about 0.5 % a fF of switching clock
+coupling at tt (0.65 % at ff_cold), while the 80 % figure moves by about
+half of that, so the two pulses pull apart as the coupling falls.
+
+a2 keeps the guard between the via and the dummy's own strip and leaves the
+far side open, which keeps about 0.2 fF of the dummy clock on each gate. a3
+gave the ``ph2`` coupling back to centre tt. It brought the 1 FS figure at
+tt to -0.24 % and would move the 80 % figure at ss_cold (-0.22 % in a2) by
+about -0.1 % and the 1 FS figure at ff_cold by about -0.3 %, by the slopes
+above. It was not run at the other corners, and a2 is kept.
+
+a2 at the four corners, with the 80 % pulse judged at tt, ss_cold and
+ff_cold only:
+
+=========  ============  ============  ============  ============  ==========
+corner      eps_mem j100  eps_mem j125  80 % j100     80 % j125     worst
+=========  ============  ============  ============  ============  ==========
+tt          +0.102 %      +0.091 %      +0.270 %      +0.210 %      +0.270 %
+ss_hot      +0.136 %      +0.212 %      +0.165 %      (-2.844 %)    +0.212 %
+ff_cold     +0.182 %      +0.122 %      +0.115 %      +0.140 %      +0.182 %
+ss_cold     +0.064 %      +0.069 %      -0.055 %      -0.219 %      -0.219 %
+=========  ============  ============  ============  ============  ==========
+
+The margin is 0.13 % at tt with the 80 % pulse and at least 0.19 % with
+1 FS. The compensation rests on about 0.2 fF of wiring a gate, so it follows
+the metal corners and any later move of the dummies. A sizing fix would
+make the dummies cancel the extracted cell's loss themselves (a larger
+dummy, or more held-gate capacitance). ``cells/si_memcell.spice`` is shared
+with si_int1, which is still simulated as a schematic (``pre_layout = 1``,
+estimated wire loads), and the same size change would shift its figures by
+about as much. So the dummy keeps its size until si_int1 is drawn as well,
+or until the memory cell takes its dummy width from the integrator that
+uses it.
