@@ -334,14 +334,14 @@ above. It was not run at the other corners, and a2 is kept.
 a2 at the four corners, with the 80 % pulse judged at tt, ss_cold and
 ff_cold only:
 
-=========  ============  ============  ============  ============  ==========
-corner      eps_mem j100  eps_mem j125  80 % j100     80 % j125     worst
-=========  ============  ============  ============  ============  ==========
-tt          +0.102 %      +0.091 %      +0.270 %      +0.210 %      +0.270 %
-ss_hot      +0.136 %      +0.212 %      +0.165 %      (-2.844 %)    +0.212 %
-ff_cold     +0.182 %      +0.122 %      +0.115 %      +0.140 %      +0.182 %
-ss_cold     +0.064 %      +0.069 %      -0.055 %      -0.219 %      -0.219 %
-=========  ============  ============  ============  ============  ==========
+=========  ===========  ===========  ===========  ===========  =========
+corner     1 FS j100    1 FS j125    80 % j100    80 % j125    worst
+=========  ===========  ===========  ===========  ===========  =========
+tt         +0.102 %     +0.091 %     +0.270 %     +0.210 %     +0.270 %
+ss_hot     +0.136 %     +0.212 %     +0.165 %     (-2.844 %)   +0.212 %
+ff_cold    +0.182 %     +0.122 %     +0.115 %     +0.140 %     +0.182 %
+ss_cold    +0.064 %     +0.069 %     -0.055 %     -0.219 %     -0.219 %
+=========  ===========  ===========  ===========  ===========  =========
 
 The margin is 0.13 % at tt with the 80 % pulse and at least 0.19 % with
 1 FS. The compensation rests on about 0.2 fF of wiring a gate, so it follows
@@ -353,3 +353,33 @@ estimated wire loads), and the same size change would shift its figures by
 about as much. So the dummy keeps its size until si_int1 is drawn as well,
 or until the memory cell takes its dummy width from the integrator that
 uses it.
+
+Other runs on a2, extracted unless noted:
+
+* Two mismatch samples at ff_cold (``--samples 2 -j 1``, run
+  ``a2_samples_ff_cold``, 1 FS only): eps_mem +0.204 % and +0.181 %, and
+  +0.182 % without mismatch, as in run ``a2_ff_cold``.
+* Resonator testbench at tt (run ``a2_res_tt``): eps_res +0.148 % at 1 FS
+  and -0.466 % with the 80 % pulse (J = 100 uA), pulse signs right, common
+  mode recovered after forcing. The common-mode decay after 10 clocks is
+  0.130 at 1 FS and 0.026 with the 80 % pulse (limit 0.1). Section 6 read
+  0.13 at 1 FS on the earlier drawing, so the guards leave it where it was.
+* The same testbenches on the schematic of si_int2 at tt (``--schematic``,
+  runs ``sch_int_tt`` and ``sch_res_tt``): eps_mem -0.052 % at 1 FS and
+  +0.105 % with the 80 % pulse. eps_res reads -0.056 % and -0.649 %, and
+  the common-mode decay 0.065 and 0.190.
+
+CPU time of one run, one thread on the shared host, is given in the table
+below.
+
+==========================================  ===============  =========
+run                                         extracted        schematic
+==========================================  ===============  =========
+integrator, one corner, both pulses         7.1 to 11.9 min  4.4 min
+integrator, one mismatch sample, 1 FS only  6.0 min          not run
+resonator at tt, both pulses, recovery      17.8 min         9.9 min
+==========================================  ===============  =========
+
+The extracted integrator runs spread with the corner and the host's load.
+Both testbenches take about twice the schematic's time, as before the
+guards.
