@@ -65,8 +65,11 @@ Row ``ci_time`` stays in ``signoff/pending``.
 3. The extracted core
 ---------------------
 
-The extraction of si_int2 makes each of its runs about 2.7 times slower. One 1.4 us
-transient of the integrator testbench at tt, with ``rusage``:
+The extraction of si_int2 makes each run that holds it 2 to 2.7 times slower (9.2 against
+3.4 minutes for the integrator at tt above, and 8.9 against 4.4 minutes, 17.8 against 9.9
+minutes for the resonator, and 6.0 minutes for one integrator sample at ff_cold in the
+layout notes, section 9, on a busier machine). One 1.4 us transient of the integrator
+testbench at tt, with ``rusage``:
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +111,13 @@ tt took 7.5 minutes (eps_mem -0.413 % against -0.385 % as drawn), on a busier ma
 That drawing is not committed.
 
 With the extracted core in every deck the runs ahead of the modulator grow to about 460
-CPU minutes, close to 60 minutes on 8 cores, and the whole-modulator runs by about a
-third, which puts a CI run at about 120 minutes, the limit of the CI host. The decks
-therefore still simulate the schematic of si_int2 (row ``extracted_in_decks``).
+CPU minutes, close to 60 minutes on 8 cores. The whole modulator holds two si_int2, which
+would add 222 devices to its 570, so its run would grow by about a third, past the
+testbench's own limit of 55 minutes at the slow corners, where runs made beside a CI
+run, on a doubly loaded machine, reached only 30 of 32.7 us in that time. A CI run would then take about
+120 minutes, the limit of the CI host. The decks therefore still simulate the schematic
+of si_int2 (row ``extracted_in_decks``), and its drawing is judged by
+``signoff/si_int2.toml`` and by the runs in the layout notes.
 
 4. Attempts
 -----------
