@@ -50,6 +50,8 @@ XMP10   e2m     fb1     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
 XMP11   e2      ck      e2m   vdd   sg13_hv_pmos w=5u l=0.5u
 XCW7    e1      vss   cparasitic c=5f
 XCW8    e2      vss   cparasitic c=5f
+XCW33   e1m     vss   cparasitic c=2f                    $ shared diffusion of the stack
+XCW34   e2m     vss   cparasitic c=2f
 
 *------------------------------------------------------------------------------
 * Phase 1
@@ -76,6 +78,8 @@ XMP16   n1em    vss     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
 XMP17   n1e     e1      n1em  vdd   sg13_hv_pmos w=5u l=0.5u
 XCW11   n1      vss   cparasitic c=5f
 XCW12   n1e     vss   cparasitic c=5f
+XCW35   n1m     vss   cparasitic c=2f                    $ shared diffusion of the stack
+XCW36   n1em    vss   cparasitic c=2f
 
 * output drivers
 XMN18   d1_a    n1      vss   vss   sg13_hv_nmos w=1u l=0.6u       $ small, keeps skew low
@@ -138,6 +142,8 @@ XMP34   n2em    vss     vdd   vdd   sg13_hv_pmos w=5u l=0.5u
 XMP35   n2e     e2      n2em  vdd   sg13_hv_pmos w=5u l=0.5u
 XCW23   n2      vss   cparasitic c=5f
 XCW24   n2e     vss   cparasitic c=5f
+XCW37   n2m     vss   cparasitic c=2f                    $ shared diffusion of the stack
+XCW38   n2em    vss   cparasitic c=2f
 
 * output drivers
 XMN36   d2_a    n2      vss   vss   sg13_hv_nmos w=1u l=0.6u       $ small, keeps skew low

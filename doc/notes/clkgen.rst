@@ -90,3 +90,44 @@ with the resonator's output switches, so the cause was not separated. The clock
 generator went back to its inverter-chain delays, and the non-overlap and early
 lead at ff_cold (1.84 ns and 1.37 ns) stay pending until a delay is found that
 the whole-modulator run accepts.
+
+Loads on the stack nodes
+------------------------
+
+The internal nodes of the pmos stacks (``e1m``, ``e2m``, ``n1m``, ``n2m``,
+``n1em``, ``n2em``) carried no wire-load estimate, while every other node of
+the cell carries 5 fF. Each is the shared diffusion of two series devices, so
+2 fF is placed on each. The node between two pmos that are both off floats,
+and at -40 C it keeps whatever the gate coupling left on it. In the
+whole-modulator run at ff_cold ``n2m`` was held at 3.62 V in one clock and
+3.69 V in the next, above the 3.6 V supply (Whole-modulator testbench notes).
+
+The loads move the timing by less than 0.01 ns.
+``signoff sim signoff/modulator.toml clkgen --corner C --samples 0``, inverter
+chains with the stack loads (schematic):
+
+========  ================  ============  ===========  ===========  ===========
+Corner    t_nonoverlap_ns   t_early_ns    t_high_ns    t_edge_ns    idd_clk_ua
+========  ================  ============  ===========  ===========  ===========
+tt        2.70              2.04          47.28        0.58         364
+ss_cold   2.74              1.93          46.96        0.66         323
+ss_hot    3.85              2.93          46.14        0.83         326
+ff_cold   1.85              1.37          48.14        0.41         404
+========  ================  ============  ===========  ===========  ===========
+
+With the RC delays of the earlier section and the same stack loads, ff_cold
+gives 2.21 ns of non-overlap and 1.81 ns of early lead, as without the loads.
+
+RC delays and the whole-modulator run
+-------------------------------------
+
+The RC delays were put back with the stack loads and run in the whole-modulator
+testbench (schematic). At tt the run passed 10.0 us without a stop and was then
+ended by hand, because under the shared load it would not have finished within
+the testbench's 55-minute limit. At ff_cold it stopped at 0.655 us, 5 ns after
+a falling clock edge, while the non-overlap receiver output ``fb1`` fell and
+turned on the pmos above ``e2m``. Without the stack loads the same delays
+stop at 1.157 us at tt and pass 1.5 us at ff_cold. The stop moves with any
+change of the cell and is not removed by either version, so the RC delays stay
+withdrawn and the non-overlap and early lead at ff_cold stay at 1.85 ns and
+1.37 ns.
