@@ -183,3 +183,110 @@ and the tone and state rows at ff_cold stay pending. A second set of the four ru
 whole CI run on the same 8 cores, passed 30 us of 32.7 us at tt, ss_cold and ss_hot
 without a stop and was then ended by the testbench's own 55-minute limit, so the
 whole-modulator runs need a core each to finish within it.
+
+Stop at ff_cold on a clock-generator edge
+-----------------------------------------
+
+The stop at ff_cold was repeated on the present circuit (inverter-chain delays,
+output transmission gates, 1 ns bound) with ``signoff sim signoff/modulator.toml
+modulator --corner ff_cold --samples 0``. It came at 6.10134 us after 134,084
+iterations, 1.34 ns after the rising clock edge at 6.10 us. A second run of the
+same deck, saving every node from 6.0 us, stopped at the same time point.
+
+In the last accepted steps only nodes of the clock generator move. The level
+shifter output ``ck`` rises from 0.26 V to 2.02 V in four steps, and the phase-2
+latch node ``e2`` starts to fall, while the steps grow to 0.21 ns and 0.33 ns.
+ph1 and ph1b do not switch for another 4 ns, so the transmission gates are idle
+at the stop. They only change the sequence of time steps. At the rising edge one
+clock earlier the steps and every clock-generator node agree within 0.3 mV,
+except ``n2m``, the node between the two pmos of the late phase-2 gate. Both of
+those devices are off for half a clock, and the node keeps what the gate
+coupling left on it: 3.62 V in one clock and 3.69 V in the next, above the 3.6 V
+supply. After the stop, ``show all`` prints NaN for every node voltage and
+device current. The named node ``iref_pin`` is therefore only the first free
+node of the netlist, and the NaN from the first failed iteration is carried
+into every retry, so the step falls to 1.25e-21 s instead of recovering.
+
+The runs below were made by hand on the modulator deck (schematic) with the
+testbench's settings unless stated. Runs marked short simulate only the span
+given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock generator
+     - Corner
+     - Span
+     - Result
+   * - Inverter chains
+     - ff_cold
+     - 32.7 us
+     - stops at 6.10134 us
+   * - Inverter chains, 2 fF on the stack nodes
+     - ff_cold
+     - short, to 6.5 us
+     - no stop
+   * - Inverter chains, stack loads
+     - ff_cold
+     - 32.7 us
+     - completes, tone -0.149 dB, state peak 53.33 %, 5.27 mA
+   * - Inverter chains, 0.5 ns bound
+     - ff_cold
+     - 32.7 us
+     - no stop up to 27.7 us, ended at the deadline
+   * - RC delays (as withdrawn)
+     - tt
+     - short, to 1.4 us
+     - stops at 1.15658 us
+   * - RC delays (as withdrawn)
+     - ff_cold
+     - short, to 1.5 us
+     - no stop
+   * - RC delays, stack loads
+     - tt
+     - 32.7 us
+     - no stop up to 10.0 us, ended by hand
+   * - RC delays, stack loads
+     - ff_cold
+     - 32.7 us
+     - stops at 0.65505 us
+   * - RC delays, stack loads, itl4 100
+     - ff_cold
+     - short, to 1.0 us
+     - stops at 0.65505 us
+   * - RC delays, stack loads, Sparse instead of KLU
+     - ff_cold
+     - short, to 1.0 us
+     - stops at 0.65505 us
+   * - RC delays, latch stacks in reverse order
+     - tt
+     - short, to 1.4 us
+     - stops at 0.75248 us
+
+Every stop that was looked at has the same pattern: a step that has grown to
+about 0.3 ns inside a clock-generator transition, followed by a failed iteration
+(``ck`` and ``e2`` at ff_cold with the inverter chains, the RC receiver output
+``fb1`` falling onto the pmos above ``e2m`` with the RC delays at tt and at
+ff_cold). More iterations (itl4) and the other linear solver do not help,
+because the NaN is already in the first retry. The stop is a rare event on one
+of several hundred clock edges, and any change of the circuit moves it. The
+transmission gates did so at ff_cold, and the stack loads (clock generator
+notes) do so too: the circuit with them completes at ff_cold with
+``signoff sim signoff/modulator.toml modulator --corner ff_cold --samples 0``
+(tone -0.149 dB, state peak 53.33 %, 5.27 mA, 359,380 iterations, 92,290 time
+points, 2793 CPU s on the shared host), but the same loads with the RC delays
+stop at 0.655 us. The loads are kept because they belong in the schematic, not
+as a cure. The runs at tt, ss_cold and ss_hot have not been repeated with them.
+
+A cure needs the step to stay short through the clock generator's transitions.
+The 0.5 ns bound completed at tt and ff_cold before the transmission gates, and
+on the present circuit it passed the stop at 6.10 us.
+
+Solver options in force
+-----------------------
+
+The deck's own ``.options`` line (reltol 1e-3, trtol 20, abstol 0.1 nA, KLU)
+follows the ``.option`` line of the sign-off header (reltol 1e-4), and ngspice
+keeps the later value. A deck with both lines prints reltol 0.001 under
+``option``. The whole-modulator runs in these notes therefore ran at reltol
+1e-3 and trtol 20, not at the reltol of ``signoff/modulator.toml``.
