@@ -211,10 +211,14 @@ state at this commit.
      - Every time step of the testbench is bounded to 1 ns. A run outside CI at ff_cold then
        completes with a tone of -0.156 dB, and a bound of 0.5 ns gives -0.119 dB at tt against
        -0.114 dB at the earlier 2 ns (Whole-modulator testbench notes, Stops at clock edges).
-       With the output transmission gates of C4 the run at ff_cold stops again, at 6.10 us,
-       so the cause is still not found.
-     - Locked rows ``tone`` and ``state_peak`` at every corner, pending at ff_cold.
-       ``make solver-check`` compares
+       With the output transmission gates of C4 the run at ff_cold stopped again, at 6.10 us,
+       on a clock-generator edge where a step of about 0.3 ns met a failed iteration. Every stop
+       looked at has that pattern, and any change of the circuit moves it. The clock
+       generator's pmos stack nodes had no wire load, and one floated above the supply. With
+       2 fF on each the run at ff_cold completes (tone -0.149 dB, state peak 53.3 %), but the
+       stop is moved, not cured; a 0.5 ns bound passed it (Whole-modulator testbench notes).
+       The deck's own options (reltol 1e-3, trtol 20) override the header's reltol 1e-4.
+     - Locked rows ``tone`` and ``state_peak`` at every corner. ``make solver-check`` compares
        the tone at tt with a run at reltol 1e-4 and a 0.5 ns bound. Its first run, on the
        circuit before the output transmission gates, moved the tone by +0.006 dB
        (Whole-modulator testbench notes).
