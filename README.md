@@ -107,12 +107,13 @@ Rows not met, in the words of the sign-off:
 
 `si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
-rest and a planted layout fault (layout notes). The decks of `signoff/modulator.toml` still
-simulate the schematic of `si_int2`, because on the extracted cell eps_mem at 1 FS misses its
-limit at ss_cold (-0.465 %) and ff_cold (-0.479 %) and reaches -0.385 % at tt (`signoff sim`
-runs of the integrator testbench without mismatch), and its runs take about 2.7 times
-as long, which would put CI at its time limit of 120 minutes (CI notes). Both are listed in
-`signoff/pending`. CI prints the run time of every testbench after the results.
+rest and a planted layout fault (layout notes). On the extracted cell eps_mem at 1 FS lies
+between +0.06 % and +0.21 % at the four corners, in `signoff sim` runs of the integrator
+testbench with the layout key added by hand (layout notes, section 9). The decks of
+`signoff/modulator.toml` still simulate the schematic of `si_int2`, because the extraction
+makes each run that holds it 2 to 2.7 times slower, which a CI run cannot take within its
+120 minutes (CI notes). This is listed in `signoff/pending`. CI prints the run time of every
+testbench after the results.
 
 The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse at
 the four corners (the mismatch samples take the 1 FS pulse alone, to keep CI within its
@@ -121,15 +122,24 @@ schematic), and the resonator's common-mode decay misses the project's row at la
 The memory cell that keeps every device saturated at large states was designed and reviewed
 outside the project and is not built yet (Design review, section 4).
 
-Every step of the whole-modulator transient is bounded to 1 ns, which let the run at
-ff_cold complete on the circuit before the output transmission gates. With them it stops
-at 6.10 us again, so the tone and state rows at ff_cold stay pending (Whole-modulator
-testbench notes, Stops at clock edges). `make
-solver-check` compares the tone at tt with a run at reltol 1e-4 and a 0.5 ns step bound;
-its first run, on the circuit before the output transmission gates, moved the tone by
-+0.006 dB. The
-whole-modulator run at tt needs over 300,000 Newton iterations, against a CPU budget of 900 s
-that solver settings cannot reach (Whole-modulator CPU time), so that row stays pending.
+Every step of the whole-modulator transient is bounded to 1 ns. The run at ff_cold, which
+stopped at 6.10 us with "timestep too small" on a clock-generator edge, completes since the
+clock generator's stack nodes carry their wire loads (tone -0.149 dB, state peak 53.3 %).
+The stop is a rare numerical event that any change of the circuit moves, and it is not
+cured (Whole-modulator testbench notes). `make solver-check` compares the tone at tt with a
+run at reltol 1e-4 and a 0.5 ns step bound; its first run, on the circuit before the output
+transmission gates, moved the tone by +0.006 dB. The whole-modulator run needs over 300,000
+Newton iterations, against a CPU budget of 900 s that solver settings cannot reach
+(Whole-modulator CPU time), so that row stays pending. A CI run takes about 90 minutes
+against the aim of 30, because sign-off starts the four whole-modulator runs after the 72
+integrator and resonator runs (CI notes).
+
+The stability testbench takes every booster and CMFB loop at rest and with the integrators
+holding +-80 % of J. The margins hold, but the CMFB loop gain falls from 2.4 to below 1 at
+large states, because its sense pairs steer fully, so the own row `cmfb_gain` is pending
+(stability notes). `make crossed` and `make crossed-long` run the blocks' shortest
+testbenches at eight crossed corners, and the misses there are listed in `signoff/pending`
+(`doc/crossed_corners.rst`).
 
 The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
 on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
