@@ -38,7 +38,8 @@ BENCH --corner tt --samples 0`` while at most five other ngspice runs shared the
      - not run
    * - whole modulator
      - 1
-     - 35 (2,114 CPU s with the earlier 2 ns step bound)
+     - 35 at tt (2,114 CPU s with the earlier 2 ns step bound), 46.6 at ff_cold (2,793 CPU s
+       with the 1 ns bound, on a busier machine; Whole-modulator testbench notes)
      - not run
 
 The mismatch sample times are the nominal run's share of the same transients. Each
