@@ -46,6 +46,58 @@ The mismatch sample times are the nominal run's share of the same transients. Ea
 locked corner runs the integrator and the resonator once at nominal and in 8 samples, so
 these two testbenches take 36 runs each.
 
+The clean-clone CI run of commit ``f539656`` took 6,052 s. Other ngspice runs (the crossed
+corners, two at a time) shared the 8 cores during its first 50 minutes, which slowed its
+integrator and resonator runs. ``benches/run_times.py`` printed the run times below for
+``signoff/modulator.toml`` (minutes of one thread a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Mismatch samples
+     - Total (min)
+     - Longest run (min)
+   * - integrator
+     - 36
+     - 32
+     - 136.5
+     - 8.2 (ss_cold)
+   * - resonator
+     - 36
+     - 32
+     - 304.9
+     - 23.6 (ss_cold)
+   * - stability
+     - 4
+     - 0
+     - 17.0
+     - 4.5 (ss_cold)
+   * - comparator
+     - 4
+     - 0
+     - 6.1
+     - 1.9 (ss_cold)
+   * - clkgen
+     - 4
+     - 0
+     - 5.7
+     - 1.5 (tt)
+   * - si_input
+     - 4
+     - 0
+     - 0.8
+     - 0.2 (ff_cold)
+   * - modulator
+     - 4
+     - 0
+     - 151.0
+     - 40.0 (ff_cold)
+
+The whole-modulator runs started 58 minutes into the sign-off and took up to 40 minutes
+on a machine that was otherwise quiet by then.
+
 2. Order of the runs
 --------------------
 
