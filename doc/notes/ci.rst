@@ -95,8 +95,8 @@ integrator and resonator runs. ``benches/run_times.py`` printed the run times be
      - 151.0
      - 40.0 (ff_cold)
 
-The whole-modulator runs started 58 minutes into the sign-off and took up to 40 minutes
-on a machine that was otherwise quiet by then.
+The whole-modulator runs started 58 minutes after the CI run began and took up to 40 minutes
+on a machine that ran nothing else by then.
 
 2. Order of the runs
 --------------------
