@@ -61,22 +61,22 @@ layout-plot: build/gds/si_int2.gds
 modulator: $(SETUP)
 	@echo "== whole modulator at tt on transistors, about 35 minutes of one core"
 	@rm -rf $(MODULATOR_RUN)
-	@$(PYTHON) benches/progress.py $(MODULATOR_RUN)/modulator.raw & watcher=$$!; \
+	@$(PYTHON) scripts/progress.py $(MODULATOR_RUN)/modulator.raw & watcher=$$!; \
 	  $(SIGNOFF) sim signoff/modulator.toml modulator --corner tt --samples 0 || \
 	  echo "== some rows of the modulator testbench are not met or not measured, see signoff/pending"; \
 	  kill $$watcher 2>/dev/null; true
-	$(PYTHON) benches/plot_bits.py $(MODULATOR_RUN)/bits.txt doc/plots/modulator_tt.png
+	$(PYTHON) scripts/plot_bits.py $(MODULATOR_RUN)/bits.txt doc/plots/modulator_tt.png
 
 model-ideal: $(SETUP)
 	$(PYTHON) benches/model_ideal.py
 
 # CPU time of the whole-modulator run at tt, recorded in doc/benchmark.rst
 benchmark: modulator
-	$(PYTHON) benches/record_benchmark.py $(MODULATOR_RUN)
+	$(PYTHON) scripts/record_benchmark.py $(MODULATOR_RUN)
 
 # tone at tt against reltol 1e-4 and a bounded step, recorded in doc/solver_check.rst
 solver-check: modulator
-	$(PYTHON) benches/solver_check.py $(MODULATOR_RUN)
+	$(PYTHON) scripts/solver_check.py $(MODULATOR_RUN)
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI: each block's shortest testbench at corners that
@@ -100,8 +100,8 @@ crossed-long: $(SETUP)
 	$(MAKE) --no-print-directory crossed-table
 
 crossed-table:
-	$(PYTHON) benches/crossed/table.py benches/crossed/crossed.toml $(CROSSED_VALUES) \
-	  "make crossed; make crossed-long" benches/crossed/analysis.rst > doc/crossed_corners.rst
+	$(PYTHON) scripts/crossed_table.py benches/crossed/crossed.toml $(CROSSED_VALUES) \
+	  "make crossed; make crossed-long" doc/crossed_reading.rst > doc/crossed_corners.rst
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ A CI run is the unit tests, the drawn core's sign-off (``signoff/si_int2.toml``,
 minute of DRC, LVS and extraction) and ``signoff run signoff/modulator.toml``, which takes
 nearly all of it. Every testbench run is one ngspice process on one thread. The landing CI
 run of commit ``9b96418`` took 5,535 s on 8 cores. ``.ci/run`` now prints the run time of
-every testbench from its run folders (``benches/run_times.py``) and the whole time at the end.
+every testbench from its run folders (``scripts/run_times.py``) and the whole time at the end.
 
 The run times below were measured on this machine with ``signoff sim signoff/modulator.toml
 BENCH --corner tt --samples 0`` while at most five other ngspice runs shared the 8 cores.
@@ -48,7 +48,7 @@ these two testbenches take 36 runs each.
 
 The clean-clone CI run of commit ``f539656`` took 6,052 s. Other ngspice runs (the crossed
 corners, two at a time) shared the 8 cores during its first 50 minutes, which slowed its
-integrator and resonator runs. ``benches/run_times.py`` printed the run times below for
+integrator and resonator runs. ``scripts/run_times.py`` printed the run times below for
 ``signoff/modulator.toml`` (minutes of one thread a run):
 
 .. list-table::

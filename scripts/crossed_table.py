@@ -1,7 +1,7 @@
 #------------------------------------------------------------------------------
-# table.py  doc/crossed_corners.rst from the values of the crossed-corner run
+# crossed_table.py  doc/crossed_corners.rst from the values of the crossed-corner run
 #------------------------------------------------------------------------------
-# usage: python3 benches/crossed/table.py CONFIG VALUES_CSV[,VALUES_CSV] COMMAND [ANALYSIS_RST] > doc/crossed_corners.rst
+# usage: python3 scripts/crossed_table.py CONFIG VALUES_CSV[,VALUES_CSV] COMMAND [ANALYSIS_RST] > doc/crossed_corners.rst
 # A values file that does not exist is skipped.
 # ANALYSIS_RST, written by hand, follows the table: what fails, why, and the mend.
 import csv
