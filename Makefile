@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit layout layout-plot signoff modulator model-ideal benchmark solver-check crossed crossed-long crossed-table clean
+.PHONY: all setup test unit layout extract layout-plot signoff modulator model-ideal benchmark solver-check crossed crossed-long crossed-table clean
 
 all: modulator
 
@@ -22,12 +22,12 @@ $(SETUP): requirements.txt
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
-test: unit layout signoff
+test: unit layout extract signoff
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) layout
+signoff: $(SETUP) layout extract
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -47,6 +47,14 @@ build/gds/si_int2.gds: layout/si_int2.py cells/si_int2.spice cells/si_memcell.sp
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/si_int2.py -rd out=$@
 
+# Magic's netlist of si_int2 with its parallel fingers merged, which every deck
+# simulates. The empty entry keeps signoff extract from returning this file itself.
+extract: build/pex/si_int2.spice
+
+build/pex/si_int2.spice: build/gds/si_int2.gds scripts/merge_fingers.py signoff/si_int2.toml
+	$(SIGNOFF) extract -D extracted= signoff/si_int2.toml si_int2 --to build/magic
+	$(PYTHON) scripts/merge_fingers.py build/magic/si_int2.spice $@ cells/si_int2.spice cells/si_memcell.spice
+
 # The picture of the layout in the notes (doc/plots/si_int2_layout.png) is
 # drawn from the built GDS by layout/plot_layout.py; it is committed.
 layout-plot: build/gds/si_int2.gds
@@ -58,7 +66,7 @@ layout-plot: build/gds/si_int2.gds
 # signoff sim exits 1 while a row of the testbench is unmeasured (model_agreement is
 # not built), so its verdict is reported and the plot is still drawn from the bits.
 # The progress lines come from the raw file that ngspice streams.
-modulator: $(SETUP)
+modulator: $(SETUP) extract
 	@echo "== whole modulator at tt on transistors, about 35 minutes of one core"
 	@rm -rf $(MODULATOR_RUN)
 	@$(PYTHON) scripts/progress.py $(MODULATOR_RUN)/modulator.raw & watcher=$$!; \

@@ -152,10 +152,11 @@ xbbs  bs_load bs_pin vddd 0 sg13g2_buf_1
 
 * Batch mode streams the raw file while the transient runs, so the main job
 * can show its progress, and acct prints the iteration and time-point counts.
-* A step of up to 2 ns across a clock edge ended the run at ff_cold with
-* "timestep too small", so every step is bounded to 1 ns.
+* Steps that grow inside a clock-generator transition end the run with
+* "timestep too small" (2 ns at ff_cold on the schematic, 1 ns at tt with the
+* extracted si_int2), so every step is bounded to 0.5 ns.
 .save {saves}
-.tran 1n {stop} 0 1n
+.tran 1n {stop} 0 0.5n
 .end
 """
 

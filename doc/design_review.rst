@@ -237,7 +237,7 @@ state at this commit.
      - serious
      - The main job reports the verdict of ``signoff sim``, then draws the spectrum with the
        band, the notch and the tone marked. The testbench runs ngspice in batch mode, which
-       streams the raw file, and ``benches/progress.py`` prints the simulated time every two
+       streams the raw file, and ``scripts/progress.py`` prints the simulated time every two
        minutes from it. The batch deck gives the same run as before (313,808 iterations,
        74,584 time points, tone -0.114 dB at tt).
      - ``make modulator`` in the project (progress lines, verdict, plot). The reader of a
@@ -245,7 +245,7 @@ state at this commit.
    * - C8
      - The README's results name no reproducible run and leave out missed own rows.
      - minor
-     - ``benches/results_table.py`` writes the README's results table from the
+     - ``scripts/results_table.py`` writes the README's results table from the
        ``spec/values.csv``, ``spec/table.md`` and ``report.json`` of a ``signoff run``, names
        the commit of that run, lists every row including the project's own, and quotes the
        sign-off's words for every row not met. CI prints the table of its own run.
@@ -340,3 +340,67 @@ memory and CMFB loops keep 56 and 66 degrees. Charge injection of the smaller me
 moves the peak samples by about 1.4 % an integrator, from ff_cold to ss_hot, and the smaller
 memory misses the plan's matching and noise budgets, so this version is not built either.
 The trade between settling, charge injection, matching and noise is open.
+
+5. Review of the second landing
+-------------------------------
+
+The fifth review read the second landing (corners, large-state testbenches, the drawn
+``si_int2`` and the crossed corners) as netlists, testbench code, notes and sign-off values,
+and reran two cases with the project's testbenches. Its findings are listed below with their
+state at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 25 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The specified folded cell is not in the project. The telescopic cell answers the pulse
+       of 80 % of J at ss_hot with eps_mem -3.12 % and eps_res +2.11 %, its CMFB loop gain
+       falls below 1 at +-80 % of held state, and the dump starves in ff_cold sample 2. The
+       folded versions of section 4 existed only in scratch runs.
+     - serious
+     - The second folded version is built as a candidate in ``cells/candidates/folded/``
+       with its runs in the folded memory cell notes, and replaces the telescopic cell
+       together with the redraw of ``si_int2``. Until then every row it serves stays in
+       ``signoff/pending`` under ``large_state_cells``.
+     - Integrator, resonator and stability testbenches at both pulses, every corner, the
+       1 FS pulse in every sample; a ``.noise`` estimate of one integrator at tt. Not yet
+       run on the candidate at every corner.
+   * - D2
+     - No deck simulated the extracted ``si_int2``. Magic's netlist keeps every finger (197
+       devices against 86) and cost 2 to 2.7 times the schematic's CPU time.
+     - serious
+     - ``make extract`` reads Magic's netlist from ``signoff extract`` and merges parallel
+       fingers of equal nets and length into one device (``scripts/merge_fingers.py``:
+       widths, junction areas and perimeters summed, ``ng`` set, all 870 capacitors kept).
+       Both configurations name it as the cell's ``extracted`` netlist, and
+       ``signoff/modulator.toml`` has the layout key, so every deck simulates the drawn
+       core. The merged netlist gives eps_mem 0.2695 % at tt, as the unmerged extraction.
+     - Every deck of ``signoff/modulator.toml``; the device and capacitor counts printed
+       by ``make extract`` in CI; the merge's unit tests.
+   * - D3
+     - CI took 6,052 s of its 7,200 s, because the four whole-modulator runs started after
+       the 72 integrator and resonator runs.
+     - serious
+     - The locked rows list the longest runs first, so the whole-modulator runs start
+       first. A mismatch sample runs two transients a current in place of four (CI notes,
+       section 5).
+     - The clean-clone CI run with every testbench's CPU time in the CI notes.
+   * - D4
+     - The plan's resonator denominator took 4 eps_mem into the z^-1 term, which hides a
+       failing eps_res.
+     - minor
+     - Plan corrected. The testbench already subtracts 4 eps_s measured in the same deck.
+     - Unit test ``test_resonator_settling_not_taken_as_loop_error`` (a 1.3 % loop error).
+   * - D5
+     - ``cells/si_int2.spice`` said that every deck simulates the extracted netlist while
+       every deck simulated the schematic, with no wiring at all.
+     - minor
+     - With D2 the comment is true.
+     - The sign-off's line naming the blocks that are simulated from schematics (``si_int1``,
+       ``si_input``, ``comparator``, ``dac1b``, ``bias``, ``clkgen``).

@@ -290,3 +290,42 @@ follows the ``.option`` line of the sign-off header (reltol 1e-4), and ngspice
 keeps the later value. A deck with both lines prints reltol 0.001 under
 ``option``. The whole-modulator runs in these notes therefore ran at reltol
 1e-3 and trtol 20, not at the reltol of ``signoff/modulator.toml``.
+
+Stop at tt with the extracted si_int2
+-------------------------------------
+
+With the merged extraction of ``si_int2`` in the deck, ``signoff sim
+signoff/modulator.toml modulator --corner tt --samples 0`` stopped at 5.50761 us,
+7.6 ns after a rising clock edge, with "timestep too small ... trouble with node
+iref_pin". The wiring of the drawn core loads the phases and moves the steps, so the
+rare stop of the previous sections came back at another corner. Copies of the deck
+were run to 5.7 us by hand, four at a time on a loaded host.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Result
+     - Iterations, time points
+     - CPU (s)
+   * - As the testbench, 1 ns bound
+     - stops at 5.50761 us
+     - 115,102, 14,553
+     - 680
+   * - ``rshunt=1e12``
+     - stops at 5.50761 us
+     - 115,126, 14,557
+     - 687
+   * - 0.5 ns bound
+     - passes the stop
+     - 67,674, 19,574
+     - 736
+   * - ``chgtol=1e-15``
+     - passes the stop
+     - 84,781, 24,279
+     - 850
+
+The failed run spends most of its iterations in the retries of its last time point, so
+its count is no measure of the cost. The testbench now bounds every step to 0.5 ns, which
+also carried the schematic's ff_cold run past its stop (section "Stop at ff_cold on a
+clock-generator edge").

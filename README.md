@@ -28,7 +28,7 @@ decision, DAC1 two clocks after it, which gives NTF = (1 + z^-2)^2 and STF = z^-
 |---|---|---|
 | `si_memcell` | `cells/si_memcell.spice` | Fully differential second-generation memory cell, regulated cascodes, CMFB |
 | `si_int1`, `si_int2` | `cells/si_int1.spice`, `cells/si_int2.spice` | Backward-Euler integrators I1 and I2 from two memory cells with output taps |
-| `si_int2` layout | `layout/si_int2.py` | I2 drawn from the kit's PCells (`make layout`, `build/gds/si_int2.gds`), signed off by `signoff/si_int2.toml`; the decks still simulate its schematic (`doc/notes/layout.rst`, `doc/notes/ci.rst`) |
+| `si_int2` layout | `layout/si_int2.py` | I2 drawn from the kit's PCells (`make layout`), signed off by `signoff/si_int2.toml`. Every deck simulates Magic's netlist of it with parallel fingers merged (`make extract`, `scripts/merge_fingers.py`) |
 | `resonator` | `cells/resonator.spice` | I1 and I2 in a loop with gain 1 x 2, tap steering |
 | `si_input` | `cells/si_input.spice` | Regulated input mirror, ratio 1/2 |
 | `comparator` | `cells/comparator.spice` | Regenerative latch current comparator, RS latch, `bs` at `vddd` |
@@ -158,8 +158,9 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | Command | What it does |
 |---|---|
 | `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` with the band, notch and tone marked. It takes about 35 minutes of one core, and it draws the plot although `signoff sim` reports the unbuilt `model_agreement` row |
-| `make test` | Unit tests of the measurement package and the model, the drawn layouts (`make layout`), then `signoff run` on every configuration in `signoff/` |
+| `make test` | Unit tests of the measurement package and the model, the drawn layout and its extraction (`make layout extract`), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | Draws `build/gds/si_int2.gds` with KLayout from `layout/si_int2.py`; `make layout-plot` redraws `doc/plots/si_int2_layout.png` from it |
+| `make extract` | Extracts the drawn `si_int2` through `signoff extract` and merges its parallel fingers into `build/pex/si_int2.spice`, the netlist that every deck simulates; prints its device and capacitor counts against the schematic's |
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
 | `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits; `make crossed-long` adds the stability and resonator testbenches, and `make crossed-table` writes `doc/crossed_corners.rst` |
@@ -173,6 +174,7 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 |---|---|
 | `cells/` | One subcircuit a file |
 | `benches/` | ngspice decks and command testbenches with their post scripts |
+| `scripts/` | Scripts that are not testbenches: finger merge of the extraction, results table, run times, benchmark record, progress, plots, solver check, crossed-corner table |
 | `bpsd/` | Python measurement package (raw files, spectrum, sine fit, SI errors, model runner) |
 | `model/` | Real-number SystemVerilog model of the loop, run in Verilator |
 | `layout/` | KLayout scripts of the drawn blocks and of their pictures |
