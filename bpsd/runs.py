@@ -12,17 +12,19 @@ class RunError(Exception):
 def deck(env, title, includes, circuit, runs, saves):
     """A deck of the corner's header, netlist and circuit, then one transient a run.
 
-    Each run is (raw-file name, {parameter: value}, stop time)."""
+    Each run is (raw-file name, {parameter: value}, stop time), and may add a list of
+    control lines that go between the reset and the transient."""
     lines = [f"* {title} at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              *[f".include {path}" for path in includes],
              pathlib.Path(circuit).read_text(),
              ".control", "set num_threads=1", "save " + " ".join(saves)]
-    for name, parameters, stop in runs:
+    for name, parameters, stop, *alters in runs:
         lines.append("")
         lines += [f"alterparam {key} = {value:g}" for key, value in parameters.items()]
-        lines += ["reset", f"tran 1n {stop:g}", f"write {name}.raw " + " ".join(saves)]
+        lines += ["reset", *(alters[0] if alters else []), f"tran 1n {stop:g}",
+                  f"write {name}.raw " + " ".join(saves), "rusage trantime traniter tranpoints"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

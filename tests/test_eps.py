@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bpsd.eps import pole_error, resonator_fit, settling_error
+from bpsd.eps import ar2_fit, pole_error, ramp_ahead, resonator_fit, ringing_ahead, settling_error
 
 TOLERANCE = 0.02e-2
 
@@ -111,3 +111,79 @@ def test_garbled_inputs_fail():
         settling_error(-1.0, 1.0)
     with pytest.raises(ValueError):
         resonator_fit(np.zeros(20), 0.0)
+
+
+def test_ramp_ahead():
+    clocks = np.arange(4)
+    assert ramp_ahead(0.3 - 0.02 * clocks) == pytest.approx(0.3 - 0.02 * 4, abs=1e-12)
+    with pytest.raises(ValueError):
+        ramp_ahead([1.0])
+
+
+def ringing(first, second, constant, clocks):
+    """Offset response of a resonator, y[n] = first y[n-1] + second y[n-2] + constant, from rest."""
+    values = [0.0, 0.0]
+    for _ in range(clocks - 2):
+        values.append(first * values[-1] + second * values[-2] + constant)
+    return np.array(values)
+
+
+def test_ringing_ahead_exact():
+    values = ringing(0.06, -0.996, 0.02, 12)
+    assert ringing_ahead(values[2:6], 0.06, -0.996) == pytest.approx(values[6], abs=1e-12)
+    assert ringing_ahead(values[2:5], 0.06, -0.996, steps=2) == pytest.approx(values[6], abs=1e-12)
+    with pytest.raises(ValueError):
+        ringing_ahead(values[2:4], 0.06, -0.996)
+
+
+def integrator_run(drives, eps_gq, settling):
+    """Held output of cell A for a drive and a settling error in each clock."""
+    cell_a = cell_b = 0.0
+    held = []
+    for drive, eps_s in zip(drives, settling):
+        cell_a = cell(drive + cell_b, cell_a, eps_gq, eps_s)
+        cell_b = cell(cell_a, cell_b, eps_gq, eps_s)
+        held.append(cell_a)
+    return np.array(held)
+
+
+@pytest.mark.parametrize("eps_gq, eps_s, offset", [(0.0005, 0.001, 0.01), (0.002, 0.003, -0.02),
+                                                   (0.001, 0.0, 0.005)])
+def test_integrator_settling_with_ramp_taken_ahead(eps_gq, eps_s, offset):
+    # the pulse run takes its pulse in clock 1, the long run in clock 3 with full settling,
+    # and both carry the same input offset from clock 0
+    drives = np.full(6, offset)
+    short = integrator_run(drives + (np.arange(6) == 1), eps_gq, np.full(6, eps_s))
+    long = integrator_run(drives + (np.arange(6) == 3), eps_gq, np.where(np.arange(6) == 3, 0.0, eps_s))
+    offsets = long[1:3]
+    found = settling_error(short[1] - offsets[0], long[3] - ramp_ahead(offsets))
+    assert found == pytest.approx(eps_s, abs=TOLERANCE)
+
+    # an offset of 0.5 % of the pulse or more shows when it is not taken out
+    assert abs(settling_error(short[1], long[3]) - eps_s) > TOLERANCE
+
+
+@pytest.mark.parametrize("eps_res, eps_mem, eps_s", [(0.002, 0.001, 0.001), (-0.03, 0.003, 0.0005),
+                                                     (0.005, -0.002, 0.0)])
+def test_resonator_settling_with_ringing_taken_ahead(eps_res, eps_mem, eps_s):
+    # A constant input of 2 % of the pulse rings from clock 0. The pulse run holds clocks
+    # 2 to 15 with its first output in clock 3, and the long run holds clocks 2 to 4 of
+    # ringing alone and then its fully settled first output in clock 6.
+    first, second, constant = 2 * eps_res + 4 * eps_s, -(1 - 4 * eps_mem), 0.02
+    offsets = ringing(first, second, constant, 16)
+    pulse = np.zeros(16)
+    pulse[3] = 1 - 4 * eps_s
+    for clock in range(4, 16):
+        pulse[clock] = first * pulse[clock - 1] + second * pulse[clock - 2]
+    short = (offsets + pulse)[2:]
+    long = offsets[6] + 1.0
+
+    found_first, found_second, _ = ar2_fit(short, skip=1, offset=True)
+    found = settling_error(short[1] - offsets[3],
+                           long - ringing_ahead(offsets[2:5], found_first, found_second, steps=2)) / 4
+    assert found == pytest.approx(eps_s, abs=1e-9)
+
+    # the value four clocks back is no substitute once the loop gain is off by a few percent
+    if abs(eps_res) > 0.01:
+        shortcut = settling_error(short[1] - offsets[3], long - offsets[2]) / 4
+        assert abs(shortcut - eps_s) > TOLERANCE / 4
