@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import resonator_post  # noqa: E402
-from bpsd.clocks import alter_lines, clock_pwl, window_pwl  # noqa: E402
 from bpsd.runs import RunError, deck, simulate  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -20,37 +19,27 @@ from bpsd.runs import RunError, deck, simulate  # noqa: E402
 CURRENTS = {"j100": 10e-6, "j125": 12.5e-6}
 T100_STOP = 1600e-9        # 14 held outputs and the common-mode decay
 T300_STOP = 1100e-9        # first held output at three times the period
+BASE_STOP = 400e-9
+
+# A mismatch sample stops each run at the ph1 fall just after its last held
+# output, which leaves every held value as it was.
+SAMPLE_STOPS = (1550e-9, 1050e-9, 350e-9)
 
 
-def pulse_runs(levels):
+def pulse_runs(levels, stops=(T100_STOP, T300_STOP, BASE_STOP)):
     """(raw name, parameters, stop) for both currents, without and with each pulse."""
+    t100_stop, t300_stop, base_stop = stops
     runs = []
     for current, ib in CURRENTS.items():
         quiet = {"ib": ib, "pulse": 0, "cm": 0, "force": 0}
-        runs.append((f"res_{current}_t100_base", quiet | {"period": 100e-9}, 400e-9))
-        runs.append((f"res_{current}_t300_base", quiet | {"period": 300e-9}, T300_STOP))
+        runs.append((f"res_{current}_t100_base", quiet | {"period": 100e-9}, base_stop))
+        runs.append((f"res_{current}_t300_base", quiet | {"period": 300e-9}, t300_stop))
         for level in levels:
             suffix = "" if level == "small" else "_large"
             pulse = resonator_post.PULSES[current, level]
             runs.append((f"res_{current}_t100{suffix}", quiet | {"period": 100e-9, "pulse": pulse, "cm": 1},
-                         T100_STOP))
-            runs.append((f"res_{current}_t300{suffix}", quiet | {"period": 300e-9, "pulse": pulse}, T300_STOP))
-    return runs
-
-
-def sample_runs(vdd):
-    """Pulse run and long-phase run of a mismatch sample, for both currents."""
-    edges = resonator_post.LONG_EDGES
-    clock = resonator_post.LONG_PULSE_CLOCK
-    start, end = edges[2 * clock - 1] + 10e-9, edges[2 * clock + 1] + 9e-9
-    runs = []
-    for current, ib in CURRENTS.items():
-        quiet = {"ib": ib, "period": 100e-9, "pulse": 0, "cm": 0, "force": 0}
-        pulse = resonator_post.PULSES[current, "small"]
-        sources = clock_pwl(edges, vdd) | {"idp": window_pwl(start, end, pulse),
-                                           "idn": window_pwl(start, end, -pulse)}
-        runs.append((f"res_{current}_t100", quiet | {"pulse": pulse, "cm": 1}, resonator_post.SAMPLE_STOP))
-        runs.append((f"res_{current}_long", quiet, resonator_post.LONG_STOP, alter_lines(sources)))
+                         t100_stop))
+            runs.append((f"res_{current}_t300{suffix}", quiet | {"period": 300e-9, "pulse": pulse}, t300_stop))
     return runs
 
 
@@ -67,14 +56,14 @@ def main():
 
     # A mismatch sample is judged on eps_res alone. It skips the recovery run and
     # takes the 1 FS pulse alone, because the pulse of 80 % of J in every sample
-    # puts CI past its time limit, and gets its offsets and its long-phase
-    # response from one run (CI notes, section 5).
+    # puts CI past its time limit. Its runs keep their own no-pulse runs, because
+    # a later pulse moves eps_res by up to 0.02 % in a sample (CI notes, section 5).
     nominal = not env.get("SIGNOFF_SEED")
     levels = ("small", "large") if nominal else ("small",)
     if nominal:
         runs = pulse_runs(levels) + [RECOVER]
     else:
-        runs = sample_runs(float(env["SIGNOFF_VDD"]))
+        runs = pulse_runs(levels, SAMPLE_STOPS)
     text = deck(env, "resonator testbench", [ROOT / "cells" / "resonator.spice"],
                 ROOT / "benches" / "resonator.sp", runs, SAVES)
     try:
@@ -82,10 +71,7 @@ def main():
     except RunError as error:
         sys.exit(f"resonator: {error}")
 
-    if nominal:
-        resonator_post.report(folder, recovery=True, levels=levels)
-    else:
-        resonator_post.report(folder, recovery=False, levels=levels, sample=True)
+    resonator_post.report(folder, recovery=nominal, levels=levels)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from bpsd.clocks import ph1_end, phase_edges
-from bpsd.eps import ar2_fit, resonator_fit, ringing_ahead, settling_error
+from bpsd.eps import resonator_fit, settling_error
 from bpsd.raw import RawFileError, read_raw, trace
 from bpsd.waves import held
 
@@ -24,27 +23,14 @@ FORCE_END = 4
 RECOVER_WAIT = 12
 RECOVER_LIMIT = 2e-6
 
-#------------------------------------------------------------------------------
-# Mismatch samples
-#------------------------------------------------------------------------------
-# The long-phase pulse is sampled in clock 5, after clocks 2 to 5 of offset
-# ringing, and only the three phases that carry it to the output last 150 ns.
-LONG_PULSE_CLOCK = 5
-LONG_EDGES  = phase_edges(100e-9, 2 * LONG_PULSE_CLOCK + 4,
-                          range(2 * LONG_PULSE_CLOCK, 2 * LONG_PULSE_CLOCK + 3), 150e-9)
-SAMPLE_STOP = (FIRST_CLOCK + CLOCKS - 1) * 100e-9 + 50e-9
-LONG_STOP   = ph1_end(LONG_EDGES, LONG_PULSE_CLOCK + 1)
-
 
 def output_held(path, period, first, count):
-    # the output is valid in ph1, read 3 ns before it falls
-    return output_at(path, np.arange(first, first + count) * period + period / 2 - 3e-9)
-
-
-def output_at(path, instants):
     traces = read_raw(path)
     time = trace(traces, "time")
     plus, minus = trace(traces, "i(vmp)"), trace(traces, "i(vmn)")
+
+    # the output is valid in ph1, read 3 ns before it falls
+    instants = np.arange(first, first + count) * period + period / 2 - 3e-9
     if instants[-1] > time[-1]:
         raise RawFileError(f"{path}: ends at {time[-1]:.3g} s, before {instants[-1]:.3g} s")
     return held(time, plus - minus, instants), held(time, (plus + minus) / 2, instants)
@@ -68,31 +54,12 @@ def first_output(folder, current, level, period):
     return pulse[0] - base[0]
 
 
-def sample_settling(folder, current, short):
-    """eps_s of a mismatch sample, from its pulse run and its long-phase run."""
-    clocks = np.append(np.arange(FIRST_CLOCK, LONG_PULSE_CLOCK), LONG_PULSE_CLOCK + 1)
-    long, _ = output_at(os.path.join(folder, f"res_{current}_long.raw"), ph1_end(LONG_EDGES, clocks) - 3e-9)
-    offsets, response = long[:-1], long[-1]
-
-    # Both runs are alike up to clock 3, so the long run's clock 3 is the offset
-    # under the pulse run's first output. The output moves by some 20 nA in the
-    # clock that samples the pulse, so the ringing is taken from clocks 2 to 4 and
-    # carried two clocks on by the pulse run's own AR(2) fit.
-    first, second, _ = ar2_fit(short, skip=1, offset=True)
-    base = offsets[FIRST_CLOCK + 1 - clocks[0]]
-    ahead = ringing_ahead(offsets, first, second, steps=2)
-    return settling_error(short[1] - base, response - ahead) / 4
-
-
-def figures(folder, current, level, sample=False):
+def figures(folder, current, level):
     short, common = output_held(raw_path(folder, current, 100e-9, level), 100e-9, FIRST_CLOCK, CLOCKS)
 
     # a resonator passes settling error four times into its first output
-    if sample:
-        eps_s = sample_settling(folder, current, short)
-    else:
-        eps_s = settling_error(first_output(folder, current, level, 100e-9),
-                               first_output(folder, current, level, 300e-9)) / 4
+    eps_s = settling_error(first_output(folder, current, level, 100e-9),
+                           first_output(folder, current, level, 300e-9)) / 4
     # tap and bias mismatch leave a constant input, whose ringing would bias the fit
     eps_res, eps_mem = resonator_fit(short, eps_s, skip=1, offset=True)
 
@@ -127,24 +94,20 @@ def worse(a, b):
     return a if abs(a) >= abs(b) else b
 
 
-def dump_minimum(folder, levels, sample=False):
+def dump_minimum(folder, levels):
     """Lowest voltage of either integrator's dump diode over the pulse runs."""
     lowest = np.inf
     for current, level in PULSES:
         if level not in levels:
             continue
-        if sample:
-            paths = [raw_path(folder, current, 100e-9, level), os.path.join(folder, f"res_{current}_long.raw")]
-        else:
-            paths = [raw_path(folder, current, period, level) for period in (100e-9, 300e-9)]
-        for path in paths:
-            traces = read_raw(path)
+        for period in (100e-9, 300e-9):
+            traces = read_raw(raw_path(folder, current, period, level))
             for integrator in ("xi1", "xi2"):
                 lowest = min(lowest, trace(traces, f"v(xdut.{integrator}.dump)").min())
     return lowest
 
 
-def report(folder, recovery=True, levels=("small", "large"), sample=False):
+def report(folder, recovery=True, levels=("small", "large")):
     eps_res = eps_mem = None
     signs, decay = True, 0.0
     for current, level in PULSES:
@@ -152,7 +115,7 @@ def report(folder, recovery=True, levels=("small", "large"), sample=False):
             continue
         name = current if level == "small" else f"{current}_large"
         try:
-            res, mem, eps_s, ok, cm = figures(folder, current, level, sample)
+            res, mem, eps_s, ok, cm = figures(folder, current, level)
         except (RawFileError, ValueError) as error:
             print(f"resonator_post: {name}: {error}", file=sys.stderr)
             res = mem = eps_s = FAILED / 100
@@ -170,7 +133,7 @@ def report(folder, recovery=True, levels=("small", "large"), sample=False):
     print(f"pulse_signs_ok = {int(signs)}")
     print(f"cm_decay = {decay:.4f}")
     try:
-        print(f"dump_v_min = {dump_minimum(folder, levels, sample):.4f}")
+        print(f"dump_v_min = {dump_minimum(folder, levels):.4f}")
     except RawFileError as error:
         print(f"resonator_post: {error}", file=sys.stderr)
         print(f"dump_v_min = {-FAILED:.4f}")

@@ -33,19 +33,6 @@ def settling_error(first_short, first_long):
     return 1.0 - first_short / first_long
 
 
-def ar2_fit(held_values, skip=1, offset=False):
-    """Coefficients (first, second, constant) of y[n] = first y[n-1] + second y[n-2] + constant
-    fitted to a resonator's free response. Without offset the constant is zero."""
-    values = _clean(held_values, skip + 6, "ar2_fit")[skip:]
-    target = values[2:]
-    columns = [values[1:-1], values[:-2]] + ([np.ones(target.size)] if offset else [])
-    basis = np.column_stack(columns)
-    if np.linalg.matrix_rank(basis) < len(columns):
-        raise ValueError("ar2_fit: response too short or degenerate for an AR(2) fit")
-    (first, second, *constant), *_ = np.linalg.lstsq(basis, target, rcond=None)
-    return first, second, (constant[0] if offset else 0.0)
-
-
 def resonator_fit(held_values, eps_s, skip=1, offset=False):
     """eps_res and eps_mem from a resonator's free response.
 
@@ -53,7 +40,13 @@ def resonator_fit(held_values, eps_s, skip=1, offset=False):
     adds to the z^-1 term, so eps_s is taken from its own measurement, not from eps_mem. With
     offset, the fit also takes a constant input, which mismatch leaves on a real resonator.
     """
-    first, second, _ = ar2_fit(held_values, skip, offset)
+    values = _clean(held_values, skip + 6, "resonator_fit")[skip:]
+    target = values[2:]
+    columns = [values[1:-1], values[:-2]] + ([np.ones(target.size)] if offset else [])
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < len(columns):
+        raise ValueError("resonator_fit: response too short or degenerate for an AR(2) fit")
+    (first, second, *_), *_ = np.linalg.lstsq(basis, target, rcond=None)
     eps_res = (first - 4.0 * eps_s) / 2.0
     eps_mem = (1.0 + second) / 4.0
     return eps_res, eps_mem
@@ -63,14 +56,3 @@ def ramp_ahead(values):
     """Next value of an integrator's offset ramp, straight on from its last two values."""
     values = _clean(values, 2, "ramp_ahead")
     return 2.0 * values[-1] - values[-2]
-
-
-def ringing_ahead(values, first, second, steps=1):
-    """Value steps clocks past the last of a resonator's offset ringing, from the AR(2)
-    coefficients of the same resonator, with the constant input found from the values."""
-    values = list(_clean(values, 3, "ringing_ahead"))
-    constant = np.mean([values[n] - first * values[n - 1] - second * values[n - 2]
-                        for n in range(2, len(values))])
-    for _ in range(steps):
-        values.append(first * values[-1] + second * values[-2] + constant)
-    return values[-1]

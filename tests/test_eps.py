@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bpsd.eps import ar2_fit, pole_error, ramp_ahead, resonator_fit, ringing_ahead, settling_error
+from bpsd.eps import pole_error, ramp_ahead, resonator_fit, settling_error
 
 TOLERANCE = 0.02e-2
 
@@ -120,22 +120,6 @@ def test_ramp_ahead():
         ramp_ahead([1.0])
 
 
-def ringing(first, second, constant, clocks):
-    """Offset response of a resonator, y[n] = first y[n-1] + second y[n-2] + constant, from rest."""
-    values = [0.0, 0.0]
-    for _ in range(clocks - 2):
-        values.append(first * values[-1] + second * values[-2] + constant)
-    return np.array(values)
-
-
-def test_ringing_ahead_exact():
-    values = ringing(0.06, -0.996, 0.02, 12)
-    assert ringing_ahead(values[2:6], 0.06, -0.996) == pytest.approx(values[6], abs=1e-12)
-    assert ringing_ahead(values[2:5], 0.06, -0.996, steps=2) == pytest.approx(values[6], abs=1e-12)
-    with pytest.raises(ValueError):
-        ringing_ahead(values[2:4], 0.06, -0.996)
-
-
 def integrator_run(drives, eps_gq, settling):
     """Held output of cell A for a drive and a settling error in each clock."""
     cell_a = cell_b = 0.0
@@ -161,29 +145,3 @@ def test_integrator_settling_with_ramp_taken_ahead(eps_gq, eps_s, offset):
 
     # an offset of 0.5 % of the pulse or more shows when it is not taken out
     assert abs(settling_error(short[1], long[3]) - eps_s) > TOLERANCE
-
-
-@pytest.mark.parametrize("eps_res, eps_mem, eps_s", [(0.002, 0.001, 0.001), (-0.03, 0.003, 0.0005),
-                                                     (0.005, -0.002, 0.0)])
-def test_resonator_settling_with_ringing_taken_ahead(eps_res, eps_mem, eps_s):
-    # A constant input of 2 % of the pulse rings from clock 0. The pulse run holds clocks
-    # 2 to 15 with its first output in clock 3, and the long run holds clocks 2 to 4 of
-    # ringing alone and then its fully settled first output in clock 6.
-    first, second, constant = 2 * eps_res + 4 * eps_s, -(1 - 4 * eps_mem), 0.02
-    offsets = ringing(first, second, constant, 16)
-    pulse = np.zeros(16)
-    pulse[3] = 1 - 4 * eps_s
-    for clock in range(4, 16):
-        pulse[clock] = first * pulse[clock - 1] + second * pulse[clock - 2]
-    short = (offsets + pulse)[2:]
-    long = offsets[6] + 1.0
-
-    found_first, found_second, _ = ar2_fit(short, skip=1, offset=True)
-    found = settling_error(short[1] - offsets[3],
-                           long - ringing_ahead(offsets[2:5], found_first, found_second, steps=2)) / 4
-    assert found == pytest.approx(eps_s, abs=1e-9)
-
-    # the value four clocks back is no substitute once the loop gain is off by a few percent
-    if abs(eps_res) > 0.01:
-        shortcut = settling_error(short[1] - offsets[3], long - offsets[2]) / 4
-        assert abs(shortcut - eps_s) > TOLERANCE / 4
