@@ -25,16 +25,16 @@ BENCH --corner tt --samples 0`` while at most five other ngspice runs shared the
      - 3.4
      - 9.2
    * - integrator, mismatch sample
-     - 8
-     - about 1.5
+     - 4 (8 before section 5)
+     - about 0.9 (1.5 before section 5)
      - not run
    * - resonator, nominal
      - 13
      - 7.5
      - 18.2
    * - resonator, mismatch sample
-     - 8
-     - about 3.5
+     - 8, each stopped after its last held output (section 5)
+     - about 3.3 (3.5 before section 5)
      - not run
    * - whole modulator
      - 1
@@ -189,3 +189,197 @@ of si_int2 (row ``extracted_in_decks``), and its drawing is judged by
    * - Fewer, wider fingers in the drawn si_int2
      - 197 to 134 devices, 9.2 to 7.5 minutes for the extracted integrator testbench at tt,
        still about 2.2 times the schematic
+   * - Integrator samples: offsets and long-phase response in one run with a PWL clock,
+       8 held taps in place of 12 (section 5)
+     - Kept. Two transients a current in place of four, 41 % fewer Newton iterations
+   * - Resonator samples: the same, with the ringing carried on by the AR(2) fit
+     - eps_res of tt sample 2 moved by 0.019 %, not kept. The runs stop after their last
+       held output instead, 7 % fewer Newton iterations
+   * - Time step bound of 2 ns in place of 1 ns in the integrator samples
+     - 19 % less CPU time, but eps_s moved by up to 0.0024 %, not kept
+
+5. Transients of a mismatch sample
+----------------------------------
+
+A mismatch sample is judged on ``integrator.eps_mem_pct`` and ``resonator.eps_res_pct`` at
+the 1 FS pulse at both currents. The integrator testbench runs two transients for each
+current in a sample, in place of four, and the resonator testbench keeps its four, each
+stopped at the ph1 fall just after its last held value. The nominal runs are unchanged.
+The transients of one current are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Transient
+     - Clock
+     - Held values used
+     - Stop (us)
+   * - integrator
+     - pulse run ``int_j100_t100``
+     - 100 ns
+     - taps of clocks 2 to 9
+     - 0.95
+   * - integrator
+     - long-phase run ``int_j100_long``
+     - 100 ns, with ph2 of clock 3 and ph1 of clock 4 at 150 ns
+     - taps of clocks 2 and 3 (offset) and 4 (pulse)
+     - 0.65
+   * - resonator
+     - ``res_j100_t100_base``, no pulse
+     - 100 ns
+     - output of clock 3
+     - 0.35
+   * - resonator
+     - ``res_j100_t300_base``, no pulse
+     - 300 ns
+     - output of clock 3
+     - 1.05
+   * - resonator
+     - pulse run ``res_j100_t100`` with the common-mode pulse
+     - 100 ns
+     - outputs of clocks 2 to 15
+     - 1.55
+   * - resonator
+     - ``res_j100_t300``
+     - 300 ns
+     - output of clock 3
+     - 1.05
+
+The long-phase run of the integrator takes its pulse in clock 3, two clocks later than
+the pulse run. Up to clock 3 it is the same transient as the former run without the pulse,
+so its tap in clock 2 is the offset under the pulse run's first held value. The offset
+ramp is carried straight on from clocks 2 and 3 to the long-phase response in clock 4.
+Only the two phases that carry the pulse into the held tap last 150 ns, as in the former
+300 ns run, and every other phase lasts 50 ns. The testbench script writes that clock by
+turning each clock source and the input pulse into a PWL source with ``alter`` after the
+``reset`` of the run. With ph1 of clock 3 stretched as well the figures moved by less
+than 0.0005 %. The pole fit uses the taps of clocks 4 to 9 in place of 4 to 13. On the
+raw files of the former runs (tt, nominal and both samples, both currents) the shorter
+fit gave eps_gq within 0.0004 % of the longer one.
+
+The same scheme does not serve the resonator. A long-phase run with its pulse in clock 5
+or 6 and the offset ringing carried on from the clocks ahead of it was tried (resonator
+design notes). In sample 2 at tt its response differed from that of the 300 ns run by 12
+to 16 nA at J = 100 uA, which moved eps_res by 0.019 %. The output also moves by about
+20 nA in the clock that samples the pulse, so that clock cannot give the offset. With
+fewer than 14 held outputs the resonator fit moved by up to 0.05 %, so the pulse run
+keeps them.
+
+The figures of the two samples at tt before and after the change are given below
+(``signoff sim signoff/modulator.toml BENCH --corner tt --samples 2``, si_int2 and si_int1
+as schematics, runs ``build/time/int_base_tt`` and ``build/time/int_new_tt``). The figures
+of the nominal run at tt are the same to the last printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, current
+     - eps_gq (%)
+     - eps_s (%)
+     - eps_mem (%)
+   * - 1, 100 uA
+     - -0.0508, now -0.0505
+     - -0.0155, now -0.0146
+     - -0.0663, now -0.0651
+   * - 1, 125 uA
+     - -0.0549, now -0.0547
+     - -0.0080, now -0.0083
+     - -0.0629, now -0.0630
+   * - 2, 100 uA
+     - 0.0022, now 0.0025
+     - -0.0165, now -0.0163
+     - -0.0144, now -0.0138
+   * - 2, 125 uA
+     - 0.0014, now 0.0017
+     - -0.0085, now -0.0112
+     - -0.0071, now -0.0095
+
+The largest change, 0.0027 % in eps_s of sample 2 at 125 uA, is 1.3 nA on a held
+response of 50 uA. Taps that should be equal in two runs differ by up to 0.6 nA when only
+the later breakpoints of the runs differ. Every figure of the resonator samples at tt
+(eps_res, eps_s and eps_mem_res at both currents, common-mode decay, pulse signs and the
+lowest dump voltage) is the same to the last printed digit (runs ``build/time/res_base_tt``
+and ``build/time/res_trim_tt``). So are those of sample 1 at ss_hot, from the former and
+the present script run outside ``signoff`` on that sample's header and netlist
+(``build/time/exp/pairC_old`` and ``pairC_new``).
+
+At ss_hot, where the phases settle slowest, the integrator samples moved by at most
+0.0004 % (runs ``build/time/int_base_sshot`` and ``build/time/int_new_sshot``), as the
+table below shows. The nominal run at ss_hot is again the same to the last printed
+digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, current
+     - eps_gq (%)
+     - eps_s (%)
+     - eps_mem (%)
+   * - 1, 100 uA
+     - -0.0480, now -0.0482
+     - -0.0779, now -0.0776
+     - -0.1259, now -0.1258
+   * - 1, 125 uA
+     - -0.0195, now -0.0193
+     - -0.0479, now -0.0476
+     - -0.0673, now -0.0669
+   * - 2, 100 uA
+     - -0.0151, now -0.0152
+     - -0.0814, now -0.0813
+     - -0.0965, now -0.0965
+   * - 2, 125 uA
+     - 0.0132, now 0.0132
+     - -0.0481, now -0.0484
+     - -0.0349, now -0.0352
+
+Every transient of these testbenches now ends with ngspice's ``rusage``, so each run's
+log gives the CPU time, Newton iterations and time points of each transient. The cost of
+one sample run is given below. Iterations and time points are the sums over the
+transients of tt sample 1. The machine ran other simulations throughout (load average 5
+to 10 on 8 cores), which makes CPU times taken at different moments differ by up to 1.7
+times. The CPU times were therefore taken with the former and the present run of one
+sample going side by side, each under ``/usr/bin/time``, on sample 1 at tt unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample run
+     - Transients
+     - Newton iterations
+     - Time points
+     - CPU side by side (s)
+     - Run in ``signoff sim`` (s)
+   * - integrator, former
+     - 8
+     - 62,425
+     - 21,037
+     - 146.6
+     - 91.5 and 84.0 (tt), 152.2 and 142.1 (ss_hot)
+   * - integrator, present
+     - 4
+     - 36,686 (35,241 at ss_hot)
+     - 12,083
+     - 87.3
+     - 47.3 and 53.0 (tt), 56.4 and 70.0 (ss_hot)
+   * - resonator, former
+     - 8
+     - 80,945
+     - 26,694
+     - 221.6, 220.0, 278.5 (ss_hot)
+     - 199.9 and 205.5 (tt)
+   * - resonator, present
+     - 8
+     - 75,250
+     - 24,916
+     - 224.6, 247.2, 190.1 (ss_hot)
+     - 256.0 and 264.2 (tt)
+
+The integrator's sample run takes 41 % fewer Newton iterations and 40 % less CPU time.
+The resonator's takes 7 % fewer iterations. Its three side-by-side CPU times scatter
+from 32 % less to 12 % more, so the load hides its gain, and its runs in ``signoff sim``
+were taken while the machine was busier. The iteration counts are the figure to plan
+with. At the rates of the quiet CI run in section 1 (a sample about 45 % of a nominal
+run, 71 CPU minutes for the integrator and 175 for the resonator) this saves about 22
+CPU minutes of the integrator and about 10 of the resonator, some 4 minutes of a CI run
+on 8 cores. That is an estimate from this section's counts, not from a CI run.

@@ -83,6 +83,15 @@ fitted over 14 held outputs instead of 24, which shortens the pulse runs from
 2.6 to 1.6 us. On the 1 FS run at tt the shorter fit gives an eps_res within
 0.0001 % of the longer one (-0.0574 % against -0.0575 %).
 
+A sample keeps both of its runs without the pulse, and each run stops at the
+ph1 fall just after its last held output. One run holding the offset ringing
+ahead of a later pulse, with only the phases that carry the pulse at 150 ns,
+was tried in place of the 300 ns runs and the 100 ns run without the pulse. In
+sample 2 at tt its long-phase response came out 12 to 16 nA (J = 100 uA) and
+5 to 7 nA (125 uA) above that of the 300 ns run, whichever clock took the
+pulse (5 or 6) and however many phases ahead of it were stretched, against at
+most 1 nA in sample 1. That moved eps_res by 0.019 % (CI notes, section 5).
+
 Large states at the four corners
 --------------------------------
 

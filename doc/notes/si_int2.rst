@@ -53,6 +53,10 @@ now give that ramp, and it is subtracted from the first held value of each
 run. The free-response pole still carries the ramp, which is below 0.1 % in
 the eight samples.
 
+In a mismatch sample the ramp now comes from the clocks ahead of a later pulse
+in the long-phase run, and it is carried one clock on, straight, to the
+long-phase response (CI notes, section 5).
+
 Cascode gate too low for the taps
 ---------------------------------
 
