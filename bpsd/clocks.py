@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# clocks.py  Clock phases with stretched phases, as PWL sources
+# clocks.py  Testbench clock phases, some stretched, as PWL sources
 #------------------------------------------------------------------------------
 import numpy as np
 

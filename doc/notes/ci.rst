@@ -255,8 +255,9 @@ Only the two phases that carry the pulse into the held tap last 150 ns, as in th
 turning each clock source and the input pulse into a PWL source with ``alter`` after the
 ``reset`` of the run. With ph1 of clock 3 stretched as well the figures moved by less
 than 0.0005 %. The pole fit uses the taps of clocks 4 to 9 in place of 4 to 13. On the
-raw files of the former runs (tt, nominal and both samples, both currents) the shorter
-fit gave eps_gq within 0.0004 % of the longer one.
+raw files of the former runs (nominal and both samples, both currents) the shorter fit
+gave eps_gq within 0.0004 % of the longer one at tt and ss_hot, and within 0.0032 % at
+ff_cold.
 
 The same scheme does not serve the resonator. A long-phase run with its pulse in clock 5
 or 6 and the offset ringing carried on from the clocks ahead of it was tried (resonator
@@ -332,6 +333,35 @@ digit.
      - 0.0132, now 0.0132
      - -0.0481, now -0.0484
      - -0.0349, now -0.0352
+
+At ff_cold the integrator samples moved by at most 0.0032 % (runs
+``build/time/int_base_ffcold`` and ``build/time/int_new_ffcold``), and the nominal run
+is again the same. Most of that is in eps_gq, whose fit at ff_cold scatters by up to
+0.003 % between windows of 8, 10 and 12 taps of the same raw file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, current
+     - eps_gq (%)
+     - eps_s (%)
+     - eps_mem (%)
+   * - 1, 100 uA
+     - 0.0341, now 0.0341
+     - -0.0012, now 0.0009
+     - 0.0329, now 0.0351
+   * - 1, 125 uA
+     - -0.0041, now -0.0031
+     - 0.0009, now 0.0017
+     - -0.0032, now -0.0014
+   * - 2, 100 uA
+     - 0.1101, now 0.1069
+     - 0.0016, now 0.0030
+     - 0.1117, now 0.1099
+   * - 2, 125 uA
+     - 0.0821, now 0.0802
+     - -0.0002, now 0.0006
+     - 0.0819, now 0.0808
 
 Every transient of these testbenches now ends with ngspice's ``rusage``, so each run's
 log gives the CPU time, Newton iterations and time points of each transient. The cost of
