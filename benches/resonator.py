@@ -56,8 +56,9 @@ def main():
 
     # A mismatch sample is judged on eps_res alone. It skips the recovery run and
     # takes the 1 FS pulse alone, because the pulse of 80 % of J in every sample
-    # puts CI past its time limit. Its runs keep their own no-pulse runs, because
-    # a later pulse moves eps_res by up to 0.02 % in a sample (CI notes, section 5).
+    # puts CI past its time limit. It keeps its own runs without the pulse, because
+    # taking the offset ahead of a later pulse moved eps_res by up to 0.02 % in a
+    # sample (CI notes, section 5).
     nominal = not env.get("SIGNOFF_SEED")
     levels = ("small", "large") if nominal else ("small",)
     if nominal:
