@@ -50,3 +50,9 @@ def resonator_fit(held_values, eps_s, skip=1, offset=False):
     eps_res = (first - 4.0 * eps_s) / 2.0
     eps_mem = (1.0 + second) / 4.0
     return eps_res, eps_mem
+
+
+def ramp_ahead(values):
+    """Next value of an integrator's offset ramp, straight on from its last two values."""
+    values = _clean(values, 2, "ramp_ahead")
+    return 2.0 * values[-1] - values[-2]

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from bpsd.eps import pole_error, resonator_fit, settling_error
+from bpsd.eps import pole_error, ramp_ahead, resonator_fit, settling_error
 
 TOLERANCE = 0.02e-2
 
@@ -111,3 +111,37 @@ def test_garbled_inputs_fail():
         settling_error(-1.0, 1.0)
     with pytest.raises(ValueError):
         resonator_fit(np.zeros(20), 0.0)
+
+
+def test_ramp_ahead():
+    clocks = np.arange(4)
+    assert ramp_ahead(0.3 - 0.02 * clocks) == pytest.approx(0.3 - 0.02 * 4, abs=1e-12)
+    with pytest.raises(ValueError):
+        ramp_ahead([1.0])
+
+
+def integrator_run(drives, eps_gq, settling):
+    """Held output of cell A for a drive and a settling error in each clock."""
+    cell_a = cell_b = 0.0
+    held = []
+    for drive, eps_s in zip(drives, settling):
+        cell_a = cell(drive + cell_b, cell_a, eps_gq, eps_s)
+        cell_b = cell(cell_a, cell_b, eps_gq, eps_s)
+        held.append(cell_a)
+    return np.array(held)
+
+
+@pytest.mark.parametrize("eps_gq, eps_s, offset", [(0.0005, 0.001, 0.01), (0.002, 0.003, -0.02),
+                                                   (0.001, 0.0, 0.005)])
+def test_integrator_settling_with_ramp_taken_ahead(eps_gq, eps_s, offset):
+    # the pulse run takes its pulse in clock 1, the long run in clock 3 with full settling,
+    # and both carry the same input offset from clock 0
+    drives = np.full(6, offset)
+    short = integrator_run(drives + (np.arange(6) == 1), eps_gq, np.full(6, eps_s))
+    long = integrator_run(drives + (np.arange(6) == 3), eps_gq, np.where(np.arange(6) == 3, 0.0, eps_s))
+    offsets = long[1:3]
+    found = settling_error(short[1] - offsets[0], long[3] - ramp_ahead(offsets))
+    assert found == pytest.approx(eps_s, abs=TOLERANCE)
+
+    # an offset of 0.5 % of the pulse or more shows when it is not taken out
+    assert abs(settling_error(short[1], long[3]) - eps_s) > TOLERANCE
