@@ -101,28 +101,20 @@ on a machine that ran nothing else by then.
 2. Order of the runs
 --------------------
 
-Sign-off starts the runs in the order of the rows of the locked limits file, whose first
-rows are ``eps_mem``, ``eps_mem_mismatch``, ``eps_res`` and ``eps_res_mismatch``. The four
-whole-modulator runs (rows ``tone_tt`` and ``tone``) therefore start only after the 72
-integrator and resonator runs and the stability and comparator runs have started. The
-testbenches' order in ``signoff/modulator.toml`` does not change this. A CI run therefore
-takes at least the CPU time of the runs ahead of the modulator divided by 8, plus the
-longest whole-modulator run. On the schematic that is about 240 CPU minutes over 8 cores,
-30 minutes, plus 40 to 50 minutes of the modulator at the slowest corner, plus set-up and
-the remaining own rows. This agrees with the 92 minutes of the landing run.
-
-The specification aims at 30 minutes and the present goal is 45. Both are below what this
-order allows while a single whole-modulator run takes more than 40 minutes of one core.
-Row ``ci_time`` stays in ``signoff/pending``.
+Sign-off starts the runs in the order of the rows of the locked limits file, eight at a
+time. The lock lists the longest runs first, so the four whole-modulator runs (rows
+``tone_tt`` and ``tone``) start first, followed by the nominal resonator and integrator
+runs, the stability runs and the 64 mismatch samples. The testbenches' order in
+``signoff/modulator.toml`` does not change this. A CI run therefore takes about the longer
+of the slowest whole-modulator run and the whole CPU time over 8 cores, plus set-up.
 
 3. The extracted core
 ---------------------
 
-The extraction of si_int2 makes each run that holds it 2 to 2.7 times slower (9.2 against
-3.4 minutes for the integrator at tt above, and 8.9 against 4.4 minutes, 17.8 against 9.9
-minutes for the resonator, and 6.0 minutes for one integrator sample at ff_cold in the
-layout notes, section 9, on a busier machine). One 1.4 us transient of the integrator
-testbench at tt, with ``rusage``:
+Magic's netlist of si_int2, as ``signoff extract`` writes it, keeps every finger of the drawn
+devices as its own PSP instance (197 devices against the schematic's 86), and each run that
+holds it took 2 to 2.7 times the schematic's CPU time. One 1.4 us transient of the
+integrator testbench at tt, with ``rusage``:
 
 .. list-table::
    :header-rows: 1
@@ -142,35 +134,36 @@ testbench at tt, with ``rusage``:
      - 18,686
      - not taken
      - 28.3 (CPU time)
-   * - extracted, as drawn
+   * - Magic's netlist, every finger
      - 197
      - 19,777
      - 68.5
      - 87.8
-   * - extracted, wiring capacitors removed (a test netlist, not kept)
+   * - Magic's netlist, wiring capacitors removed (a test netlist, not kept)
      - 197
      - 17,999
      - 50.9
      - 63.7
 
-The iteration count hardly changes, and almost all of the time is device evaluation. The
-extraction splits every finger of the drawn devices into its own PSP instance, so the
-device count of the cell rises from 86 to 197, and its 872 wiring capacitors add about a
-quarter more. KLU does not help on circuits of this size.
+The iteration count hardly changes, and almost all of the time is device evaluation.
+``make extract`` therefore merges the parallel fingers of Magic's netlist
+(``scripts/merge_fingers.py``). Devices with the same model, gate, bulk, length and pair of
+drain and source nets become one device, whose width, junction areas and perimeters are
+the sums of its fingers' (a finger drawn with drain and source the other way round adds its
+source area to the drain side), with ``ng`` set to the finger count and ``pre_layout=0``
+kept, so the kit's model takes the areas as given. Every one of the 870 wiring capacitors
+is kept. The merged netlist has 83 devices. It is the cell's ``extracted`` netlist in
+``signoff/si_int2.toml``, whose checks pass on it, and ``signoff/modulator.toml`` gives
+si_int2 its layout and the same netlist, so every deck simulates the drawn core.
+``make extract`` prints the counts in every CI run.
 
-With fingers as wide as the tallest finger of each row (13.5 um nmos, 20.8 um pmos) the
-extracted cell has 134 devices, still passes DRC and LVS, and the integrator testbench at
-tt took 7.5 minutes (eps_mem -0.413 % against -0.385 % as drawn), on a busier machine.
-That drawing is not committed.
-
-With the extracted core in every deck the runs ahead of the modulator grow to about 460
-CPU minutes, close to 60 minutes on 8 cores. The whole modulator holds two si_int2, which
-would add 222 devices to its 570, so its run would grow by about a third, past the
-testbench's own limit of 55 minutes at the slow corners, where runs made beside a CI
-run, on a doubly loaded machine, reached only 30 of 32.7 us in that time. A CI run would then take about
-120 minutes, the limit of the CI host. The decks therefore still simulate the schematic
-of si_int2 (row ``extracted_in_decks``), and its drawing is judged by
-``signoff/si_int2.toml`` and by the runs in the layout notes.
+On the merged netlist the integrator testbench at tt gives eps_mem 0.2695 % (1 FS:
+0.0992 % at J = 100 uA, 0.0902 % at 125 uA), the figure of the unmerged extraction in the
+layout notes, in 198.5 s of CPU on a host loaded with seven other runs (``signoff sim
+signoff/modulator.toml integrator --corner tt --samples 0``). The stability testbench at tt
+took 630 s, and the whole-modulator runs 2,308 to 2,502 s at the four corners, on the same
+loaded host (Whole-modulator testbench notes, "Stop at tt with the extracted si_int2"). The
+times of a whole CI run are in section 6.
 
 4. Attempts
 -----------
@@ -189,6 +182,8 @@ of si_int2 (row ``extracted_in_decks``), and its drawing is judged by
    * - Fewer, wider fingers in the drawn si_int2
      - 197 to 134 devices, 9.2 to 7.5 minutes for the extracted integrator testbench at tt,
        still about 2.2 times the schematic
+   * - Parallel fingers of Magic's netlist merged (section 3)
+     - Kept. 83 devices in place of 197, and the extracted core is in every deck
    * - Integrator samples: offsets and long-phase response in one run with a PWL clock,
        8 held taps in place of 12 (section 5)
      - Kept. Two transients a current in place of four, 41 % fewer Newton iterations

@@ -108,7 +108,8 @@ the tone moves by a few hundredths of a dB. The testbench bounds every step to 1
 2 ns step across a clock edge at ff_cold ends in "timestep too small" is not understood.
 
 ``scripts/solver_check.py`` (``make solver-check``) compares the tone at tt with a run at
-reltol 1e-4 and every step bounded to 0.5 ns. Its first run was made on commit ``2b5691f``,
+reltol 1e-4 and every step bounded to 0.5 ns (0.25 ns since the testbench itself takes
+0.5 ns). Its first run was made on commit ``2b5691f``,
 on the circuit before the output transmission gates, against the testbench's run of that
 commit with a 2 ns bound. The tone moved by +0.006 dB (-0.114 dB against -0.108 dB), the
 state peak from 57.5 % to 64.0 %, and the tight run needed 1,025,204 iterations and

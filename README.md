@@ -164,7 +164,7 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | `make model-ideal` | Zero-error figures of the loop model |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
 | `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits; `make crossed-long` adds the stability and resonator testbenches, and `make crossed-table` writes `doc/crossed_corners.rst` |
-| `make solver-check` | The main job, then the same run at reltol 1e-4 with a 0.5 ns step bound, compared in `doc/solver_check.rst`; over two hours of one core |
+| `make solver-check` | The main job, then the same run at reltol 1e-4 with a 0.25 ns step bound, compared in `doc/solver_check.rst`; over two hours of one core |
 
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
