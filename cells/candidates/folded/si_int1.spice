@@ -1,0 +1,75 @@
+*------------------------------------------------------------------------------
+* si_int1.spice  Folded SI integrator I1, samples in ph1
+*------------------------------------------------------------------------------
+
+.subckt si_int1 inp inn o1p o1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib vdd vss
+
+*------------------------------------------------------------------------------
+* Bias from ib
+*------------------------------------------------------------------------------
+XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ J / 10 at Vov 0.5 V
+XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
+XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u   $ drain at the tap-source level
+XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sink unit
+XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
+XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
+XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u   l=2u    $ memory drain level
+XPD   dump ib   vdd  vdd  sg13_hv_pmos w=16u  l=2u ng=4       $ 4 ib
+XGD   dnd  vbcg dump dump sg13_hv_pmos w=16u  l=1u    $ dump at the shared-node level
+XND   dnd  dnd  vss  vss  sg13_hv_nmos w=11.6u l=5u ng=4
+
+*------------------------------------------------------------------------------
+* Memory pair
+*------------------------------------------------------------------------------
+XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst ib vref vbcg vbn vdd vss si_memcell
+
+* cell B carries the gate load of the tap copy on cell A
+XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=9.5u l=2.5u
+XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=9.5u l=2.5u
+
+*------------------------------------------------------------------------------
+* Input steering
+*------------------------------------------------------------------------------
+* Transmission gates, because the shared node sits near 2 V. Outside ph1 the
+* input pair is shorted onto the dump.
+XSIP  inp  ph1  xp   vss  sg13_hv_nmos w=10u  l=0.6u
+XSIPP inp  ph1b xp   vdd  sg13_hv_pmos w=10u  l=0.5u
+XSIN  inn  ph1  xn   vss  sg13_hv_nmos w=10u  l=0.6u
+XSINP inn  ph1b xn   vdd  sg13_hv_pmos w=10u  l=0.5u
+XSDP  inp  ph1b dump vss  sg13_hv_nmos w=10u  l=0.6u
+XSDPP inp  ph1  dump vdd  sg13_hv_pmos w=10u  l=0.5u
+XSDN  inn  ph1b dump vss  sg13_hv_nmos w=10u  l=0.6u
+XSDNP inn  ph1  dump vdd  sg13_hv_pmos w=10u  l=0.5u
+
+*------------------------------------------------------------------------------
+* Output tap x1
+*------------------------------------------------------------------------------
+XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ memory copy
+XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ memory copy
+XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u  l=0.8u ng=10
+XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u  l=0.8u ng=10
+XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
+XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
+
+*------------------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------------------
+XCW1  xp       vss  cparasitic c=30f
+XCW2  xn       vss  cparasitic c=30f
+XCW3  inp      vss  cparasitic c=10f
+XCW4  inn      vss  cparasitic c=10f
+XCW5  o1p      vss  cparasitic c=10f
+XCW6  o1n      vss  cparasitic c=10f
+XCW7  dump     vss  cparasitic c=10f
+XCW8  ib       vss  cparasitic c=10f
+XCW9  vbn      vss  cparasitic c=10f
+XCW10 vbcg     vss  cparasitic c=10f
+XCW11 gap      vss  cparasitic c=10f
+XCW12 gan      vss  cparasitic c=10f
+XCW13 gbp      vss  cparasitic c=10f
+XCW14 gbn      vss  cparasitic c=10f
+XCW15 xm.fp    vss  cparasitic c=10f   $ folding node
+XCW16 xm.fn    vss  cparasitic c=10f   $ folding node
+XCW17 xm.cmfb  vss  cparasitic c=10f
+XCW18 xm.sum   vss  cparasitic c=5f
+.ends si_int1

@@ -1,0 +1,63 @@
+*------------------------------------------------------------------------------
+* si_int2.spice  Folded SI integrator I2, samples in ph2
+*------------------------------------------------------------------------------
+
+.subckt si_int2 inp inn fbp fbn o1p o1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib vdd vss
+
+*------------------------------------------------------------------------------
+* Bias from ib
+*------------------------------------------------------------------------------
+XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ J / 10 at Vov 0.5 V
+XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
+XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u   $ drain at the tap-source level
+XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sink unit
+XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
+XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
+XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u   l=2u    $ memory drain level
+XPD   dump ib   vdd  vdd  sg13_hv_pmos w=16u  l=2u ng=4       $ 4 ib
+XGD   dnd  vbcg dump dump sg13_hv_pmos w=16u  l=1u    $ dump at the shared-node level
+XND   dnd  dnd  vss  vss  sg13_hv_nmos w=11.6u l=5u ng=4
+
+*------------------------------------------------------------------------------
+* Memory pair
+*------------------------------------------------------------------------------
+XM    xp xn gap gan gbp gbn ph2e ph2eb ph1e ph1eb rst ib vref vbcg vbn vdd vss si_memcell
+
+* cell B carries the gate load of the three tap copies on cell A
+XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=28u  l=2.5u
+XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=28u  l=2.5u
+
+*------------------------------------------------------------------------------
+* Input steering
+*------------------------------------------------------------------------------
+* Transmission gates, because the shared node sits near 2 V. Outside ph2 the
+* input pair is shorted onto the dump.
+XSIP  inp  ph2  xp   vss  sg13_hv_nmos w=10u  l=0.6u
+XSIPP inp  ph2b xp   vdd  sg13_hv_pmos w=10u  l=0.5u
+XSIN  inn  ph2  xn   vss  sg13_hv_nmos w=10u  l=0.6u
+XSINP inn  ph2b xn   vdd  sg13_hv_pmos w=10u  l=0.5u
+XSDP  inp  ph2b dump vss  sg13_hv_nmos w=10u  l=0.6u
+XSDPP inp  ph2  dump vdd  sg13_hv_pmos w=10u  l=0.5u
+XSDN  inn  ph2b dump vss  sg13_hv_nmos w=10u  l=0.6u
+XSDNP inn  ph2  dump vdd  sg13_hv_pmos w=10u  l=0.5u
+
+*------------------------------------------------------------------------------
+* Feedback tap x2
+*------------------------------------------------------------------------------
+XFP   f1p  gap  vss  vss  sg13_hv_nmos w=27u  l=2.5u ng=20    $ two memory copies
+XFN   f1n  gan  vss  vss  sg13_hv_nmos w=27u  l=2.5u ng=20    $ two memory copies
+XFCP  fbp  vbn  f1p  vss  sg13_hv_nmos w=64u  l=0.8u ng=20
+XFCN  fbn  vbn  f1n  vss  sg13_hv_nmos w=64u  l=0.8u ng=20
+XFJP  fbp  ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J
+XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J
+
+*------------------------------------------------------------------------------
+* Output tap x1
+*------------------------------------------------------------------------------
+XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ memory copy
+XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ memory copy
+XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u  l=0.8u ng=10
+XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u  l=0.8u ng=10
+XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
+XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
+.ends si_int2

@@ -1,0 +1,75 @@
+*------------------------------------------------------------------------------
+* si_memcell.spice  Folded pair of SI memories with CMFB
+*------------------------------------------------------------------------------
+.subckt si_memcell xp xn gap gan gbp gbn swa swab swb swbb rst ib vref vbcg vbn vdd vss
+
+*------------------------------------------------------------------------------
+* Folding source, cascode and sink
+*------------------------------------------------------------------------------
+* The shared node carries 3 J a side: J for each memory and J for the folding
+* cascode. The sink of J keeps the cascode on while the input steps by 0.8 J.
+XFSP  xp   ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J, fixed part
+XFSN  xn   ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J, fixed part
+XFCP  xp   cmfb vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J, set by the CMFB
+XFCN  xn   cmfb vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J, set by the CMFB
+XFGP  fp   vbcg xp   xp   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
+XFGN  fn   vbcg xn   xn   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
+XFKP  fp   vref vss  vss  sg13_hv_nmos w=29u  l=5u ng=10      $ J, ten vref units
+XFKN  fn   vref vss  vss  sg13_hv_nmos w=29u  l=5u ng=10      $ J, ten vref units
+
+*------------------------------------------------------------------------------
+* Memories and their cascodes
+*------------------------------------------------------------------------------
+XMAP  map  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ Vov 0.5 V at J
+XMAN  man  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ Vov 0.5 V at J
+XCAP  xp   vbn  map  vss  sg13_hv_nmos w=32u  l=0.8u ng=10    $ drain fixed near vbcg
+XCAN  xn   vbn  man  vss  sg13_hv_nmos w=32u  l=0.8u ng=10    $ drain fixed near vbcg
+XMBP  mbp  gbp  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ as memory A
+XMBN  mbn  gbn  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ as memory A
+XCBP  xp   vbn  mbp  vss  sg13_hv_nmos w=32u  l=0.8u ng=10    $ as cascode A
+XCBN  xn   vbn  mbn  vss  sg13_hv_nmos w=32u  l=0.8u ng=10    $ as cascode A
+
+*------------------------------------------------------------------------------
+* Memory switches
+*------------------------------------------------------------------------------
+XSAP  fp   swa  gap  vss  sg13_hv_nmos w=1u   l=0.6u
+XSAPP fp   swab gap  vdd  sg13_hv_pmos w=1u   l=0.5u
+XDAP  gap  swab gap  vss  sg13_hv_nmos w=0.5u l=0.6u  $ half-size dummy
+XDAPP gap  swa  gap  vdd  sg13_hv_pmos w=0.5u l=0.5u  $ half-size dummy
+XSAN  fn   swa  gan  vss  sg13_hv_nmos w=1u   l=0.6u
+XSANP fn   swab gan  vdd  sg13_hv_pmos w=1u   l=0.5u
+XDAN  gan  swab gan  vss  sg13_hv_nmos w=0.5u l=0.6u  $ half-size dummy
+XDANP gan  swa  gan  vdd  sg13_hv_pmos w=0.5u l=0.5u  $ half-size dummy
+
+XSBP  fp   swb  gbp  vss  sg13_hv_nmos w=1u   l=0.6u
+XSBPP fp   swbb gbp  vdd  sg13_hv_pmos w=1u   l=0.5u
+XDBP  gbp  swbb gbp  vss  sg13_hv_nmos w=0.5u l=0.6u  $ half-size dummy
+XDBPP gbp  swb  gbp  vdd  sg13_hv_pmos w=0.5u l=0.5u  $ half-size dummy
+XSBN  fn   swb  gbn  vss  sg13_hv_nmos w=1u   l=0.6u
+XSBNP fn   swbb gbn  vdd  sg13_hv_pmos w=1u   l=0.5u
+XDBN  gbn  swbb gbn  vss  sg13_hv_nmos w=0.5u l=0.6u  $ half-size dummy
+XDBNP gbn  swb  gbn  vdd  sg13_hv_pmos w=0.5u l=0.5u  $ half-size dummy
+
+* Reset closes both memory loops at once. Each memory then takes J, and the
+* held gates get a DC path for the operating point.
+XRAP  fp   rst  gap  vss  sg13_hv_nmos w=1u   l=0.6u
+XRAN  fn   rst  gan  vss  sg13_hv_nmos w=1u   l=0.6u
+XRBP  fp   rst  gbp  vss  sg13_hv_nmos w=1u   l=0.6u
+XRBN  fn   rst  gbn  vss  sg13_hv_nmos w=1u   l=0.6u
+
+*------------------------------------------------------------------------------
+* Common-mode feedback
+*------------------------------------------------------------------------------
+* Replicas of the memory on the folding nodes copy the current of the cell
+* that samples. Their sum is compared with two vref units, so the loop is
+* linear over the whole state swing and sets J against the reference.
+XRPP  rp   fp   vss  vss  sg13_hv_nmos w=1.35u l=2.5u $ memory / 10
+XRPN  rn   fn   vss  vss  sg13_hv_nmos w=1.35u l=2.5u $ memory / 10
+XRCP  sum  vbn  rp   vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
+XRCN  sum  vbn  rn   vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
+XCD   sum  sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ 2 ib diode
+XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ unity mirror
+XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=6.4u l=0.8u ng=2 $ drain at the memory level
+XCR   rc   vref vss  vss  sg13_hv_nmos w=5.8u l=5u ng=2       $ 2 ib reference
+XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=10u  l=5u    $ dominant pole
+.ends si_memcell
