@@ -10,12 +10,14 @@
 * cascode. The sink of J keeps the cascode on while the input steps by 0.8 J.
 XFSP  xp   ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J, fixed part
 XFSN  xn   ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J, fixed part
-XFCP  xp   cmfb vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J, set by the CMFB
-XFCN  xn   cmfb vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J, set by the CMFB
+XFCP  xp   cmfb vdd  vdd  sg13_hv_pmos w=20u  l=1u ng=5       $ J, set by the CMFB
+XFCN  xn   cmfb vdd  vdd  sg13_hv_pmos w=20u  l=1u ng=5       $ J, set by the CMFB
 XFGP  fp   vbcg xp   xp   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
 XFGN  fn   vbcg xn   xn   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
-XFKP  fp   vref vss  vss  sg13_hv_nmos w=29u  l=5u ng=10      $ J, ten vref units
-XFKN  fn   vref vss  vss  sg13_hv_nmos w=29u  l=5u ng=10      $ J, ten vref units
+XFKP  kp   vbcg vss  vss  sg13_hv_nmos w=30u  l=2u ng=10      $ J, low Vdsat
+XFKN  kn   vbcg vss  vss  sg13_hv_nmos w=30u  l=2u ng=10      $ J, low Vdsat
+XFQP  fp   vref kp   vss  sg13_hv_nmos w=64u  l=0.8u ng=20    $ sink cascode
+XFQN  fn   vref kn   vss  sg13_hv_nmos w=64u  l=0.8u ng=20    $ sink cascode
 
 *------------------------------------------------------------------------------
 * Memories and their cascodes
@@ -70,6 +72,6 @@ XRCN  sum  vbn  rn   vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
 XCD   sum  sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ 2 ib diode
 XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ unity mirror
 XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=6.4u l=0.8u ng=2 $ drain at the memory level
-XCR   rc   vref vss  vss  sg13_hv_nmos w=5.8u l=5u ng=2       $ 2 ib reference
-XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=10u  l=5u    $ dominant pole
+XCR   rc   vref vss  vss  sg13_hv_nmos w=7u   l=5u ng=2       $ 2.4 ib reference
+XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=0.8u l=1u    $ 0.4 ib, loop gain 5
 .ends si_memcell
