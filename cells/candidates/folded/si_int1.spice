@@ -17,11 +17,20 @@ XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u   l=2u    $ memory drain level
 XPD   dump ib   vdd  vdd  sg13_hv_pmos w=16u  l=2u ng=4       $ 4 ib
 XGD   dnd  vbcg dump dump sg13_hv_pmos w=16u  l=1u    $ dump at the shared-node level
 XND   dnd  dnd  vss  vss  sg13_hv_nmos w=11.6u l=5u ng=4
+XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
+XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sink cascode gate, apart from vref
+
+* Bias lines are bypassed, because the gates on them see the folding nodes
+* swing by volts while no memory switch is closed.
+XBR   vss  vref vss  vss  sg13_hv_nmos w=20u  l=5u
+XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u  l=5u
+XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u  l=5u
+XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u  l=5u
 
 *------------------------------------------------------------------------------
 * Memory pair
 *------------------------------------------------------------------------------
-XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst ib vref vbcg vbn vdd vss si_memcell
+XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst ib vref vbcg vbn vbq vdd vss si_memcell
 
 * cell B carries the gate load of the tap copy on cell A
 XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=9.5u l=2.5u

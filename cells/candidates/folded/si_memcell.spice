@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * si_memcell.spice  Folded pair of SI memories with CMFB
 *------------------------------------------------------------------------------
-.subckt si_memcell xp xn gap gan gbp gbn swa swab swb swbb rst ib vref vbcg vbn vdd vss
+.subckt si_memcell xp xn gap gan gbp gbn swa swab swb swbb rst ib vref vbcg vbn vbq vdd vss
 
 *------------------------------------------------------------------------------
 * Folding source, cascode and sink
@@ -16,8 +16,8 @@ XFGP  fp   vbcg xp   xp   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
 XFGN  fn   vbcg xn   xn   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
 XFKP  kp   vbcg vss  vss  sg13_hv_nmos w=30u  l=2u ng=10      $ J, low Vdsat
 XFKN  kn   vbcg vss  vss  sg13_hv_nmos w=30u  l=2u ng=10      $ J, low Vdsat
-XFQP  fp   vref kp   vss  sg13_hv_nmos w=64u  l=0.8u ng=20    $ sink cascode
-XFQN  fn   vref kn   vss  sg13_hv_nmos w=64u  l=0.8u ng=20    $ sink cascode
+XFQP  fp   vbq  kp   vss  sg13_hv_nmos w=64u  l=0.8u ng=20    $ sink cascode
+XFQN  fn   vbq  kn   vss  sg13_hv_nmos w=64u  l=0.8u ng=20    $ sink cascode
 
 *------------------------------------------------------------------------------
 * Memories and their cascodes
