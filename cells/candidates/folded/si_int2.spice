@@ -18,7 +18,7 @@ XPD   dump ib   vdd  vdd  sg13_hv_pmos w=16u  l=2u ng=4       $ 4 ib
 XGD   dnd  vbcg dump dump sg13_hv_pmos w=16u  l=1u    $ dump at the shared-node level
 XND   dnd  dnd  vss  vss  sg13_hv_nmos w=11.6u l=5u ng=4
 XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
-XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sink cascode gate, apart from vref
+XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u    $ sink cascode gate, apart from vref
 
 * Bias lines are bypassed, because the gates on them see the folding nodes
 * swing by volts while no memory switch is closed.

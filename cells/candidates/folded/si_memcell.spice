@@ -72,7 +72,7 @@ XRCN  sum  vbn  rn   vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
 XCD   sum  sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ 2 ib diode
 XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ unity mirror
 XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=6.4u l=0.8u ng=2 $ drain at the memory level
-XCR   rc   vref vss  vss  sg13_hv_nmos w=7u   l=5u ng=2       $ 2.4 ib reference
-XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=0.8u l=1u    $ 0.4 ib, loop gain 5
+XCR   rc   vref vss  vss  sg13_hv_nmos w=8u   l=5u ng=2       $ 2.77 ib reference
+XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=1.5u l=1u    $ 0.77 ib, loop gain 2.6
 XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=40u  l=5u    $ dominant pole
 .ends si_memcell
