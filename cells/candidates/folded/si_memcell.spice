@@ -10,8 +10,8 @@
 * cascode. The sink of J keeps the cascode on while the input steps by 0.8 J.
 XFSP  xp   ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J, fixed part
 XFSN  xn   ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J, fixed part
-XFCP  xp   cmfb vdd  vdd  sg13_hv_pmos w=20u  l=1u ng=5       $ J, set by the CMFB
-XFCN  xn   cmfb vdd  vdd  sg13_hv_pmos w=20u  l=1u ng=5       $ J, set by the CMFB
+XFCP  xp   cmfb vdd  vdd  sg13_hv_pmos w=20u  l=1u ng=10      $ J, set by the CMFB
+XFCN  xn   cmfb vdd  vdd  sg13_hv_pmos w=20u  l=1u ng=10      $ J, set by the CMFB
 XFGP  fp   vbcg xp   xp   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
 XFGN  fn   vbcg xn   xn   sg13_hv_pmos w=40u  l=1u    $ holds the shared node
 XFKP  kp   vbcg vss  vss  sg13_hv_nmos w=30u  l=2u ng=10      $ J, low Vdsat
@@ -70,9 +70,9 @@ XRPN  rn   fn   vss  vss  sg13_hv_nmos w=1.35u l=2.5u $ memory / 10
 XRCP  sum  vbn  rp   vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
 XRCN  sum  vbn  rn   vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
 XCD   sum  sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ 2 ib diode
-XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=8u   l=2u ng=2       $ unity mirror
-XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=6.4u l=0.8u ng=2 $ drain at the memory level
-XCR   rc   vref vss  vss  sg13_hv_nmos w=8u   l=5u ng=2       $ 2.77 ib reference
-XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=1.5u l=1u    $ 0.77 ib, loop gain 2.6
+XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=12u  l=2u ng=3       $ mirror gain 1.5
+XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=12.8u l=0.8u ng=4 $ drain at the memory level
+XCR   rc   vref vss  vss  sg13_hv_nmos w=11.6u l=5u ng=4     $ 4 ib reference
+XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=2u   l=1u    $ one CMFB-source finger, loop gain 3
 XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=40u  l=5u    $ dominant pole
 .ends si_memcell
