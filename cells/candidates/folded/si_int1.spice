@@ -14,9 +14,9 @@ XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sink unit
 XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
 XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
 XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u   l=2u    $ memory drain level
-XPD   dump ib   vdd  vdd  sg13_hv_pmos w=24u  l=2u ng=6       $ 6 ib
-XGD   dnd  vbcg dump dump sg13_hv_pmos w=24u  l=1u    $ dump at the shared-node level
-XND   dnd  dnd  vss  vss  sg13_hv_nmos w=17.4u l=5u ng=6
+XPD   dump ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
+XGD   dnd  vbcg dump dump sg13_hv_pmos w=40u  l=1u    $ dump at the shared-node level
+XND   dnd  dnd  vss  vss  sg13_hv_nmos w=29u  l=5u ng=10
 XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
 XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u    $ sink cascode gate, apart from vref
 
