@@ -7,25 +7,32 @@
 *------------------------------------------------------------------------------
 * Bias from ib
 *------------------------------------------------------------------------------
-XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ J / 10 at Vov 0.5 V
-XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
-XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u   $ drain at the tap-source level
-XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sink unit
-XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
-XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u  $ cascode / 10
-XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u   l=2u    $ memory drain level
-XPD   dump ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
-XGD   dnd  vbcg dump dump sg13_hv_pmos w=40u  l=1u    $ dump at the shared-node level
-XND   dnd  dnd  vss  vss  sg13_hv_nmos w=29u  l=5u ng=10
-XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u   l=2u    $ ib copy
-XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u    $ sink cascode gate, apart from vref
+XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ J / 10 at Vov 0.5 V
+XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
+XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u             $ drain at the tap-source level
+XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u             $ reference unit
+XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
+XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
+XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u l=2u               $ memory drain level
+XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
+XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
 
 * Bias lines are bypassed, because the gates on them see the folding nodes
 * swing by volts while no memory switch is closed.
-XBR   vss  vref vss  vss  sg13_hv_nmos w=20u  l=5u
-XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u  l=5u
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u  l=5u
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u  l=5u
+XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+
+*------------------------------------------------------------------------------
+* Dump
+*------------------------------------------------------------------------------
+* A common-gate node at the shared-node level, so that a parked tap sees the
+* voltage of its receiver. It carries J, because the taps of a cell that
+* samples follow its gate while it settles.
+XPD   dump ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J
+XGD   dnd  vbcg dump dump sg13_hv_pmos w=40u l=1u              $ as the folding cascode
+XND   dnd  dnd  vss  vss  sg13_hv_nmos w=29u l=5u ng=10        $ takes J and the tap offsets
 
 *------------------------------------------------------------------------------
 * Memory pair
@@ -33,40 +40,42 @@ XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u  l=5u
 XM    xp xn gap gan gbp gbn ph2e ph2eb ph1e ph1eb rst ib vref vbcg vbn vbq vdd vss si_memcell
 
 * cell B carries the gate load of the three tap copies on cell A
-XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=28u  l=2.5u
-XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=28u  l=2.5u
+XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ gate load as cell A
+XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ gate load as cell A
 
 *------------------------------------------------------------------------------
 * Input steering
 *------------------------------------------------------------------------------
 * Transmission gates, because the shared node sits near 2 V. Outside ph2 the
 * input pair is shorted onto the dump.
-XSIP  inp  ph2  xp   vss  sg13_hv_nmos w=10u  l=0.6u
-XSIPP inp  ph2b xp   vdd  sg13_hv_pmos w=10u  l=0.5u
-XSIN  inn  ph2  xn   vss  sg13_hv_nmos w=10u  l=0.6u
-XSINP inn  ph2b xn   vdd  sg13_hv_pmos w=10u  l=0.5u
-XSDP  inp  ph2b dump vss  sg13_hv_nmos w=10u  l=0.6u
-XSDPP inp  ph2  dump vdd  sg13_hv_pmos w=10u  l=0.5u
-XSDN  inn  ph2b dump vss  sg13_hv_nmos w=10u  l=0.6u
-XSDNP inn  ph2  dump vdd  sg13_hv_pmos w=10u  l=0.5u
+XSIP  inp  ph2  xp   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
+XSIPP inp  ph2b xp   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSIN  inn  ph2  xn   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
+XSINP inn  ph2b xn   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSDP  inp  ph2b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
+XSDPP inp  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
+XSDN  inn  ph2b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
+XSDNP inn  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
 
 *------------------------------------------------------------------------------
 * Feedback tap x2
 *------------------------------------------------------------------------------
-XFP   f1p  gap  vss  vss  sg13_hv_nmos w=27u  l=2.5u ng=20    $ two memory copies
-XFN   f1n  gan  vss  vss  sg13_hv_nmos w=27u  l=2.5u ng=20    $ two memory copies
-XFCP  fbp  vbn  f1p  vss  sg13_hv_nmos w=64u  l=0.8u ng=20
-XFCN  fbn  vbn  f1n  vss  sg13_hv_nmos w=64u  l=0.8u ng=20
-XFJP  fbp  ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J
-XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u  l=2u ng=20      $ 2 J
+XFP   f1p  gap  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
+XFN   f1n  gan  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
+XFCP  fbp  vbn  f1p  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
+XFCN  fbn  vbn  f1n  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
+XFJP  fbp  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
+XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 
 *------------------------------------------------------------------------------
 * Output tap x1
 *------------------------------------------------------------------------------
-XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ memory copy
-XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10   $ memory copy
-XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u  l=0.8u ng=10
-XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u  l=0.8u ng=10
-XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
-XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u  l=2u ng=10      $ J
+XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
+XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
+XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
+XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
+XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
+XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
+
+* No wire-load estimates: the cell is drawn again with the swap.
 .ends si_int2
