@@ -21,7 +21,7 @@ from bpsd.raw import read_raw, trace  # noqa: E402
 
 PERIOD = 100e-9
 STOP = 900e-9
-CONTROLS = re.compile(r"^(ph[12]e?b?|rst|sw[ab]b?)$")
+CONTROLS = re.compile(r"^(ph[12]e?b?|rstb?|sw[ab]b?)$")
 
 
 def devices(cells, top):

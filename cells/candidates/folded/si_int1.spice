@@ -37,7 +37,9 @@ XND   dnd  dnd  vss  vss  sg13_hv_nmos w=29u l=5u ng=10        $ takes J and the
 *------------------------------------------------------------------------------
 * Memory pair
 *------------------------------------------------------------------------------
-XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst ib vref vbcg vbn vbq vdd vss si_memcell
+XRIP  rstb rst  vdd  vdd  sg13_hv_pmos w=2u l=0.5u             $ reset complement
+XRIN  rstb rst  vss  vss  sg13_hv_nmos w=1u l=0.6u             $ reset complement
+XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst rstb ib vref vbcg vbn vbq vdd vss si_memcell
 
 * cell B carries the gate load of the tap copy on cell A
 XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=9.5u l=2.5u           $ gate load as cell A

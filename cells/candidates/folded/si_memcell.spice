@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * si_memcell.spice  Folded pair of SI memory cells with CMFB
 *------------------------------------------------------------------------------
-.subckt si_memcell xp xn gap gan gbp gbn swa swab swb swbb rst ib vref vbcg vbn vbq vdd vss
+.subckt si_memcell xp xn gap gan gbp gbn swa swab swb swbb rst rstb ib vref vbcg vbn vbq vdd vss
 
 *------------------------------------------------------------------------------
 * Folding source, cascode and sink
@@ -53,11 +53,17 @@ XDBN  gbn  swbb gbn  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 XDBNP gbn  swb  gbn  vdd  sg13_hv_pmos w=0.5u l=0.5u           $ half-size dummy
 
 * Reset closes both memory loops at once. Each memory then takes J, and the
-* held gates get a DC path for the operating point.
+* held gates get a DC path for the operating point. The reset switches carry
+* half-size dummies, because their charge at the end of reset otherwise lands
+* on all four gates in common mode.
 XRAP  fp   rst  gap  vss  sg13_hv_nmos w=1u l=0.6u             $ as memory switch
 XRAN  fn   rst  gan  vss  sg13_hv_nmos w=1u l=0.6u             $ as memory switch
 XRBP  fp   rst  gbp  vss  sg13_hv_nmos w=1u l=0.6u             $ as memory switch
 XRBN  fn   rst  gbn  vss  sg13_hv_nmos w=1u l=0.6u             $ as memory switch
+XQAP  gap  rstb gap  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
+XQAN  gan  rstb gan  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
+XQBP  gbp  rstb gbp  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
+XQBN  gbn  rstb gbn  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 
 *------------------------------------------------------------------------------
 * Common-mode feedback
