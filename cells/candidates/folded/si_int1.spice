@@ -10,7 +10,7 @@
 XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ J / 10 at Vov 0.5 V
 XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u             $ drain at the tap-source level
-XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u             $ reference unit
+XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u ng=2        $ two reference fingers
 XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
 XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u l=2u               $ memory drain level

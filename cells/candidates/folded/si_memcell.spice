@@ -76,10 +76,10 @@ XRPP  rp   fp   vss  vss  sg13_hv_nmos w=1.35u l=2.5u          $ memory / 10
 XRPN  rn   fn   vss  vss  sg13_hv_nmos w=1.35u l=2.5u          $ memory / 10
 XRCP  sum  vbn  rp   vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
 XRCN  sum  vbn  rn   vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
-XCD   sum  sum  vdd  vdd  sg13_hv_pmos w=8u l=2u ng=2          $ 2 ib diode
-XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=12u l=2u ng=3         $ mirror gain 1.5
-XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=12.8u l=0.8u ng=4     $ drain at the memory level
-XCR   rc   vref vss  vss  sg13_hv_nmos w=11.6u l=5u ng=4       $ 4 ib reference
-XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=2u l=1u               $ one CMFB-source finger, loop gain 3
+XCD   sum  sum  vdd  vdd  sg13_hv_pmos w=8u l=2u ng=4          $ 2 ib diode
+XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=10u l=2u ng=5         $ mirror gain 1.25
+XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=11.2u l=0.8u ng=4     $ drain at the memory level
+XCR   rc   vref vss  vss  sg13_hv_nmos w=10.15u l=5u ng=7      $ 3.5 ib reference
+XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=2u l=1u               $ one CMFB-source finger, loop gain 2.5
 XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=40u l=5u              $ dominant pole
 .ends si_memcell
