@@ -4,10 +4,11 @@
 #------------------------------------------------------------------------------
 """Usage: saturation.py RUN_DIR OUT_DIR [ib ...]
 
-RUN_DIR is the corner folder of a `signoff sim` integrator run, whose header
-and cells are reused. The integrator testbench is run with a pulse of 8 ib a
-side (+-80 % of J), and vds - vdsat of every MOS in si_int2 is read 3 ns
-before each phase ends, while the states are held."""
+RUN_DIR is the corner folder of a `signoff sim` integrator or resonator run,
+whose header and cells are reused. Its testbench is run again with a pulse of
+8 ib a side (+-80 % of J), and vds - vdsat of every MOS of the integrators
+under test is read 3 ns before each phase ends, while the states are held.
+The resonator testbench puts every tap on its real receiver."""
 import pathlib
 import re
 import subprocess
@@ -60,6 +61,10 @@ def devices(cells, top):
     return found
 
 
+BENCHES = {"integrator": ("si_int2", "integrator.sp", []),
+           "resonator": ("resonator", "resonator.sp", [ROOT / "cells" / "resonator.spice"])}
+
+
 def judged(device):
     """Signal-path devices: not a switch, dummy, capacitor or diode."""
     _, _, gate, drain, source = device
@@ -67,20 +72,24 @@ def judged(device):
 
 
 def run(run_dir, out_dir, ib):
+    bench = run_dir.parent.name
+    top, circuit_file, includes = BENCHES[bench]
     cells = (run_dir / "cells.spice").read_text()
-    found = [d for d in devices(cells, "si_int2") if judged(d)]
+    found = [d for d in devices(cells + "".join(p.read_text() for p in includes), top) if judged(d)]
     saves = []
     for path, model, *_ in found:
         saves += [f"@n.{path}.n{model}[vds]", f"@n.{path}.n{model}[vdss]"]
     # parameters go into the deck's own .param line, because a reset after
     # alterparam leaves the saved device quantities at zero
-    circuit = (ROOT / "benches" / "integrator.sp").read_text()
-    circuit = re.sub(r"^\.param .*$", f".param period={PERIOD:g} ib={ib:g} pulse={8 * ib:g}", circuit,
+    circuit = (ROOT / "benches" / circuit_file).read_text()
+    extra = " cm=0 force=0" if bench == "resonator" else ""
+    circuit = re.sub(r"^\.param .*$", f".param period={PERIOD:g} ib={ib:g} pulse={8 * ib:g}{extra}", circuit,
                      count=1, flags=re.M)
-    name = f"sat_{round(ib * 1e7)}"
+    name = f"sat_{bench}_{round(ib * 1e7)}"
     deck = "\n".join([f"* saturation at held states, ib {ib:g}",
                       f".include {run_dir / 'header.spice'}",
                       f".include {run_dir / 'cells.spice'}",
+                      *[f".include {path}" for path in includes],
                       circuit,
                       ".control", "set num_threads=1", "save " + " ".join(saves),
                       f"tran 1n {STOP:g}", f"write {name}.raw " + " ".join(saves),
@@ -107,7 +116,7 @@ def run(run_dir, out_dir, ib):
     rows.sort()
     print(f"ib {ib:g}: least vds - vdsat at the end of each phase")
     for margin, path, instant in rows:
-        print(f"  {path:24s} {1e3 * margin:8.1f} mV at {1e9 * instant:6.1f} ns")
+        print(f"  {path:28s} {1e3 * margin:8.1f} mV at {1e9 * instant:6.1f} ns")
     return rows[0][0]
 
 

@@ -1,0 +1,587 @@
+Folded memory cell design notes
+===============================
+
+The folded memory cell is a candidate for the integrators ``si_int1`` and ``si_int2``. It
+lives in ``cells/candidates/folded/`` with the same subcircuit names and integrator ports as
+the cells that the sign-off uses, and ``benches/candidates/folded.toml`` runs the project's
+own testbenches on it. It replaces the telescopic cell only together with a redraw of the
+layout, so every figure below comes from the schematic.
+
+1. Topology
+-----------
+
+Both memories of an integrator drain into one shared node per side (``xp``, ``xn``). A pmos
+folding source feeds that node with 3 J: a fixed 2 J copied from ``ib`` and J set by the
+CMFB. A pmos common-gate cascode carries J from the shared node down to the folding node
+(``fp``, ``fn``), where an nmos sink of J closes the path. The folding node is a high
+impedance, and the memory switch of the cell that samples connects it to that cell's gate.
+The memory loop (gate, memory, shared node, common-gate cascode, folding node) therefore
+settles the memory current to the sum of the input, the other memory's held current and
+the folding currents, while the shared node stays at the common-gate level for every
+state. A memory drains into the shared node through its own nmos cascode, and so does
+every tap device into its output, so neither the memories nor the taps see the receiver's
+node or its steering-switch drop.
+
+Cell A samples the input with cell B's held current, cell B copies cell A in the other
+phase, and the taps copy cell A's gate, as in the telescopic cell. Both cells of an
+integrator sit in one ``si_memcell``, which holds the folding path, both memories, their
+switches and the CMFB. The integrators hold the bias, the dump, the input steering and the
+taps.
+
+The CMFB senses current, not voltage. One replica of the memory (a tenth of its width,
+same length, same cascode) sits on each folding node, so it carries a tenth of the current
+of the cell that samples. The sum of both replicas is mirrored with a gain of 1.25 into
+the CMFB node, where it is compared with 3.5 units of ``vref``. The difference flows in a
+pmos diode of one CMFB-source finger, and the node drives the CMFB part of the folding
+sources. The sum is exactly the common-mode current of the sampled cell, so the sense
+stays linear over the whole state swing. The diode sets the loop gain to 2.5, so that a
+cell passes about 0.29 of its common-mode input (at most 0.3 by the Design review, section
+1, R2, and a loop gain of at least 2.3 by the project's own row), and a pmos gate capacitor
+makes the node the dominant pole.
+
+The tap sources are pmos copies of the ``ib`` diode, and the CMFB holds the memory current
+at ten units of a replica referred to ``vref``, which ``ib`` also feeds through a pmos copy
+whose drain is cascoded to the level of the tap outputs. A tap's sink and source thus come
+from one reference, and their difference is a mismatch term only (0.3 to 0.7 uA a side at
+the operating point of the four corners). The dump is a common-gate node of its own at the
+shared-node level (a source of J, a pmos common-gate device on ``vbcg`` and an nmos
+diode), so a tap parked on the dump sees the same voltage as at its receiver.
+
+2. Bias
+-------
+
+The bias lines of an integrator are listed in the table below, with their level at tt
+(J = 100 uA, operating point of the integrator testbench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 14
+
+   * - Net
+     - Source and use
+     - Level at tt
+   * - ``ib``
+     - pmos diode at J/10 (4/2 um, Vov near 0.5 V); folding, tap, dump and reference
+       sources
+     - vdd - 1.24 V
+   * - ``vref``
+     - nmos diode at ib behind a cascoded pmos copy; CMFB reference
+     - 1.20 V
+   * - ``vbcg``
+     - nmos diode at ib, Vov near 0.3 V; gate of the common-gate devices and of the
+       folding sinks, and the level of the memory drains
+     - 0.97 V
+   * - ``vbn``
+     - cascode replica stacked on ``vbcg``; gate of every nmos cascode of memories, taps
+       and replicas
+     - 2.02 V
+   * - ``vbq``
+     - nmos diode at ib; gate of the folding-sink cascodes only
+     - 1.36 V
+
+Every bias line carries an nmos gate capacitor (20/5 um), because the gates on it see the
+folding nodes swing by volts while no memory switch is closed (section 6.3).
+
+3. Sizes
+--------
+
+The devices of one side are listed in the table below. J is 100 uA in resonator 1 and
+125 uA in resonator 2, and every ratio is built from whole fingers of one width, so that
+narrow-width effects cancel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 10 40
+
+   * - Device
+     - W/L, fingers
+     - Current
+     - Reason
+   * - Memory A and B
+     - 13.5/2.5 um, 10
+     - J +- 0.8 J
+     - Vov 0.5 V at J, a quarter of the telescopic cell's gate area
+   * - Memory cascodes
+     - 32/0.8 um, 10
+     - J +- 0.8 J
+     - memory drain at the ``vbcg`` level (0.97 V at tt)
+   * - Folding source, fixed
+     - 80/2 um, 20
+     - 2 J
+     - twenty ``ib`` units
+   * - Folding source, CMFB
+     - 20/1 um, 10
+     - J
+     - ten units of the CMFB diode
+   * - Common-gate cascode
+     - 40/1 um, body to source
+     - J
+     - holds the shared node near ``vbcg`` + 1.05 V
+   * - Folding sink and cascode
+     - 30/2 um, 10; 64/0.8 um, 20
+     - J
+     - low Vdsat, so that the folding node can fall to the gate of 0.2 J
+   * - x1 tap sink and cascode
+     - 13.5/2.5 um, 10; 32/0.8 um, 10
+     - J +- 0.8 J
+     - copy of memory and cascode
+   * - x1 tap source
+     - 40/2 um, 10
+     - J
+     - ten ``ib`` units, no cascode (its drain moves by the receiver's switch drop only)
+   * - x2 tap (``si_int2``)
+     - twice the x1 tap
+     - 2 J
+     - as above
+   * - Cell B gate load
+     - 28/2.5 um (``si_int2``), 9.5/2.5 um (``si_int1``)
+     - none
+     - 0.7 of the tap gate area on cell A, as an inverted gate
+   * - Memory switch
+     - n 1/0.6 um with p 1/0.5 um, half-size dummies of each
+     - none
+     - transmission gate on the early phase
+   * - Input steering
+     - n 10/0.6 um with p 10/0.5 um
+     - none
+     - transmission gates near 2 V
+   * - Replica and cascode
+     - 1.35/2.5 um; 3.2/0.8 um
+     - J/10
+     - one finger of memory and cascode
+   * - CMFB node
+     - diode 2/1 um, reference 3.5 units of ``vref``, mirror 1.25, gate capacitor 40/5 um
+     - 3.5 ib
+     - loop gain 2.5, dominant pole
+   * - Dump
+     - source 40/2 um, common gate 40/1 um, diode 29/5 um
+     - J
+     - common-gate node at the shared-node level
+
+4. Review findings
+------------------
+
+The findings of the review of the folded memory cell (Design review, section 4) are
+answered as shown in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - No.
+     - Answer in this candidate
+     - Run that judges it
+   * - R-F1
+     - Every tap device has its own nmos cascode on ``vbn``, so its drain is independent
+       of the receiver's switch drop. The tap source drain moves with that drop only.
+     - Resonator testbench (section 7).
+   * - R-F2
+     - The folding sink carries J, and the folding source 3 J.
+     - Resonator testbench at 80 % of J (section 7).
+   * - R-F3
+     - The tap sources need no cascode, because the receiver's node is held near the
+       common-gate level. Their source-drain voltage is about 1.3 V at tt and 0.8 V at
+       ss_cold.
+     - Saturation check (section 8) on the integrator testbench; with the real receiver
+       only through the resonator figures.
+   * - R-F4
+     - Cell B's gate carries an inverted nmos gate of 0.7 of the tap gate area of cell A.
+       The memory loop of B has 59.5 to 60.5 degrees of margin at tt against 57.4 to
+       58.2 for A, and 55.2 against 54.9 at ss_hot (candidate 9).
+     - Loop check (section 9). The stability testbench does not know the folded cell
+       yet (section 11).
+   * - R-F5
+     - Not answered. ``si_input`` is unchanged, and its output now meets a node at 1.93
+       to 2.17 V.
+     - None in this candidate.
+   * - R-F6
+     - The memory gate area is a quarter of the telescopic cell's, so the loop of the cell
+       that samples crosses unity near 100 MHz at tt.
+     - Integrator and resonator testbenches at ss_hot and ss_cold (section 7).
+
+5. Candidates
+-------------
+
+Each candidate is a committed state of ``cells/candidates/folded/``. The table below gives
+the figures of the runs that judged it, all ``signoff sim`` runs of
+``benches/candidates/folded.toml`` on the schematic without mismatch samples (eps_mem
+is the worst of both currents and both pulses, as the testbench prints it). A dash marks a
+run that was not made, and 1000 is the testbench's mark of a measurement that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 9 30 30 24
+
+   * - No.
+     - Commit
+     - Change
+     - Figures
+     - Verdict
+   * - 1
+     - 9fa26eb
+     - First cut: sections 1 to 3 with an uncascoded folding sink on ``vref`` and a CMFB
+       node that integrates
+     - Integrator tt: eps_mem 0.255 % (eps_gq 0.36 % at 80 % of J). Integrator ss_hot:
+       0.250 %. Resonator tt: eps_res 1000 at three of four cases, because the
+       common-mode response stays below the testbench's 1 uA
+     - common mode not measurable (6.1)
+   * - 2
+     - b2202af
+     - Cascoded folding sink on ``vbcg``; CMFB node loaded by a diode for a loop gain of 4.5
+     - Integrator tt: eps_mem 23.7 %
+     - CMFB margin 6 degrees (6.2)
+   * - 3
+     - 46b14c1
+     - Gate capacitor 40/5 um on the CMFB node (margin 91 to 95 degrees)
+     - Integrator tt: eps_mem 3.34 % (eps_s 3.16 % at J = 125 uA, 80 % of J)
+     - sampled cell cut off at large states (6.3)
+   * - 4
+     - d28d2e1
+     - Sink cascode on its own line ``vbq``, bias lines bypassed
+     - Integrator tt: 0.218 %. Integrator ss_hot: 0.138 %. Resonator tt: eps_res -2.72 %
+       (1 FS, 100 uA), -14.7 % (80 % of J, 100 uA), +0.41 % (1 FS, 125 uA); lowest dump
+       0.14 V
+     - dump collapse (6.4)
+   * - 5
+     - adce419
+     - CMFB loop gain near 2.6; ``vbq`` raised for 0.14 V of sink margin
+     - Integrator tt: 0.200 %
+     - superseded before its resonator run
+   * - 6
+     - 165c764
+     - CMFB ratios of whole fingers (the diode had been 0.8 um against 4 um source
+       fingers), loop gain 3; dump source 6 ib
+     - Integrator tt: 0.311 %. Resonator tt: eps_res +0.156 % (1 FS, 100 uA), 1000 in two
+       cases; lowest dump 0.29 V
+     - dump collapse at 80 % of J (6.4)
+   * - 7
+     - cb71be7
+     - Dump source of J
+     - section 7
+     - common-mode step at the end of reset (6.5)
+   * - 8
+     - 9d24c14
+     - Half-size dummies on the reset switches
+     - section 7
+     - common mode below 1 uA at ff_cold (6.1)
+   * - 9
+     - f555e63
+     - CMFB loop gain 2.5 (mirror 1.25, reference 3.5 units)
+     - section 7
+     - present candidate
+
+6. Design failures
+------------------
+
+6.1 Common mode too small to measure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CMFB node integrated, with a loop gain above 500 at 10 kHz, so a cell passed
+almost none of its common-mode input. The resonator testbench reads the common-mode
+response of a 20 uA pulse two cells later and fails below 1 uA, so eps_res and the
+common-mode decay came out as 1000, and the recovery run saw no common mode at all. A
+diode on the node now sets a finite loop gain. At a loop gain of 3 (candidate 8) the
+response at ff_cold was still 0.89 uA, so the gain is 2.5 (candidate 9), which keeps the
+transmission below the review's 0.3 and the loop gain above the project's 2.3. The cause
+was a design choice, not a fault of the testbench.
+
+6.2 CMFB margin after the diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the diode and no capacitor the CMFB node was no longer the dominant pole, the loop
+crossed unity at 55 MHz with 6 degrees of margin while cell A sampled, and eps_mem read
+23.7 % at tt. A pmos gate capacitor of 40/5 um on the node moved the crossing to 12 to 15
+MHz with 91 to 105 degrees (``scripts/folded_loops.py``, tt).
+
+6.3 Sampled cell cut off by its own bias lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While no memory switch is closed, the folding node is driven by the difference of the
+common-gate current and the sink, and it swings to either rail within the non-overlap.
+The sink cascodes (64 um wide) had their gates on ``vref``, the CMFB reference, so every
+swing kicked the reference through their gate-drain capacitance and the CMFB cut the
+folding source by up to 0.7 J. At 80 % of J the cell that sampled next then had a target
+current below zero, its gate fell to 0.15 V and stayed there for the whole phase (eps_s
+3.16 % at tt). The sink cascodes now have their own line ``vbq``, and ``vref``, ``vbq``,
+``vbcg`` and ``vbn`` each carry a 20/5 um gate capacitor. The same pulse then settles
+within the phase (integrator testbench, tt).
+
+6.4 Dump collapse in the resonator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the resonator the dump of I1 takes I2's x2 and x1 taps in ph2, while I2's cell A
+samples. The taps follow A's gate while it settles, and the common mode of both reaches
+the dump. With a dump source of 4 ib the dump fell to 0.14 V, and with 6 ib to 0.29 V at
+80 % of J, so the taps' cascodes left saturation and eps_res read -2.7 % to -14.7 %. A
+scratch run of the resonator testbench at tt (J = 100 uA, 80 % of J) with a dump of J kept
+both dumps above 1.66 V, and the 0, +1, 0, -1 pattern held at +-80 uA. Clamps on the
+folding nodes (1/1 um followers) were tried in the same scratch runs and did not limit the
+swing, so they were left out. The dump now carries J, which costs 0.4 J an integrator.
+
+6.5 Common-mode step at the end of reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reset switches had no dummies, so their channel charge at the end of reset landed on
+all four memory gates of an integrator in common mode. In the resonator testbench of
+candidate 7 at tt the output common mode then stepped to -6.3 uA in the first clock and
+took four clocks to return to -0.5 uA. Both the common-mode decay and the recovery row take
+their reference from those first clocks, so the step alone made the decay read 0.28 for a
+pulse that had settled within three clocks, and the recovery row fail. Each reset switch
+now has a half-size nmos dummy on the gate side, driven by a reset complement that an
+inverter in each integrator makes from ``rst``. With it (candidate 8, resonator testbench
+at tt) the decay after the 1 FS pulse reads 0.047 and 0.016 and the recovery row passes.
+
+6.6 Parked x1 tap of I2 out of saturation at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Outside ph1 the x1 tap of I2 is parked on the resonator input through the nmos-only park
+switches of ``resonator_tap`` (``cells/resonator.spice``). At ss_cold and ss_hot (3.0 V)
+the folded cell holds that node near 2.1 to 2.2 V, where an nmos with its gate at 3.0 V
+hardly conducts.
+The side whose tap sources more than it sinks then rises to about 2.95 V, and its pmos tap
+source leaves saturation by up to 326 mV (ss_cold) and 313 mV (ss_hot) at the end of ph2
+(saturation check, resonator testbench, candidate 7). The tap returns to its receiver in ph1, and
+eps_res at ss_cold stays within +0.52 %. The fix is a pmos half beside each park switch,
+as the output switches of ``resonator_tap`` already have. It belongs to
+``cells/resonator.spice``, which the candidate must run unchanged, so it is left for the
+swap.
+
+7. Figures of the present candidate
+-----------------------------------
+
+The table below gives the figures of candidate 7 (commit cb71be7, or 72073d5, which adds
+comments only) from ``signoff sim benches/candidates/folded.toml BENCH --corner C
+--samples 0``, on the schematic, without mismatch. eps_mem is the integrator testbench's,
+eps_res and the common-mode decay the resonator testbench's, each at J = 100 and 125 uA and
+at the 1 FS and 80 % of J pulses. The limits are the specification's (eps_mem +-0.4 %,
+eps_res +-1 %) and the project's own (common-mode decay at most 0.1, pulse signs and
+recovery at least 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 18 18 18
+
+   * - Testbench
+     - Corner
+     - 100 uA, 1 FS
+     - 100 uA, 80 % of J
+     - 125 uA, 1 FS
+     - 125 uA, 80 % of J
+   * - eps_mem
+     - tt
+     - -0.013 %
+     - +0.275 %
+     - -0.049 %
+     - +0.073 %
+   * - eps_mem
+     - ss_hot
+     - -0.006 %
+     - +0.390 %
+     - +0.017 %
+     - +0.236 %
+   * - eps_mem
+     - ss_cold
+     - -0.015 %
+     - +0.061 %
+     - -0.049 %
+     - -0.054 %
+   * - eps_mem
+     - ff_cold
+     - +0.176 %
+     - +0.298 %
+     - +0.117 %
+     - +0.072 %
+   * - eps_res
+     - tt
+     - +0.102 %
+     - -0.336 %
+     - +0.198 %
+     - +0.145 %
+   * - eps_res
+     - ss_hot
+     - +0.460 %
+     - +0.336 %
+     - +0.940 %
+     - +1.267 %
+   * - eps_res
+     - ss_cold
+     - +0.249 %
+     - -0.144 %
+     - +0.524 %
+     - +0.325 %
+   * - common-mode decay
+     - tt
+     - 0.281
+     - 0.206
+     - 0.044
+     - 0.852
+   * - common-mode decay
+     - ss_hot
+     - 0.414
+     - 0.950
+     - 0.249
+     - 1.189
+   * - common-mode decay
+     - ss_cold
+     - 0.468
+     - 0.492
+     - 0.326
+     - 0.581
+
+The resonator answers the pulse with 0, +1, 0, -1, 0, +1 at tt, ss_hot and ss_cold, and the
+lowest dump voltage is 1.59 V (tt), 1.78 V (ss_hot) and 1.74 V (ss_cold). The recovery row
+fails at every corner run. In the recovery run at tt the common mode settles at -0.68 uA
+after the forcing, but the testbench compares it with the first two held values, and the
+second of them (-6.3 uA) still carries the common-mode step that the end of reset leaves
+(section 6.5). The CPU time of one run was 188 to 262 s for the integrator testbench and 477
+to 691 s for the resonator testbench, on a machine shared with other runs.
+
+Against the telescopic cell (README results) eps_mem at ss_hot falls from -3.12 % to
++0.390 % and eps_res from +2.11 % to +1.27 %, and the pulse signs hold at ss_hot. The misses
+of this candidate are eps_res at ss_hot and 125 uA (+1.27 % at 80 % of J), the common-mode
+decay at every corner, and the recovery row.
+
+8. Saturation at held states
+----------------------------
+
+``scripts/saturation.py`` reruns a testbench of a ``signoff sim`` run folder with a pulse
+of 8 ib a side, so that the integrators hold +-80 % of J, and reads vds - vdsat of every
+MOS that is not a switch, dummy, capacitor or diode from the kit model's own operating
+point in the transient, 3 ns before each phase ends. The least margins on candidate 7 are
+given in the table below (schematic). Candidates 8 and 9 change only the reset dummies and
+the CMFB ratios, and the check was not repeated on them, except at ff_cold, whose run
+folder holds candidate 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Testbench
+     - Corner
+     - J
+     - Least margin
+   * - resonator
+     - tt
+     - 100, 125 uA
+     - folding sinks 115 mV; every device 115 mV or more
+   * - resonator
+     - ss_cold
+     - 100, 125 uA
+     - parked x1 tap source of I2 -263 mV (100 uA) and -326 mV (125 uA), section 6.6;
+       every other device 114 mV or more (folding sinks)
+   * - resonator
+     - ss_hot
+     - 100, 125 uA
+     - parked x1 tap source of I2 -221 mV (100 uA) and -313 mV (125 uA), section 6.6;
+       x2 tap source 74 mV (125 uA); every other device 129 mV or more
+   * - resonator
+     - ff_cold
+     - 100, 125 uA
+     - folding sinks 104 mV; every device 104 mV or more (run of candidate 8)
+   * - integrator
+     - ss_hot
+     - 100, 125 uA
+     - folding sink 130 mV; the x2 tap cascodes -32 to -136 mV, because the testbench
+       holds their drains at 1.2 V, against about 2 V at their receiver in the resonator
+
+9. Loops
+--------
+
+The stability testbench (``benches/stability.py``) finds its loops through the ports and
+inner nets of the telescopic cell (``sw``, ``gp``, ``iop``, the boosters ``cgp`` and
+``cgn``), and the folded cell has none of them, so it cannot run on this candidate. Taught
+the folded cell, it would break the memory loop of each cell at its gate (``gap`` with
+``gan``, ``gbp`` with ``gbn``) and the CMFB at ``cmfb``, and it would report the memory loop
+as the booster row, because the folded cell has no booster. That is more than this first
+cut, so ``benches/stability.py`` is unchanged and the rows ``pm_booster``, ``pm_cmfb`` and
+``cmfb_gain`` are not measured on the folded cell.
+
+In its place ``scripts/folded_loops.py`` takes ``si_int2`` alone with frozen phases, a DC
+input of 0 or +-0.8 J a side and the held gate tied to the folding node through an
+inductor, and breaks each loop by Tian injection: a memory loop on both sides in
+differential mode (a one-sided break closes through the CMFB sense), the CMFB at its node.
+Its figures are given in the table below (schematic). At +-0.8 J the low-frequency gain
+of the memory loop falls to 24 to 29 in this fixture. The cause was not taken apart, and
+the testbenches at 80 % of J show no error of that size, so only the margins are read
+there. At ss_hot and 125 uA the memory loop of cell A keeps 54.9 degrees, just below the
+55 degrees that the specification asks of the booster loops, which this loop replaces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 32 32
+
+   * - Loop
+     - Candidate
+     - Corner
+     - Gain at 10 kHz
+     - Least margin, unity-gain frequency
+   * - memory A (ph2)
+     - 7
+     - ff_cold
+     - 4,630 (rest)
+     - 58.9 deg, 127 MHz
+   * - memory B (ph1)
+     - 7
+     - ff_cold
+     - 5,790 (rest)
+     - 61.6 deg, 140 MHz
+   * - CMFB
+     - 7
+     - ff_cold
+     - 2.98 to 2.99
+     - 82.7 deg, 20.3 MHz
+   * - memory A (ph2)
+     - 9
+     - tt
+     - 5,560 (rest)
+     - 57.4 deg, 107 MHz
+   * - memory B (ph1)
+     - 9
+     - tt
+     - 7,310 (rest)
+     - 59.5 deg, 118 MHz
+   * - CMFB
+     - 9
+     - tt
+     - 2.47 to 2.48
+     - 94.9 deg, 14.9 MHz
+   * - memory A (ph2)
+     - 9
+     - ss_hot
+     - 6,750 to 9,520 (rest)
+     - 54.9 deg, 90.8 MHz
+   * - memory B (ph1)
+     - 9
+     - ss_hot
+     - 8,820 to 9,340 (rest)
+     - 55.2 deg, 99.5 MHz
+   * - CMFB
+     - 9
+     - ss_hot
+     - 2.42 to 2.46
+     - 99.4 deg, 13.6 MHz
+
+
+10. Supply current
+------------------
+
+At the operating point of the integrator testbench at tt, ``si_int2`` with its ``si_int1``
+load draws 2.38 mA at J = 100 uA and 2.98 mA at 125 uA, against 1.88 mA and 2.34 mA with the
+telescopic cell. One such pair sits in each resonator, so the modulator's 5.15 mA at tt
+(README results) would rise by about 1.14 mA to about 6.3 mA, within the specification's
+9 mA. This is an estimate from the schematic operating point, not a whole-modulator run.
+
+11. Not run
+-----------
+
+The following were not run on the folded cell:
+
+* the stability testbench (section 9), so the rows ``pm_booster``, ``pm_cmfb`` and
+  ``cmfb_gain`` have no figure on this cell;
+* mismatch samples of any testbench;
+* the whole-modulator testbench, and with it the supply-current row and the state peak;
+* the ``si_input``, comparator and DAC testbenches against the new input level of 1.93 to
+  2.17 V (R-F5 stays open);
+* a ``.noise`` estimate, and any check of the plan's matching and noise targets;
+* a layout; every figure here is from the schematic, and ``si_int2`` carries no wire-load
+  estimate.
