@@ -43,7 +43,7 @@ The tap sources are pmos copies of the ``ib`` diode, and the CMFB holds the memo
 at ten units of a replica referred to ``vref``, which ``ib`` also feeds through a pmos copy
 whose drain is cascoded to the level of the tap outputs. A tap's sink and source thus come
 from one reference, and their difference is a mismatch term only (0.3 to 0.7 uA a side at
-the operating point of the four corners). The dump is a common-gate node of its own at the
+the operating point at tt, ss_hot and ff_cold). The dump is a common-gate node of its own at the
 shared-node level (a source of J, a pmos common-gate device on ``vbcg`` and an nmos
 diode), so a tap parked on the dump sees the same voltage as at its receiver.
 
@@ -182,8 +182,9 @@ answered as shown in the table below.
      - The tap sources need no cascode, because the receiver's node is held near the
        common-gate level. Their source-drain voltage is about 1.3 V at tt and 0.8 V at
        ss_cold.
-     - Saturation check (section 8) on the integrator testbench; with the real receiver
-       only through the resonator figures.
+     - Saturation check on the resonator testbench, with the real switches and
+       receivers (section 8): the x2 tap source keeps 74 mV at ss_hot and 125 uA, while
+       the parked x1 tap source of I2 leaves saturation at 3.0 V (section 6.6).
    * - R-F4
      - Cell B's gate carries an inverted nmos gate of 0.7 of the tap gate area of cell A.
        The memory loop of B has 59.5 to 60.5 degrees of margin at tt against 57.4 to
@@ -195,8 +196,11 @@ answered as shown in the table below.
        to 2.17 V.
      - None in this candidate.
    * - R-F6
-     - The memory gate area is a quarter of the telescopic cell's, so the loop of the cell
-       that samples crosses unity near 100 MHz at tt.
+     - The memory gate area is a quarter of the telescopic cell's. At ss_hot the loop of
+       cell A crosses unity at 83 to 91 MHz at rest (a time constant near 1.8 ns). With
+       the gm of the side at 0.2 J about 0.4 of its value at J, 7 time constants take 31 to
+       34 ns, an estimate from the loop check. The settling part eps_s at ss_hot and 80 %
+       of J is 0.14 to 0.21 % (candidate 9).
      - Integrator and resonator testbenches at ss_hot and ss_cold (section 7).
 
 5. Candidates
@@ -330,9 +334,11 @@ pulse that had settled within three clocks, and the recovery row fail. Each rese
 now has a half-size nmos dummy on the gate side, driven by a reset complement that an
 inverter in each integrator makes from ``rst``. With it (candidate 8, resonator testbench
 at tt) the decay after the 1 FS pulse reads 0.047 and 0.016 and the recovery row passes.
+The step is smaller but not gone. On candidate 9 it is still -2.0 uA at ss_cold and -2.3 uA
+at ff_cold, which fails the recovery row at ss_cold (section 7).
 
-6.6 Parked x1 tap of I2 out of saturation at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+6.6 Parked x1 tap of I2 out of saturation at 3.0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Outside ph1 the x1 tap of I2 is parked on the resonator input through the nmos-only park
 switches of ``resonator_tap`` (``cells/resonator.spice``). At ss_cold and ss_hot (3.0 V)
@@ -349,97 +355,255 @@ swap.
 7. Figures of the present candidate
 -----------------------------------
 
-The table below gives the figures of candidate 7 (commit cb71be7, or 72073d5, which adds
-comments only) from ``signoff sim benches/candidates/folded.toml BENCH --corner C
---samples 0``, on the schematic, without mismatch. eps_mem is the integrator testbench's,
-eps_res and the common-mode decay the resonator testbench's, each at J = 100 and 125 uA and
-at the 1 FS and 80 % of J pulses. The limits are the specification's (eps_mem +-0.4 %,
-eps_res +-1 %) and the project's own (common-mode decay at most 0.1, pulse signs and
-recovery at least 1).
+The tables below give the figures of ``signoff sim benches/candidates/folded.toml BENCH
+--corner C --samples 0``, on the schematic, without mismatch. eps_mem is the integrator
+testbench's, eps_res and the common-mode decay the resonator testbench's, each at J = 100
+and 125 uA and at the 1 FS and 80 % of J pulses. The limits are the specification's
+(eps_mem +-0.4 %, eps_res +-1 %) and the project's own (common-mode decay at most 0.1,
+pulse signs and recovery at least 1). The first table holds candidate 9 (commit f555e63)
+at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 18 18 18 18
+   :widths: 18 7 10 16 16 16 16
 
-   * - Testbench
+   * - Figure
+     - Cand.
      - Corner
      - 100 uA, 1 FS
      - 100 uA, 80 % of J
      - 125 uA, 1 FS
      - 125 uA, 80 % of J
    * - eps_mem
+     - 9
      - tt
-     - -0.013 %
-     - +0.275 %
-     - -0.049 %
-     - +0.073 %
+     - -0.007 %
+     - +0.243 %
+     - -0.056 %
+     - +0.111 %
    * - eps_mem
+     - 9
      - ss_hot
-     - -0.006 %
-     - +0.390 %
-     - +0.017 %
-     - +0.236 %
+     - -0.009 %
+     - +0.251 %
+     - +0.014 %
+     - +0.189 %
    * - eps_mem
+     - 9
+     - ss_cold
+     - -0.010 %
+     - +0.114 %
+     - -0.043 %
+     - +0.012 %
+   * - eps_mem
+     - 9
+     - ff_cold
+     - +0.168 %
+     - +0.363 %
+     - +0.121 %
+     - +0.163 %
+   * - eps_res
+     - 9
+     - tt
+     - +0.150 %
+     - -0.289 %
+     - +0.241 %
+     - -0.001 %
+   * - common-mode decay
+     - 9
+     - tt
+     - 0.063
+     - 0.339
+     - 0.002
+     - 0.208
+   * - eps_res
+     - 9
+     - ss_hot
+     - +0.481 %
+     - +0.314 %
+     - +0.950 %
+     - +1.186 %
+   * - common-mode decay
+     - 9
+     - ss_hot
+     - 0.146
+     - 0.670
+     - 0.073
+     - 0.961
+   * - eps_res
+     - 9
+     - ss_cold
+     - +0.282 %
+     - +0.048 %
+     - +0.506 %
+     - +0.391 %
+   * - common-mode decay
+     - 9
+     - ss_cold
+     - 0.334
+     - 0.525
+     - 0.112
+     - 0.648
+   * - eps_res
+     - 9
+     - ff_cold
+     - +0.018 %
+     - -0.299 %
+     - +0.060 %
+     - -0.144 %
+   * - common-mode decay
+     - 9
+     - ff_cold
+     - 0.120
+     - 0.350
+     - 0.036
+     - 0.247
+
+The resonator's pulse signs, recovery and lowest dump voltage on candidate 9 are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20
+
+   * - Corner
+     - Pulse signs
+     - Recovery
+     - Lowest dump
+   * - tt
+     - 1
+     - 1
+     - 1.56 V
+   * - ss_hot
+     - 1
+     - 1
+     - 1.81 V
+   * - ss_cold
+     - 1
+     - 0
+     - 1.79 V
+   * - ff_cold
+     - 1
+     - 0
+     - 1.59 V
+
+Candidates 7 and 8 differ from candidate 9 in the reset dummies and the CMFB ratios only.
+Their runs at the corners are given in the table below for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 10 16 16 16 16
+
+   * - Figure
+     - Cand.
+     - Corner
+     - 100 uA, 1 FS
+     - 100 uA, 80 % of J
+     - 125 uA, 1 FS
+     - 125 uA, 80 % of J
+   * - eps_mem
+     - 7
      - ss_cold
      - -0.015 %
      - +0.061 %
      - -0.049 %
      - -0.054 %
    * - eps_mem
+     - 7
      - ff_cold
      - +0.176 %
      - +0.298 %
      - +0.117 %
      - +0.072 %
    * - eps_res
-     - tt
-     - +0.102 %
-     - -0.336 %
-     - +0.198 %
-     - +0.145 %
-   * - eps_res
+     - 7
      - ss_hot
      - +0.460 %
      - +0.336 %
      - +0.940 %
      - +1.267 %
+   * - common-mode decay
+     - 7
+     - ss_hot
+     - 0.413
+     - 0.950
+     - 0.248
+     - 1.189
    * - eps_res
+     - 7
      - ss_cold
      - +0.249 %
      - -0.144 %
      - +0.524 %
      - +0.325 %
    * - common-mode decay
-     - tt
-     - 0.281
-     - 0.206
-     - 0.044
-     - 0.852
-   * - common-mode decay
-     - ss_hot
-     - 0.414
-     - 0.950
-     - 0.249
-     - 1.189
-   * - common-mode decay
+     - 7
      - ss_cold
      - 0.468
      - 0.492
      - 0.326
      - 0.581
-
-The resonator answers the pulse with 0, +1, 0, -1, 0, +1 at tt, ss_hot and ss_cold, and the
-lowest dump voltage is 1.59 V (tt), 1.78 V (ss_hot) and 1.74 V (ss_cold). The recovery row
-fails at every corner run. In the recovery run at tt the common mode settles at -0.68 uA
-after the forcing, but the testbench compares it with the first two held values, and the
-second of them (-6.3 uA) still carries the common-mode step that the end of reset leaves
-(section 6.5). The CPU time of one run was 188 to 262 s for the integrator testbench and 477
-to 691 s for the resonator testbench, on a machine shared with other runs.
+   * - eps_res
+     - 8
+     - tt
+     - +0.125 %
+     - -0.421 %
+     - +0.213 %
+     - +0.118 %
+   * - common-mode decay
+     - 8
+     - tt
+     - 0.047
+     - 0.510
+     - 0.016
+     - 0.752
+   * - eps_res
+     - 8
+     - ss_hot
+     - +0.471 %
+     - +0.301 %
+     - +0.945 %
+     - +1.182 %
+   * - common-mode decay
+     - 8
+     - ss_hot
+     - 0.166
+     - 0.950
+     - 0.147
+     - 1.208
+   * - eps_res
+     - 8
+     - ff_cold
+     - 1000
+     - -0.334 %
+     - 1000
+     - -0.179 %
+   * - common-mode decay
+     - 8
+     - ff_cold
+     - 1000
+     - 0.359
+     - 1000
+     - 0.107
 
 Against the telescopic cell (README results) eps_mem at ss_hot falls from -3.12 % to
-+0.390 % and eps_res from +2.11 % to +1.27 %, and the pulse signs hold at ss_hot. The misses
-of this candidate are eps_res at ss_hot and 125 uA (+1.27 % at 80 % of J), the common-mode
-decay at every corner, and the recovery row.
++0.25 %, eps_res at ss_hot from +2.11 % to +1.19 %, and the pulse signs now hold at
+ss_hot. Candidate 9 meets eps_mem at the four corners and eps_res at tt, ss_cold and
+ff_cold. It misses eps_res at ss_hot and 125 uA (+1.19 % at 80 % of J, +0.95 % at 1 FS,
+cause not taken apart). It misses the common-mode decay after the pulse of 80 % of J at
+every corner and after the 1 FS pulse at ss_hot, ss_cold and ff_cold. It misses the
+recovery row at ss_cold and ff_cold. At ss_cold the common mode after the forcing settles
+at +0.3 uA, but the second reference clock still holds -2.0 uA of the step that the end of
+reset leaves (section 6.5), one of the testbench's 2 uA too many. At ff_cold the CMFB has
+already pulled the forced common mode within 5 uA of its quiet level when the testbench
+first looks, so the testbench reports that the forcing did not move it. After the 80 % pulse the held common mode
+differs by 2 to 4 uA between clocks with about 185 uA of differential output and clocks
+with almost none (tt, 125 uA, candidate 7), as an even-order term such as the memory
+switches' charge injection would make it. That was not taken apart either.
+
+On candidate 9 one run took 198 to 311 s of CPU for the integrator testbench and 535 to 830
+s for the resonator testbench (user time of ``signoff sim``, tt, ss_hot, ss_cold and
+ff_cold), on a machine shared with other runs.
 
 8. Saturation at held states
 ----------------------------
@@ -577,11 +741,13 @@ telescopic cell. One such pair sits in each resonator, so the modulator's 5.15 m
 The following were not run on the folded cell:
 
 * the stability testbench (section 9), so the rows ``pm_booster``, ``pm_cmfb`` and
-  ``cmfb_gain`` have no figure on this cell;
+  ``cmfb_gain`` have no figure from it; the loop check stands in at tt and ss_hot
+  (candidate 9) and ff_cold (candidate 7), and not at ss_cold;
 * mismatch samples of any testbench;
 * the whole-modulator testbench, and with it the supply-current row and the state peak;
 * the ``si_input``, comparator and DAC testbenches against the new input level of 1.93 to
   2.17 V (R-F5 stays open);
 * a ``.noise`` estimate, and any check of the plan's matching and noise targets;
+* the saturation check on candidates 8 and 9, except at ff_cold on candidate 8;
 * a layout; every figure here is from the schematic, and ``si_int2`` carries no wire-load
   estimate.
