@@ -295,7 +295,7 @@ was a design choice, not a fault of the testbench.
 With the diode and no capacitor the CMFB node was no longer the dominant pole, the loop
 crossed unity at 55 MHz with 6 degrees of margin while cell A sampled, and eps_mem read
 23.7 % at tt. A pmos gate capacitor of 40/5 um on the node moved the crossing to 12 to 15
-MHz with 91 to 105 degrees (``scripts/folded_loops.py``, tt).
+MHz with 91 to 105 degrees (``scripts/folded_loops.py``, tt, candidates 3 and 5).
 
 6.3 Sampled cell cut off by its own bias lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
