@@ -613,8 +613,9 @@ of 8 ib a side, so that the integrators hold +-80 % of J, and reads vds - vdsat 
 MOS that is not a switch, dummy, capacitor or diode from the kit model's own operating
 point in the transient, 3 ns before each phase ends. The least margins on candidate 7 are
 given in the table below (schematic). Candidates 8 and 9 change only the reset dummies and
-the CMFB ratios, and the check was not repeated on them, except at ff_cold, whose run
-folder holds candidate 8.
+the CMFB ratios. The check was repeated on candidate 9 at tt (least margin 115 mV, folding
+sinks) and ss_cold (parked x1 tap source of I2 -260 and -317 mV, every other device 115 mV
+or more), and the ff_cold row comes from a run folder that holds candidate 8.
 
 .. list-table::
    :header-rows: 1
@@ -724,6 +725,21 @@ there. At ss_hot and 125 uA the memory loop of cell A keeps 54.9 degrees, just b
      - ss_hot
      - 2.42 to 2.46
      - 99.4 deg, 13.6 MHz
+   * - memory A (ph2)
+     - 9
+     - ss_cold
+     - 4,010 to 4,210 (rest)
+     - 56.5 deg, 125 MHz
+   * - memory B (ph1)
+     - 9
+     - ss_cold
+     - 4,980 to 5,290 (rest)
+     - 57.3 deg, 137 MHz
+   * - CMFB
+     - 9
+     - ss_cold
+     - 2.45 to 2.47
+     - 96.3 deg, 17.0 MHz
 
 
 10. Supply current
@@ -741,13 +757,13 @@ telescopic cell. One such pair sits in each resonator, so the modulator's 5.15 m
 The following were not run on the folded cell:
 
 * the stability testbench (section 9), so the rows ``pm_booster``, ``pm_cmfb`` and
-  ``cmfb_gain`` have no figure from it; the loop check stands in at tt and ss_hot
-  (candidate 9) and ff_cold (candidate 7), and not at ss_cold;
+  ``cmfb_gain`` have no figure from it; the loop check stands in at tt, ss_hot and
+  ss_cold (candidate 9) and at ff_cold (candidate 7);
 * mismatch samples of any testbench;
 * the whole-modulator testbench, and with it the supply-current row and the state peak;
 * the ``si_input``, comparator and DAC testbenches against the new input level of 1.93 to
   2.17 V (R-F5 stays open);
 * a ``.noise`` estimate, and any check of the plan's matching and noise targets;
-* the saturation check on candidates 8 and 9, except at ff_cold on candidate 8;
+* the saturation check on candidate 9 at ss_hot and ff_cold (candidates 7 and 8 stand in);
 * a layout; every figure here is from the schematic, and ``si_int2`` carries no wire-load
   estimate.
