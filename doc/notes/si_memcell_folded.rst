@@ -586,20 +586,21 @@ Their runs at the corners are given in the table below for comparison.
      - 1000
      - 0.107
 
-Against the telescopic cell (README results) eps_mem at ss_hot falls from -3.12 % to
-+0.25 %, eps_res at ss_hot from +2.11 % to +1.19 %, and the pulse signs now hold at
-ss_hot. Candidate 9 meets eps_mem at the four corners and eps_res at tt, ss_cold and
-ff_cold. It misses eps_res at ss_hot and 125 uA (+1.19 % at 80 % of J, +0.95 % at 1 FS,
-cause not taken apart). It misses the common-mode decay after the pulse of 80 % of J at
-every corner and after the 1 FS pulse at ss_hot, ss_cold and ff_cold. It misses the
-recovery row at ss_cold and ff_cold. At ss_cold the common mode after the forcing settles
-at +0.3 uA, but the second reference clock still holds -2.0 uA of the step that the end of
-reset leaves (section 6.5), one of the testbench's 2 uA too many. At ff_cold the CMFB has
-already pulled the forced common mode within 5 uA of its quiet level when the testbench
-first looks, so the testbench reports that the forcing did not move it. After the 80 % pulse the held common mode
-differs by 2 to 4 uA between clocks with about 185 uA of differential output and clocks
-with almost none (tt, 125 uA, candidate 7), as an even-order term such as the memory
-switches' charge injection would make it. That was not taken apart either.
+Against the telescopic cell (README results) eps_mem at ss_hot falls from -3.12 % to +0.25
+%, eps_res at ss_hot from +2.11 % to +1.19 %, and the pulse signs now hold at ss_hot.
+Candidate 9 meets eps_mem at the four corners and eps_res at tt, ss_cold and ff_cold. It
+misses eps_res at ss_hot and 125 uA (+1.19 % at 80 % of J, +0.95 % at 1 FS, cause not taken
+apart). It misses the common-mode decay after the pulse of 80 % of J at every corner and
+after the 1 FS pulse at ss_hot, ss_cold and ff_cold. It misses the recovery row at ss_cold
+and ff_cold. At ss_cold the common mode after the forcing settles at +0.3 uA, but the
+second reference clock still holds -2.0 uA of the step that the end of reset leaves
+(section 6.5), so the two differ by 2.3 uA against the testbench's 2 uA. At ff_cold the
+CMFB has already pulled the forced common mode within 5 uA of its quiet level when the
+testbench first looks, so the testbench reports that the forcing did not move it. After the
+80 % pulse the held common mode differs by 2 to 4 uA between clocks with about 185 uA of
+differential output and clocks with almost none (tt, 125 uA, candidate 7), as an even-order
+term such as the memory switches' charge injection would make it. That was not taken apart
+either.
 
 On candidate 9 one run took 198 to 311 s of CPU for the integrator testbench and 535 to 830
 s for the resonator testbench (user time of ``signoff sim``, tt, ss_hot, ss_cold and
