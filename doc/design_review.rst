@@ -365,12 +365,15 @@ state at this commit.
        folded versions of section 4 existed only in scratch runs.
      - serious
      - The second folded version is built as a candidate in ``cells/candidates/folded/``
-       with its runs in the folded memory cell notes, and replaces the telescopic cell
-       together with the redraw of ``si_int2``. Until then every row it serves stays in
-       ``signoff/pending`` under ``large_state_cells``.
-     - Integrator, resonator and stability testbenches at both pulses, every corner, the
-       1 FS pulse in every sample; a ``.noise`` estimate of one integrator at tt. Not yet
-       run on the candidate at every corner.
+       (nine attempts in the folded memory cell notes). On its schematic eps_mem lies
+       within +0.11 to +0.36 % at the four corners and both pulses, and eps_res within
+       +-0.51 % except +1.19 % at ss_hot. It still misses the common-mode decay and
+       recovery rows and leaves a parked tap source out of saturation at 3.0 V. It replaces
+       the telescopic cell together with the redraw of ``si_int2``, and until then every
+       row it serves stays in ``signoff/pending`` under ``large_state_cells``.
+     - Integrator and resonator testbenches at both pulses and every corner
+       (``benches/candidates/folded.toml``, run on the candidate). Still to run: the
+       stability testbench on its loops, the mismatch samples and a ``.noise`` estimate.
    * - D2
      - No deck simulated the extracted ``si_int2``. Magic's netlist keeps every finger (197
        devices against 86) and cost 2 to 2.7 times the schematic's CPU time.
