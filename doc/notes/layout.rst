@@ -123,10 +123,10 @@ ff_cold at the locked values): SIGNOFF PASS.
   net share a line with its mirrored partner even where their spans overlap;
   the p and n memory gates merge and LVS fails (52 nets against 56).
 
-The decks of ``signoff/modulator.toml`` still simulate the schematic of
-si_int2, because the extracted netlist makes every run that holds it about
-twice as slow, which a CI run cannot take within its time (CI notes, section 3).
-Sections 6, 8 and 9 were run with the layout key added by hand. The schematics compared by LVS carry no wire
+Every deck of ``signoff/modulator.toml`` simulates the drawn si_int2 from
+Magic's netlist with its parallel fingers merged (``make extract``, CI notes,
+section 3). Sections 6, 8 and 9 were run earlier on Magic's unmerged netlist,
+with the layout key added by hand. The schematics compared by LVS carry no wire
 loads: the memory cell's estimates moved into ``si_int1.spice`` (still a
 schematic), on the same nets (inner nets by their hierarchical names, such as
 ``xa.ap``), and those of ``si_int2.spice`` are gone.

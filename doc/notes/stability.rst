@@ -280,3 +280,34 @@ device (``XMJP``/``XMJN`` and ``XMZ``) or a small MIM capacitor on the
 
 si_input's cascode-amplifier loop had 31 degrees at tt (36 at ss_hot) before
 its compensation capacitors were enlarged (si_input notes).
+
+10. The extracted si_int2
+-------------------------
+
+With the merged extraction of si_int2 in the netlist, the testbench was run at
+the four corners (``signoff sim signoff/modulator.toml stability``, one host
+shared by eight runs). The extracted integrator has no ``si_memcell`` inside,
+so its loops are broken on the nets that the schematic's memory cells reach.
+
+========  ============  ============  ============  ===========  ========
+Corner    pm_booster    pm_cmfb       gain_cmfb     pm_input     Run
+========  ============  ============  ============  ===========  ========
+tt        82.93         87.39         0.604         63.73        11 min
+ss_cold   81.77         82.98         0.300         63.99        24 min
+ss_hot    83.35         49.79         0.528         66.53        6 min
+ff_cold   82.35         89.03         0.663         59.97        23 min
+========  ============  ============  ============  ===========  ========
+
+The CMFB of the drawn si_int2, sampling in ph2 at J = 125 uA at rest, has
+49.79 degrees at ss_hot (66.63 at 100 uA), against 58.18 on the schematic
+without wiring. This is the dependence on the input node's wiring that
+section 9 foresaw, and the row ``pm_cmfb`` is pending. The mend of section 9
+changes the drawn cell, and the folded cell, whose CMFB is a replica loop with
+its own dominant pole, replaces this loop.
+
+The least CMFB loop gain is si_int1's in ph1 at J = 125 uA (0.30 at ss_cold
+even at rest), where the drawn si_int2's x2 tap, with its own offset, sets
+si_int1's shared node. At ss_cold 80 of the 148 decks and at tt 42 fail the
+operating point by gmin and source stepping and fall back to a transient
+operating point, which takes most of the run time at the cold corners. The
+testbench's time limit is 50 minutes, twice the longest run.
