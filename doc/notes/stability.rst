@@ -306,8 +306,8 @@ changes the drawn cell, and the folded cell, whose CMFB is a replica loop with
 its own dominant pole, replaces this loop.
 
 The least CMFB loop gain is si_int1's in ph1 at J = 125 uA (0.30 at ss_cold
-even at rest), where the drawn si_int2's x2 tap, with its own offset, sets
-si_int1's shared node. At ss_cold 80 of the 148 decks and at tt 42 fail the
+even at rest, against 2.3 to 2.4 at rest before). The cause was not isolated.
+Only si_int2 changed, and its x2 tap feeds si_int1's shared node. At ss_cold 80 of the 148 decks and at tt 42 fail the
 operating point by gmin and source stepping and fall back to a transient
 operating point, which takes most of the run time at the cold corners. The
 testbench's time limit is 50 minutes, twice the longest run.
