@@ -111,39 +111,37 @@ Rows not met, in the words of the sign-off:
 
 `si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
-rest and a planted layout fault (layout notes). On the extracted cell eps_mem at 1 FS lies
-between +0.06 % and +0.21 % at the four corners, in `signoff sim` runs of the integrator
-testbench with the layout key added by hand (layout notes, section 9). The decks of
-`signoff/modulator.toml` still simulate the schematic of `si_int2`, because the extraction
-makes each run that holds it 2 to 2.7 times slower, which a CI run cannot take within its
-120 minutes (CI notes). This is listed in `signoff/pending`. CI prints the run time of every
+rest and a planted layout fault (layout notes). Every deck of `signoff/modulator.toml`
+simulates Magic's netlist of it with the parallel fingers merged by `make extract`: 83
+devices from 197 extracted fingers (86 in the schematic) and all 870 wiring capacitors.
+The other blocks are simulated from their schematics, which is why the sign-off calls its
+rows met or missed "on the schematic". CI prints these counts, and the run time of every
 testbench after the results.
 
 The integrator and resonator testbenches apply a pulse of 80 % of J beside the 1 FS pulse at
 the four corners (the mismatch samples take the 1 FS pulse alone, to keep CI within its
-time). At ss_hot the held state then does not settle within the phase (eps_mem -3.1 % on the
-schematic), and the resonator's common-mode decay misses the project's row at large states.
-The memory cell that keeps every device saturated at large states was designed and reviewed
-outside the project and is not built yet (Design review, section 4).
+time). At ss_hot the held state then does not settle within the phase (eps_mem -2.85 % on
+the extracted core), and the resonator's common-mode decay and recovery miss the project's
+rows at large states. On the drawn core the CMFB of si_int2 has 49.8 degrees at ss_hot,
+below the 55 of `pm_cmfb` (stability notes, section 10). The folded memory cell that keeps
+every device saturated at large states is built as a candidate in `cells/candidates/folded/`
+and run on its schematic at the four corners (folded memory cell notes). It meets eps_mem at
+every corner and eps_res except at ss_hot (+1.19 %), and still misses the common-mode rows.
+It replaces the telescopic cell together with the redraw of `si_int2`.
 
-Every step of the whole-modulator transient is bounded to 1 ns. The run at ff_cold, which
-stopped at 6.10 us with "timestep too small" on a clock-generator edge, completes since the
-clock generator's stack nodes carry their wire loads (tone -0.149 dB, state peak 53.3 %).
-The stop is a rare numerical event that any change of the circuit moves, and it is not
-cured (Whole-modulator testbench notes). `make solver-check` compares the tone at tt with a
-run at reltol 1e-4 and a 0.5 ns step bound; its first run, on the circuit before the output
-transmission gates, moved the tone by +0.006 dB. The whole-modulator run needs over 300,000
-Newton iterations, against a CPU budget of 900 s that solver settings cannot reach
-(Whole-modulator CPU time), so that row stays pending. The clean-clone CI run of commit f539656 took 6,052 s against the aim of 30 minutes,
-because sign-off starts the four whole-modulator runs after the 72 integrator and resonator
-runs (CI notes).
+Every step of the whole-modulator transient is bounded to 0.5 ns. With the extracted
+`si_int2`, the 1 ns bound of the schematic stopped the run at tt at 5.51 us with "timestep
+too small" on a clock-generator edge, a rare numerical event that any change of the circuit
+moves (Whole-modulator testbench notes). With 0.5 ns the four corners complete. `make
+solver-check` compares the tone at tt with a run at reltol 1e-4 and a 0.25 ns bound. The
+whole-modulator run needs about 393,000 Newton iterations, against a CPU budget of 900 s
+that solver settings cannot reach (Whole-modulator CPU time), so that row stays pending.
 
 The stability testbench takes every booster and CMFB loop at rest and with the integrators
-holding +-80 % of J. The margins hold, but the CMFB loop gain falls from 2.4 to below 1 at
-large states, because its sense pairs steer fully, so the own row `cmfb_gain` is pending
-(stability notes). `make crossed` and `make crossed-long` run the blocks' shortest
-testbenches at eight crossed corners, and the misses there are listed in `signoff/pending`
-(`doc/crossed_corners.rst`).
+holding +-80 % of J. The CMFB loop gain falls below 1 (own row `cmfb_gain`, pending),
+because the sense pairs steer fully (stability notes). `make crossed` and `make
+crossed-long` run the blocks' shortest testbenches at eight crossed corners on the
+schematic, and the misses there are listed in `signoff/pending` (`doc/crossed_corners.rst`).
 
 The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
 on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
