@@ -193,7 +193,11 @@ state at this commit.
        (``dump_v_min``) in every corner and sample. The folded cell takes its tap sources from
        the reference that sets J, and kept the tap offsets within -6 to +2.5 uA over eight
        samples at ff_cold in a scratch run, but it is not built.
-     - Locked row ``eps_res_mismatch``, pending with its figure.
+     - Locked row ``eps_res_mismatch``. With the extracted si_int2 in the decks every one
+       of the 32 samples lies within -0.12 to +0.36 % (the draws of a sample differ from the
+       schematic's, because the devices do), and the dump's lowest voltage at ff_cold in
+       the 1 FS samples is 0.66 to 0.75 V. The cause is not cured: at ff_cold the dump still
+       falls to 0.39 V with the pulse of 80 % of J, under ``resonator_cm_recover``.
    * - C4
      - Resonator 2's nmos output switch delivers 41.4 of 50 uA into the comparator input at
        ss_cold.
