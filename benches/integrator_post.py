@@ -77,40 +77,36 @@ def sample_errors(folder, current):
     return eps_gq, eps_s, eps_gq + eps_s
 
 
-def report_sample(folder):
-    """eps_mem of a mismatch sample at both currents, and the worse of them."""
+def print_worst(cases):
+    """Each case's eps figures as name = value, then the worst eps_mem of them.
+
+    cases is a list of (name, function returning eps_gq, eps_s, eps_mem)."""
     worst = None
-    for current in ("j100", "j125"):
+    for name, measure in cases:
         try:
-            eps_gq, eps_s, eps_mem = sample_errors(folder, current)
+            eps_gq, eps_s, eps_mem = measure()
         except (RawFileError, ValueError) as error:
-            print(f"integrator_post: {current}: {error}", file=sys.stderr)
+            print(f"integrator_post: {name}: {error}", file=sys.stderr)
             eps_gq = eps_s = eps_mem = FAILED / 100
-        print(f"eps_gq_pct_{current} = {100 * eps_gq:.4f}")
-        print(f"eps_s_pct_{current} = {100 * eps_s:.4f}")
-        print(f"eps_mem_pct_{current} = {100 * eps_mem:.4f}")
+        print(f"eps_gq_pct_{name} = {100 * eps_gq:.4f}")
+        print(f"eps_s_pct_{name} = {100 * eps_s:.4f}")
+        print(f"eps_mem_pct_{name} = {100 * eps_mem:.4f}")
         if worst is None or abs(eps_mem) > abs(worst):
             worst = eps_mem
     print(f"eps_mem_pct = {100 * worst:.4f}")
 
 
+def report_sample(folder):
+    """eps_mem of a mismatch sample at both currents, and the worse of them."""
+    print_worst([(current, lambda current=current: sample_errors(folder, current))
+                 for current in ("j100", "j125")])
+
+
 def report(folder, levels=("small", "large")):
     """eps_mem at both currents for each pulse level run, and the worst of them."""
-    worst = None
-    for current in ("j100", "j125"):
-        for level in levels:
-            name = current if level == "small" else f"{current}_{level}"
-            try:
-                eps_gq, eps_s, eps_mem = errors(folder, current, level)
-            except (RawFileError, ValueError) as error:
-                print(f"integrator_post: {name}: {error}", file=sys.stderr)
-                eps_gq = eps_s = eps_mem = FAILED / 100
-            print(f"eps_gq_pct_{name} = {100 * eps_gq:.4f}")
-            print(f"eps_s_pct_{name} = {100 * eps_s:.4f}")
-            print(f"eps_mem_pct_{name} = {100 * eps_mem:.4f}")
-            if worst is None or abs(eps_mem) > abs(worst):
-                worst = eps_mem
-    print(f"eps_mem_pct = {100 * worst:.4f}")
+    print_worst([(current if level == "small" else f"{current}_{level}",
+                  lambda current=current, level=level: errors(folder, current, level))
+                 for current in ("j100", "j125") for level in levels])
 
 
 def main():
