@@ -9,6 +9,8 @@ minute of DRC, LVS and extraction) and ``signoff run signoff/modulator.toml``, w
 nearly all of it. Every testbench run is one ngspice process on one thread. The landing CI
 run of commit ``9b96418`` took 5,535 s on 8 cores. ``.ci/run`` now prints the run time of
 every testbench from its run folders (``scripts/run_times.py``) and the whole time at the end.
+The tables of this section are earlier measurements on the schematic of si_int2; the
+present CI run is in section 6.
 
 The run times below were measured on this machine with ``signoff sim signoff/modulator.toml
 BENCH --corner tt --samples 0`` while at most five other ngspice runs shared the 8 cores.
@@ -408,3 +410,77 @@ with. At the rates of the quiet CI run in section 1 (a sample about 45 % of a no
 run, 71 CPU minutes for the integrator and 175 for the resonator) this saves about 22
 CPU minutes of the integrator and about 10 of the resonator, some 4 minutes of a CI run
 on 8 cores. That is an estimate from this section's counts, not from a CI run.
+
+6. Clean-clone CI run with the extracted core
+---------------------------------------------
+
+The clean-clone CI run of commit ``4239eb6`` (``bash .ci/run`` with an empty HOME, on this
+8-core machine with nothing else running) passed in 4,100 s. It printed SIGNOFF OPEN for
+``signoff/modulator.toml``, SIGNOFF PASS for ``signoff/si_int2.toml`` and 67 passed unit
+tests, and ``make extract`` printed 197 fingers merged into 83 devices with all 870 wiring
+capacitors. ``scripts/run_times.py`` printed the run times below (minutes of one thread a
+run). Every run holds the extracted si_int2, and the modulator's steps are bounded to
+0.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Mismatch samples
+     - Total (min)
+     - Longest run (min)
+     - Time limit (min)
+   * - modulator
+     - 4
+     - 0
+     - 153.8
+     - 40.2 (ff_cold)
+     - 60
+   * - resonator
+     - 36
+     - 32
+     - 234.7
+     - 18.6 (ss_cold)
+     - 45
+   * - integrator
+     - 36
+     - 32
+     - 67.5
+     - 6.1 (ss_cold)
+     - 30
+   * - stability
+     - 4
+     - 0
+     - 57.9
+     - 21.9 (ss_cold)
+     - 50
+   * - comparator
+     - 4
+     - 0
+     - 5.5
+     - 1.7 (ss_cold)
+     - 30
+   * - clkgen
+     - 4
+     - 0
+     - 4.9
+     - 1.3 (ss_cold)
+     - 30
+   * - si_input
+     - 4
+     - 0
+     - 0.7
+     - 0.2 (ss_cold)
+     - 30
+
+The testbench runs took 525 minutes of one thread. The whole-modulator runs started first
+and ended after about 41 minutes. The resonator samples and then the integrator samples
+filled the cores to the end of the run. Against the review's clean-clone run of the
+schematic (3,557 s with 331 minutes of runs), the extracted core and the 0.5 ns bound add
+about 190 minutes, and the shorter integrator samples save only part of that.
+
+Every run but the whole modulator's stays within half its time limit. A whole-modulator run
+takes 37 to 40 minutes of one core with all eight cores busy, so the CI run cannot be
+shorter than that, and the aim of 45 minutes needs about 330 minutes of runs in all. The
+row ``ci_time`` stays in ``signoff/pending`` with these figures.
