@@ -395,9 +395,13 @@ state at this commit.
        the 72 integrator and resonator runs.
      - serious
      - The locked rows list the longest runs first, so the whole-modulator runs start
-       first. A mismatch sample runs two transients a current in place of four (CI notes,
-       section 5).
-     - The clean-clone CI run with every testbench's CPU time in the CI notes.
+       first. An integrator mismatch sample runs two transients a current in place of
+       four, and a resonator sample stops after its last held output (CI notes, section
+       5). With the extracted core in every deck the clean-clone CI run took 4,100 s, and
+       the whole-modulator runs (37 to 40 minutes) stay past half of their limit, so
+       ``ci_time`` is pending.
+     - The clean-clone CI run of ``4239eb6`` with every testbench's run time in the CI
+       notes, section 6.
    * - D4
      - The plan's resonator denominator took 4 eps_mem into the z^-1 term, which hides a
        failing eps_res.
