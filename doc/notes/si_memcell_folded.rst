@@ -295,7 +295,7 @@ was a design choice, not a fault of the testbench.
 With the diode and no capacitor the CMFB node was no longer the dominant pole, the loop
 crossed unity at 55 MHz with 6 degrees of margin while cell A sampled, and eps_mem read
 23.7 % at tt. A pmos gate capacitor of 40/5 um on the node moved the crossing to 12 to 15
-MHz with 91 to 105 degrees (``scripts/folded_loops.py``, tt, candidates 3 and 5).
+MHz with 91 to 105 degrees (``benches/candidates/folded_loops.py``, tt, candidates 3 and 5).
 
 6.3 Sampled cell cut off by its own bias lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -609,7 +609,7 @@ ff_cold), on a machine shared with other runs.
 8. Saturation at held states
 ----------------------------
 
-``scripts/saturation.py`` reruns a testbench of a ``signoff sim`` run folder with a pulse
+``benches/candidates/saturation.py`` reruns a testbench of a ``signoff sim`` run folder with a pulse
 of 8 ib a side, so that the integrators hold +-80 % of J, and reads vds - vdsat of every
 MOS that is not a switch, dummy, capacitor or diode from the kit model's own operating
 point in the transient, 3 ns before each phase ends. The least margins on candidate 7 are
@@ -662,7 +662,7 @@ as the booster row, because the folded cell has no booster. That is more than th
 cut, so ``benches/stability.py`` is unchanged and the rows ``pm_booster``, ``pm_cmfb`` and
 ``cmfb_gain`` are not measured on the folded cell.
 
-In its place ``scripts/folded_loops.py`` takes ``si_int2`` alone with frozen phases, a DC
+In its place ``benches/candidates/folded_loops.py`` takes ``si_int2`` alone with frozen phases, a DC
 input of 0 or +-0.8 J a side and the held gate tied to the folding node through an
 inductor, and breaks each loop by Tian injection: a memory loop on both sides in
 differential mode (a one-sided break closes through the CMFB sense), the CMFB at its node.
