@@ -178,7 +178,7 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a file |
-| `benches/` | ngspice decks and command testbenches with their post scripts |
+| `benches/` | ngspice decks and command testbenches with their post scripts; `benches/candidates/` runs them on a cell candidate (`cells/candidates/`) outside CI |
 | `scripts/` | Scripts that are not testbenches: finger merge of the extraction, results table, run times, benchmark record, progress, plots, solver check, crossed-corner table |
 | `bpsd/` | Python measurement package (raw files, spectrum, sine fit, SI errors, model runner) |
 | `model/` | Real-number SystemVerilog model of the loop, run in Verilator |
