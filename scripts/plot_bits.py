@@ -22,7 +22,7 @@ TONE_HZ = 2.51e6
 INPUT_FS = 10 ** (-6 / 20)
 
 
-def main(bits_file, picture, title="Whole modulator on transistors, tt, schematic"):
+def main(bits_file, picture, title="Whole modulator, tt, si_int2 extracted"):
     bits = np.loadtxt(bits_file)
     if bits.ndim != 1 or bits.size < SETTLE + 64 or not set(np.unique(bits)) <= {-1.0, 1.0}:
         sys.exit(f"plot_bits: {bits_file} is not a +-1 bitstream of at least {SETTLE + 64} clocks")

@@ -44,8 +44,9 @@ The table is generated from the values of a `signoff run` (`make test`, as in CI
 specification's and the project's own rows follow them. Every row not met is listed in
 `signoff/pending`, and the sign-off's own words for it are given below the table. The
 table below is that of the clean-clone CI run of commit 4239eb6. The commits after it
-change documents, the words of `signoff/pending`, the folder of the folded cell's two
-check scripts (which CI does not run), and one function of `benches/integrator_post.py`
+change documents, the words of `signoff/pending`, the spectrum plot's title and the main
+job's stated run time, the folder of the folded cell's two check scripts (which CI does
+not run), and one function of `benches/integrator_post.py`
 that now prints both the nominal and the sample figures. Run on the raw files of four
 integrator runs (tt, ss_hot and two mismatch samples), it printed the same lines as before. Notes on the figures follow the table.
 
@@ -152,7 +153,8 @@ schematic, and the misses there are listed in `signoff/pending` (`doc/crossed_co
 
 The zero-error model gives NTF = (1 + z^-2)^2 and STF = z^-2 exactly, with both NTF zero pairs
 on +-j (Zero-error model figures, section 1). The whole-modulator spectrum at tt is in
-`doc/plots/modulator_tt.png`.
+`doc/plots/modulator_tt.png`, drawn from the bits of the clean-clone CI run of commit 4239eb6
+(si_int2 extracted, the other blocks from schematics).
 
 ## 3. Use
 
