@@ -124,8 +124,7 @@ CC_LEFT = ["xfp", "m.xmap", "xtp", "m.xmbp", "xfp",
            "xfn", "m.xmbn", "xtn", "m.xman", "xfn"]
 CC_DUMMY_FINGERS = 2               # dummy at each end (gate, drain, source on vss)
 
-# The replicas that sense the folding nodes sit next to the group, with the
-# memories whose current they copy at a tenth.
+# The replicas, a tenth of a memory, stand next to the group.
 BOTTOM_ROW = {
     "tie": "vss",
     "centre": "cc",
@@ -167,9 +166,10 @@ SHIELDED = ["gap", "gan", "gbp", "gbn", "m.fp", "m.fn"]
 CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst", "rstb"]
 SHIELD_NET = "vss"
 # A clock via beside a held-gate strip gets a vss guard stub between it and
-# that strip, from its row to the shield lines. Its far side is left open on
-# purpose: the coupling to the next switch's strip stands in for the dummy
-# charge that the extracted fringe takes away (layout notes, section 9).
+# that strip, from its row to the shield lines. Its far side is left open, as
+# on the telescopic cell's drawing, where the coupling to the next switch's
+# strip made up for the dummy charge that the extracted fringe takes away
+# (Drawn core of si_int2, section 8).
 GUARD_SPLIT = 0.5    # guard between the via and the strip, fraction of the gap
 
 #------------------------------------------------------------------------------

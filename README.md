@@ -113,11 +113,12 @@ Rows not met, in the words of the sign-off:
 
 <!-- results table: end -->
 
-`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
+`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (folded memory cell, 30,745 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
 rest and a planted layout fault (layout notes). Every deck of `signoff/modulator.toml`
-simulates Magic's netlist of it with the parallel fingers merged by `make extract`: 83
-devices from 197 extracted fingers (86 in the schematic) and all 870 wiring capacitors.
+simulates Magic's netlist of it with the parallel fingers merged by `make extract`: 93
+devices from 577 extracted fingers (92 in the schematic, and the two dummies merged into one)
+and all 798 wiring capacitors.
 The other blocks are simulated from their schematics, which is why the sign-off calls its
 rows met or missed "on the schematic". CI prints these counts, and the run time of every
 testbench after the results.
