@@ -37,7 +37,7 @@ END_OF_PH2     = 1.02
 
 # memory devices of cells A and B of every integrator, both sides
 INTEGRATORS = {"xi1": "si_int1", "xi2": "si_int2"}
-MEMORY = ("xmmp", "xmmn")
+MEMORY = ("xmap", "xman", "xmbp", "xmbn")
 
 
 def subckt_lines(lines, name):
@@ -56,7 +56,7 @@ def state_probes(netlist):
     name. A drawn one is flat and renumbered (and a device may be split into
     fingers), so its memory devices are found by their nets: the gate and the
     drain that the schematic gives them, as the extraction names them (node
-    ap of XA becomes xa_ap).
+    map of XM becomes xm_map).
     """
     lines = [line for line in pathlib.Path(netlist).read_text().splitlines() if line.strip()]
     cell = subckt_lines((ROOT / "cells" / "si_memcell.spice").read_text().splitlines(), "si_memcell")
@@ -75,7 +75,7 @@ def state_probes(netlist):
         for resonator in ("xres1", "xres2"):
             path = f"xcore.{resonator}.{integrator}"
             if instances:
-                for inst in ("xa", "xb"):
+                for inst in instances:
                     for device in MEMORY:
                         probes[f"{path}.{inst}.{device}"] = [
                             f"@n.{path}.{inst}.{device}.nsg13_hv_nmos[ids]"]
