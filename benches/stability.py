@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# stability.py  Booster and CMFB phase margins by Tian injection
+# stability.py  Loop margins by Tian injection, and integrator start-up
 #------------------------------------------------------------------------------
 import os
 import re
@@ -22,6 +22,10 @@ INTEGRATORS = {"si_int1": ("xi1", {"ph1e": "A", "ph2e": "B"}),
 CURRENTS = {"j100": 10e-6, "j125": 12.5e-6}
 BOOSTER_NETS = ("cgp", "cgn")
 SENSE_PORTS = ("iop", "ion")
+# folded cell: both memories in one instance, each with its gates and switch
+FOLDED = {"a": ("gap", "gan", "swa"), "b": ("gbp", "gbn", "swb")}
+FOLDING_NODES = ("fp", "fn")
+CMFB_NODE = "cmfb"
 # si_input: per side, the input amplifier that drives the cascode gate, and
 # the mirror gate that closes the loop through the input node
 INPUT_NETS = ("ap", "an", "gp", "gn")
@@ -63,8 +67,42 @@ def is_mos(tokens):
     return len(tokens) >= 6 and tokens[0][0] in "xX" and tokens[5].lower().startswith("sg13_")
 
 
+def is_folded(lines):
+    """True where si_memcell is the folded pair, told apart by its gate ports."""
+    for line in lines:
+        if re.match(rf"\.subckt\s+{CELL}\b", line, re.I):
+            return "gap" in line.split()[2:]
+    return False
+
+
+def folded_ports(lines, top):
+    """{cell: nets} of the two memories of the folded pair in top.
+
+    The nets use the keys of the telescopic cell, so that its fixtures serve
+    both. A held gate returns to its folding node, which is the voltage that
+    the gate samples."""
+    start, _ = subckt_block(lines, CELL)
+    ports = lines[start].split()[2:]
+    top_start, top_end = subckt_block(lines, top)
+    pairs = [tokens for tokens in map(str.split, lines[top_start + 1:top_end]) if tokens and tokens[-1] == CELL]
+    if len(pairs) != 1:
+        raise StabilityError(f"{top} holds {len(pairs)} instances of the folded {CELL}, not 1")
+    nets = dict(zip(ports, pairs[0][1:-1]))
+    instance = pairs[0][0].lower()
+    found = {}
+    for cell, (gate_p, gate_n, switch) in FOLDED.items():
+        if not all(port in nets for port in (gate_p, gate_n, switch)):
+            raise StabilityError(f"folded {CELL} has no ports {gate_p}, {gate_n}, {switch}")
+        found[cell] = {"gp": nets[gate_p], "gn": nets[gate_n], "sw": nets[switch],
+                       "iop": f"{instance}.{FOLDING_NODES[0]}", "ion": f"{instance}.{FOLDING_NODES[1]}",
+                       "instance": instance, "ports": (gate_p, gate_n)}
+    return found
+
+
 def memory_ports(lines, top):
     """{instance: {cell port: net of top}} of the memory cells of top."""
+    if is_folded(lines):
+        return folded_ports(lines, top)
     start, end = subckt_block(lines, CELL)
     ports = lines[start].split()[2:]
     top_start, top_end = subckt_block(lines, top)
@@ -201,6 +239,59 @@ def input_netlist(lines, net):
     return lines[:start] + break_loop(lines[start:end + 1], net) + lines[end + 1:]
 
 
+def moves_gate(tokens, nets):
+    return is_mos(tokens) and tokens[2] in nets and tokens[2] not in (tokens[1], tokens[3])
+
+
+def folded_memory_netlist(lines, top, nets):
+    """The memory loop of one cell of the folded pair, broken at both of its gates.
+
+    Every gate on the two gate nets, in the pair and in top (taps and gate
+    loads), moves to net_tian. The pair becomes a probed copy with those nets
+    as new ports, and both sides are driven at once in antiphase, because a
+    break on one side alone closes through the CMFB replicas."""
+    lines = held(lines)
+    ports = nets["ports"]
+    start, end = subckt_block(lines, CELL)
+    probe = list(lines[start:end + 1])
+    moved = set()
+    for i, line in enumerate(probe):
+        tokens = line.split()
+        if moves_gate(tokens, ports):
+            moved.add(tokens[2])
+            tokens[2] = f"{tokens[2]}_tian"
+            probe[i] = " ".join(tokens)
+    if moved != set(ports):
+        raise StabilityError(f"{CELL}: no memory gate on {sorted(set(ports) - moved)}")
+    header = probe[0].split()
+    header[1] = PROBE
+    probe[0] = " ".join(header + [f"{port}_tian" for port in ports])
+
+    gates = (nets["gp"], nets["gn"])
+    top_start, top_end = subckt_block(lines, top)
+    for i in range(top_start + 1, top_end):
+        tokens = lines[i].split()
+        if tokens and tokens[-1] == CELL:
+            lines[i] = " ".join(tokens[:-1] + [f"{gate}_tian" for gate in gates] + [PROBE])
+        elif moves_gate(tokens, gates):
+            tokens[2] = f"{tokens[2]}_tian"
+            lines[i] = " ".join(tokens)
+    injection = []
+    for side, gate, turn in zip("pn", gates, (0, 180)):
+        injection += [f"Vtian{side} {gate}_tian {gate} dc 0 ac {{tv}} {turn}",
+                      f"Itian{side} 0 {gate}_tian dc 0 ac {{ti}} {turn}"]
+    lines = lines[:top_end] + injection + lines[top_end:]
+    return probe + [""] + lines
+
+
+def folded_cmfb_netlist(lines, top):
+    """The CMFB loop of the folded pair in top, broken at its CMFB node."""
+    lines = held(lines)
+    start, end = subckt_block(lines, CELL)
+    probe = break_loop(lines[start:end + 1], CMFB_NODE, PROBE)
+    return probe + [""] + use_probe(list(lines), top, lambda tokens: True)
+
+
 def memory_instances(lines, top, roles):
     """The memory cells of top by their role, found by the net on their sw port."""
     start, end = subckt_block(lines, CELL)
@@ -297,18 +388,45 @@ alter {current}=0
 """
 
 
+class Antiphase(list):
+    """Probe nodes or sources of both sides of a pair, driven at once in antiphase."""
+
+
+def tian_antiphase(nodes, sources):
+    """Differential loop gain of a pair broken at both sides, as lines of a control block."""
+    voltages = [f"@{source}[acmag]" for source in sources]
+    currents = []
+    for source in sources:
+        head, _, name = source.rpartition(".")
+        currents.append(f"@i{head[1:]}.i{name[1:]}[acmag]")
+    measure = (f"let vx = (v({nodes[0]})-v({nodes[1]}))/2\n"
+               f"let iv = (i({sources[0]})-i({sources[1]}))/2\n")
+
+    def switch(names, level):
+        return "".join(f"alter {name}={level}\n" for name in names)
+
+    return (switch(voltages, 1) + "ac dec 40 1e4 1e10\n" + measure + switch(voltages, 0)
+            + switch(currents, 1) + "ac dec 40 1e4 1e10\n" + measure
+            + "let loop = -1/(1-1/(2*(ac1.iv*ac2.vx-ac1.vx*ac2.iv)+ac1.vx+ac2.iv))\n"
+            + switch(currents, 0))
+
+
 def deck(header, netlist, circuit, title, node, source, data, extra=()):
-    """A loop broken at one net, or at both sides of a pair (node and source as lists)."""
+    """A loop broken at one net, at both sides of a pair (node and source as lists,
+    one side at a time), or at both sides at once (Antiphase)."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     settings = "".join(f"{line}\n" for line in extra)
-    if isinstance(node, str):
-        prefixes, nodes, sources = [""], [node], [source]
+    if isinstance(node, Antiphase):
+        prefixes, control, loops = [""], tian_antiphase(node, source), "ac2.loop"
     else:
-        prefixes, nodes, sources = list("pn"), node, source
-    control = "".join(tian(1 + 2 * k, node, source, prefix)
-                      for k, (node, source, prefix) in enumerate(zip(nodes, sources, prefixes)))
-    loops = " ".join(f"{plot}.loop{prefix}" for plot, prefix in
-                     zip([f"ac{2 + 2 * k}" for k in range(len(prefixes))], prefixes))
+        if isinstance(node, str):
+            prefixes, nodes, sources = [""], [node], [source]
+        else:
+            prefixes, nodes, sources = list("pn"), node, source
+        control = "".join(tian(1 + 2 * k, node, source, prefix)
+                          for k, (node, source, prefix) in enumerate(zip(nodes, sources, prefixes)))
+        loops = " ".join(f"{plot}.loop{prefix}" for plot, prefix in
+                         zip([f"ac{2 + 2 * k}" for k in range(len(prefixes))], prefixes))
     parameters = " ".join(f"tv{prefix}=0 ti{prefix}=0" for prefix in prefixes)
     return f"""* stability: {title}
 .include {header}
@@ -443,11 +561,34 @@ def flat_loops(lines, top, xi, roles):
 
 
 #------------------------------------------------------------------------------
+# Folded pair
+#------------------------------------------------------------------------------
+# The folded cell has no booster. Its memory loop (gate, memory, shared node,
+# folding cascode, folding node, closed switch) is the regulation loop of the
+# sampling cell and takes the booster's place in the figures. A cell's memory
+# loop is closed only in the phase in which it samples.
+def folded_loops(lines, top, xi, roles):
+    cells = folded_ports(lines, top)
+    for cell, nets in sorted(cells.items()):
+        phase = next(phase for phase, early in EARLY.items() if early == nets["sw"])
+        yield (f"{top}_{roles[nets['sw']]}_memory", "booster", top, folded_memory_netlist(lines, top, nets),
+               resonator_circuit, (phase,),
+               Antiphase(f"xdut.{xi}.{gate}_tian" for gate in (nets["gp"], nets["gn"])),
+               [f"v.xdut.{xi}.vtian{side}" for side in "pn"])
+    instance = cells["a"]["instance"]
+    yield (f"{top}_cmfb", "cmfb", top, folded_cmfb_netlist(lines, top), resonator_circuit, STATES,
+           f"xdut.{xi}.{instance}.{CMFB_NODE}_tian", f"v.xdut.{xi}.{instance}.vtian")
+
+
+#------------------------------------------------------------------------------
 # Sweep
 #------------------------------------------------------------------------------
 def loops(lines):
     """Every loop to probe: name, kind, block, edited netlist, circuit, states, probe node and source."""
     for top, (xi, roles) in INTEGRATORS.items():
+        if is_folded(lines):
+            yield from folded_loops(lines, top, xi, roles)
+            continue
         if is_flat(lines, top):
             yield from flat_loops(lines, top, xi, roles)
             continue
@@ -481,7 +622,11 @@ def measure(folder, header, name, netlist_path, circuit, node, source, extra=())
     text = deck(header, netlist_path, circuit, name, node, source, data, extra)
     if not run(folder, name, text) or not os.path.exists(data):
         raise StabilityError(f"{name}: ngspice failed, see {name}.log")
-    return loop_figures(data)
+    low, margin, unity = loop_figures(data)
+    # a loop that starts near 180 degrees unwraps a turn away
+    if margin is not None:
+        margin = (margin + 180) % 360 - 180
+    return low, margin, unity
 
 
 #------------------------------------------------------------------------------
@@ -505,6 +650,10 @@ class Memory:
     def __init__(self, lines):
         self.cells = {}
         self.currents = {}
+        self.folded = is_folded(lines)
+        if self.folded:
+            self.folded_currents(lines)
+            return
         start, end = subckt_block(lines, CELL) if any(
             re.match(rf"\.subckt\s+{CELL}\b", line, re.I) for line in lines) else (None, None)
         memory = {}
@@ -520,6 +669,20 @@ class Memory:
                 continue
             for instance in self.cells[top]:
                 self.currents[top, instance] = [f"@n.xdut.{xi}.{instance}.{memory[side]}[ids]" for side in "pn"]
+
+    def folded_currents(self, lines):
+        start, end = subckt_block(lines, CELL)
+        devices = {}
+        for tokens in map(str.split, lines[start + 1:end]):
+            if moves_gate(tokens, [gate for cell in FOLDED.values() for gate in cell[:2]]):
+                devices[tokens[2]] = f"{tokens[0]}.n{tokens[5]}".lower()
+        for top, (xi, _) in INTEGRATORS.items():
+            self.cells[top] = folded_ports(lines, top)
+            for cell, nets in self.cells[top].items():
+                if not all(port in devices for port in nets["ports"]):
+                    raise StabilityError(f"folded {CELL}: no memory device on {nets['ports']}")
+                self.currents[top, cell] = [f"@n.xdut.{xi}.{nets['instance']}.{devices[port]}[ids]"
+                                            for port in nets["ports"]]
 
     def gates(self, top, instance):
         xi = INTEGRATORS[top][0]
@@ -594,6 +757,15 @@ def cases(folder, header, netlist, memory, vdd):
             values, extra = operating_point(folder, header, netlist, memory, f"op_rest_{phase}_{current_name}",
                                             circuit, {})
             rest[phase] = values
+            if memory.folded:
+                # The held gate of a folded cell returns to the folding node, and
+                # through 1 GOhm that closes its own memory loop below a few
+                # MHz. The probed decks hold it at its rest level instead.
+                levels = {}
+                for top in INTEGRATORS:
+                    instance = memory.holding(top, phase)
+                    levels[top, instance] = tuple(values[gate] for gate in memory.gates(top, instance))
+                extra = memory.parameters(levels) + extra[-1:]
             for top in INTEGRATORS:
                 found[top].append((phase, current_name, circuit, extra, "rest"))
 
@@ -648,6 +820,126 @@ def cases(folder, header, netlist, memory, vdd):
 
 
 #------------------------------------------------------------------------------
+# Start-up
+#------------------------------------------------------------------------------
+# Supply ramp, bias enable and reset release as in the modulator testbench
+STARTUP_CORNER    = "ss_cold"
+PERIOD            = 100e-9
+RAMP              = 0.2e-6
+RELEASE           = 0.6e-6
+STARTUP_STOP      = 2.6e-6
+STARTUP_TOLERANCE = 0.05
+# (delay in the clock, high time) of each phase; an early phase falls 2 ns ahead
+CLOCKS = {"ph1": (3e-9, 46e-9), "ph1e": (3e-9, 44e-9), "ph2": (53e-9, 46e-9), "ph2e": (53e-9, 44e-9)}
+
+
+def startup_circuit(current, vdd):
+    """The resonator of the stability decks, powered up from zero with its clocks running."""
+    def ramp(level):
+        return f"PWL(0 0 {RAMP:g} {level:g})"
+
+    clocks = []
+    for name, (delay, high) in CLOCKS.items():
+        clocks += [f"Vs{name} s{name} 0 PULSE(0 {vdd:g} {RAMP + delay:g} 1n 1n {high:g} {PERIOD:g})",
+                   f"Bs{name}b s{name}b 0 v=v(vdd)-v(s{name})",
+                   f"R{name} s{name} {name} 100",
+                   f"R{name}b s{name}b {name}b 100"]
+    clocks = "\n".join(clocks)
+    return f"""Vdd    vdd    0 {ramp(vdd)}
+
+* bias enabled once vdd is up, reset released after it
+Iib1   ib1    0 PWL(0 0 {RAMP:g} 0 {1.5 * RAMP:g} {current:g})
+Iib2   ib2    0 PWL(0 0 {RAMP:g} 0 {1.5 * RAMP:g} {current:g})
+Vsrst  srst   0 PWL(0 0 {RAMP:g} {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 1e-9:g} 0)
+Rrst   srst   rst 100
+{clocks}
+
+Rinp   inp    vin 10meg
+Rinn   inn    vin 10meg
+Vin    vin    0 {ramp(1.2)}
+XCWip  inp    0 cparasitic c=40f
+XCWin  inn    0 cparasitic c=40f
+Vop    outp   0 {ramp(1.4)}
+Von    outn   0 {ramp(1.4)}
+
+Xdut inp inn outp outn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib1 ib2 vdd 0 {RESONATOR}
+"""
+
+
+def sample_times(phase):
+    """Ends of every sampling phase after reset release, just before its early phase falls."""
+    delay, high = CLOCKS[EARLY[phase]]
+    starts = np.arange(RAMP, STARTUP_STOP - PERIOD / 2, PERIOD)
+    times = starts + delay + 1e-9 + high - 1e-9
+    return times[times > RELEASE]
+
+
+def startup(folder, header, lines, memory, vdd):
+    """Start-up transient of both integrators at each current.
+
+    Returns the worst common-mode error of a memory against its rest
+    operating point (share of J), the settling time after reset release,
+    and the idle current at each current."""
+    netlist = os.path.join(folder, "startup.spice")
+    with open(netlist, "w") as target:
+        target.write("\n".join(lines) + "\n")
+    cells = sorted(memory.currents)
+    figures = {}
+    for current_name, current in CURRENTS.items():
+        name = f"startup_{current_name}"
+        data = os.path.join(folder, f"{name}.txt")
+        if os.path.exists(data):
+            os.remove(data)
+        probes = [probe for cell in cells for probe in memory.currents[cell]]
+        text = f"""* stability: {name}
+.include {header}
+.include {netlist}
+.option num_threads=1
+{startup_circuit(current, vdd)}
+.control
+set num_threads=1
+save i(vdd) {' '.join(probes)}
+tran 1n {STARTUP_STOP:g} 0 0.5n
+set wr_singlescale
+wrdata {data} i(vdd) {' '.join(probes)}
+.endc
+.end
+"""
+        if not run(folder, name, text) or not os.path.exists(data):
+            raise StabilityError(f"{name}: ngspice failed, see {name}.log")
+        table = np.loadtxt(data)
+        if table.ndim != 2 or table.shape[1] != 2 + len(probes) or table[-1, 0] < STARTUP_STOP * 0.999:
+            raise StabilityError(f"{name}: transient incomplete, see {name}.log")
+        time = table[:, 0]
+
+        # idle current over the last two clocks
+        last = time >= STARTUP_STOP - 2 * PERIOD
+        idle = -np.trapezoid(table[last, 1], time[last]) / (time[last][-1] - time[last][0])
+
+        worst, settled, state = 0.0, 0.0, 0.0
+        for k, (top, cell) in enumerate(cells):
+            phase = next(phase for phase, early in EARLY.items() if early == memory.cells[top][cell]["sw"])
+            rest = read_values(os.path.join(folder, f"op_rest_{phase}_{current_name}.cells"))
+            plus, minus = memory.currents[top, cell]
+            if plus not in rest or minus not in rest:
+                raise StabilityError(f"{name}: no rest current of {top} cell {cell}")
+            reference = (rest[plus] + rest[minus]) / 2
+            times = sample_times(phase)
+            plus_now = np.interp(times, time, table[:, 2 + 2 * k])
+            minus_now = np.interp(times, time, table[:, 3 + 2 * k])
+            error = ((plus_now + minus_now) / 2 - reference) / (10 * current)
+            outside = np.nonzero(np.abs(error) > STARTUP_TOLERANCE)[0]
+            settle = times[outside[-1]] + PERIOD - RELEASE if outside.size else 0.0
+            print(f"# {name} {top} cell {memory.role(top, cell)}: common mode {1e6 * reference:.2f} uA at rest, "
+                  f"{100 * error[-1]:+.2f} % of J at the end, held state {50 * (plus_now[-1] - minus_now[-1]) / (10 * current):+.2f} %")
+            worst = max(worst, abs(error[-1]))
+            settled = max(settled, settle)
+            state = max(state, abs(plus_now[-1] - minus_now[-1]) / (2 * 10 * current))
+        figures[current_name] = (worst, settled, state, idle)
+    return figures
+
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 def main():
@@ -676,7 +968,7 @@ def main():
             runs = [(state, current, circuit(state, value, vdd), (), "rest")
                     for state in states for current, value in CURRENTS.items()]
         else:
-            runs = found[top]
+            runs = [run for run in found[top] if run[0].split("_")[0] in states]
         for case, current, text, extra, comment in runs:
             name = f"{loop}_{case}_{current}"
             group = "rest" if comment == "rest" else "large"
@@ -731,8 +1023,32 @@ def main():
     print(f"pm_booster_deg = {worst['booster', 'all'][0]:.2f}")
     print(f"pm_cmfb_deg = {worst['cmfb', 'all'][0]:.2f}")
     print(f"pm_input_deg = {worst['input', 'all'][0]:.2f}")
+
+    # start-up of the folded pair at the cold corner
+    failed = False
+    if memory.folded and os.environ.get("SIGNOFF_CORNER") == STARTUP_CORNER:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            figures = startup(folder, header, lines, memory, vdd)
+        except StabilityError as error:
+            print(f"# start-up: {error}")
+            print("startup_ok = 0")
+            failed = True
+        else:
+            for current_name, (error, settle, state, idle) in figures.items():
+                print(f"startup_cm_error_{current_name}_pct = {100 * error:.2f}")
+                print(f"startup_settle_{current_name}_us = {1e6 * settle:.2f}")
+                print(f"startup_state_{current_name}_pct = {100 * state:.2f}")
+                print(f"startup_idle_{current_name}_ma = {1e3 * idle:.3f}")
+            ok = all(error <= STARTUP_TOLERANCE for error, *_ in figures.values())
+            print(f"startup_ok = {int(ok)}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"startup_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if failed:
+        raise StabilityError("start-up transient did not run")
 
 
 if __name__ == "__main__":
