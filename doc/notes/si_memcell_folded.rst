@@ -653,16 +653,13 @@ or more), and the ff_cold row comes from a run folder that holds candidate 8.
 9. Loops
 --------
 
-The stability testbench (``benches/stability.py``) finds its loops through the ports and
-inner nets of the telescopic cell (``sw``, ``gp``, ``iop``, the boosters ``cgp`` and
-``cgn``), and the folded cell has none of them, so it cannot run on this candidate. Taught
-the folded cell, it would break the memory loop of each cell at its gate (``gap`` with
-``gan``, ``gbp`` with ``gbn``) and the CMFB at ``cmfb``, and it would report the memory loop
-as the booster row, because the folded cell has no booster. That is more than this first
-cut, so ``benches/stability.py`` is unchanged and the rows ``pm_booster``, ``pm_cmfb`` and
-``cmfb_gain`` are not measured on the folded cell.
+The stability testbench now recognises the folded cell and probes every memory
+and CMFB loop of both integrators inside the resonator, at rest and at +-80 % of
+held state, with the memory loops read by the row ``pm_booster``. Its figures,
+and the causes of the rows that miss, are in the Stability testbench notes
+(sections 11 and 12). The first cut below stays as a check of si_int2 alone.
 
-In its place ``benches/candidates/folded_loops.py`` takes ``si_int2`` alone with frozen phases, a DC
+``benches/candidates/folded_loops.py`` takes ``si_int2`` alone with frozen phases, a DC
 input of 0 or +-0.8 J a side and the held gate tied to the folding node through an
 inductor, and breaks each loop by Tian injection: a memory loop on both sides in
 differential mode (a one-sided break closes through the CMFB sense), the CMFB at its node.
@@ -757,9 +754,6 @@ telescopic cell. One such pair sits in each resonator, so the modulator's 5.15 m
 
 The following were not run on the folded cell:
 
-* the stability testbench (section 9), so the rows ``pm_booster``, ``pm_cmfb`` and
-  ``cmfb_gain`` have no figure from it; the loop check stands in at tt, ss_hot and
-  ss_cold (candidate 9) and at ff_cold (candidate 7);
 * mismatch samples of any testbench;
 * the whole-modulator testbench, and with it the supply-current row and the state peak;
 * the ``si_input``, comparator and DAC testbenches against the new input level of 1.93 to

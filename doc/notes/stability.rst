@@ -27,6 +27,12 @@ output switches, as in bpsd_core. The resonator input sits behind 10 MOhm and
 0.5 pF, DC blocked) and an integrator input at 1.2 V with 40 fF. Both phases
 and both currents (ib 10 and 12.5 uA, J = 100 and 125 uA) are run.
 
+The same testbench runs on the folded memory cell (Folded memory cell design
+notes). The cell in use is told apart by the ports of ``si_memcell``: the
+folded pair has the gate ports ``gap`` and ``gbp``, the telescopic cell has
+``iop`` and the boosters. Section 11 gives the loops of the folded cell and
+section 12 its start-up check.
+
 2. Operating points
 -------------------
 
@@ -94,7 +100,9 @@ returns the figures of the earlier common-mode probe to 0.02 degree, and the
 gain at tt. The loop gain at 10 kHz is printed for every CMFB case
 (``gain_<loop>_<case>_<current>``).
 
-The margin is the least over every unity crossing of the sweep. A loop whose
+The margin is the least over every unity crossing of the sweep, taken into
+the range of -180 to +180 degrees, because a loop that starts near 180 degrees
+unwraps a whole turn away. A loop whose
 gain stays below 1 over the whole sweep has no unity crossing. It is stable but
 does not regulate, so it has no phase margin to judge, and the worst margins
 are taken over the cases that cross. Its lost regulation is judged by the loop
@@ -121,6 +129,7 @@ Figure                    Meaning
 ``gain_<kind>_large``     lowest loop gain at 10 kHz at large states
 ``gain_<kind>``           lowest loop gain at 10 kHz over both (row ``cmfb_gain``)
 ``state_<case>_pct``      held (or, for ``s`` cases, sampled) state probed
+``startup_*``             start-up of the folded cell at ss_cold (section 12)
 ``cpu_s``                 CPU time of the ngspice runs
 ========================  ====================================================
 
@@ -311,3 +320,207 @@ Only si_int2 changed, and its x2 tap feeds si_int1's shared node. At ss_cold 80 
 operating point by gmin and source stepping and fall back to a transient
 operating point, which takes most of the run time at the cold corners. The
 testbench's time limit is 50 minutes, twice the longest run.
+
+11. The folded memory cell
+--------------------------
+
+11.1 Loops
+~~~~~~~~~~
+
+The folded pair (``si_memcell`` in ``cells/candidates/folded/``) holds both
+memories of an integrator, the folding path and the CMFB in one instance. It
+has no booster. Its regulation loop is the memory loop of the cell that
+samples: gate, memory, shared node, folding cascode, folding node and the
+closed memory switch back to the gate. That loop sets the settling and the
+output conductance of the sampling cell, as the booster loop does in the
+telescopic cell, so its margins are printed as the booster figures and read by
+the locked row ``pm_booster``. The loops are listed in the table below.
+
+================  ===========================================  ========================
+Loop              Broken at                                    Cases
+================  ===========================================  ========================
+Memory, cell A    ``gap`` and ``gan`` at once, in antiphase    phase in which A samples
+Memory, cell B    ``gbp`` and ``gbn`` at once, in antiphase    phase in which B samples
+CMFB              ``cmfb`` inside the pair                     both phases
+================  ===========================================  ========================
+
+Every gate on a broken gate net moves to the probe side, in the pair (the
+memory) and in the integrator (the taps and, on cell B, their gate-load
+copies). A memory loop broken on one side alone closes again through the CMFB
+replicas, so both sides are broken and driven in antiphase, and the loop gain
+is taken from the differences of the two sides. A memory loop is open while its
+cell holds, so it is probed only in the phase in which its cell samples. Cell A
+of si_int1 and cell B of si_int2 sample in ph1, the other two in ph2. The CMFB
+is broken at its node, with its diode left on the driven side. Every loop is
+probed at rest and at the held states of section 2.2, both currents, inside the
+resonator with the loads of bpsd_core. Loops are named
+``<integrator>_<cell>_memory`` and ``<integrator>_cmfb``.
+
+11.2 Held gates
+~~~~~~~~~~~~~~~
+
+A held gate of the folded pair returns through its 1 GOhm fixture to the
+folding node, which is the voltage that it sampled. Through the folding node,
+that resistor closes the held cell's own memory loop, and its loop gain of
+about 2000 keeps that loop closed far above the 1 kHz corner of the resistor
+and the gate. The held cell then acts as a diode on the folding node below
+about 300 kHz, and the memory loop of the sampling cell read 14.5 instead of
+1790 at 10 kHz (ss_hot). In the probed decks at rest, each held gate is
+therefore held through 1 GOhm at the level that the operating point gives it,
+as at the large states. The operating point is not changed by this.
+
+11.3 Results
+~~~~~~~~~~~~
+
+The table below gives the figures of ``signoff sim
+benches/candidates/folded.toml stability --corner C --samples 0 -j 1 --out
+build/runs/stability-C-folded``, on the schematic of the folded cell (candidate
+9 of the folded cell notes), at each corner. CPU is the testbench's ``cpu_s``
+(user and system time of its ngspice runs) on the shared host.
+
+========  ==========  ==========  ==========  ==========  =========  ========  ======
+Corner    pm_booster  pm_booster  pm_cmfb     pm_cmfb     gain_cmfb  pm_input  CPU
+          rest        large       rest        large
+========  ==========  ==========  ==========  ==========  =========  ========  ======
+tt        33.72       42.76       50.34       35.60       2.471      63.73     137 s
+ss_cold   32.16       38.88       11.07       32.52       2.446      63.99     277 s
+ss_hot    30.19       35.33       19.39       36.45       2.418      66.53     125 s
+ff_cold   35.09       46.37       52.26       41.20       2.486      59.97     139 s
+========  ==========  ==========  ==========  ==========  =========  ========  ======
+
+``pm_booster``, ``pm_cmfb`` and ``pm_input`` are the least of rest and large,
+in degrees. The ss_cold run includes the start-up transients of section 12 (135
+s). The least margin of each loop over rest, large states and both currents is
+given in the table below, in degrees.
+
+==========================  ======  =======  ======  =======
+Loop                        tt      ss_cold  ss_hot  ff_cold
+==========================  ======  =======  ======  =======
+si_int1 memory A (ph1)      33.7    32.2     30.2    35.1
+si_int1 memory B (ph2)      39.7    36.6     34.3    42.6
+si_int2 memory A (ph2)      54.6    53.4     52.1    56.1
+si_int2 memory B (ph1)      59.5    57.3     55.2    61.7
+si_int1 CMFB (ph1)          90.8    91.0     92.8    89.6
+si_int1 CMFB (ph2)          98.2    98.9     100.4   97.1
+si_int2 CMFB (ph1)          96.7    98.0     100.7   94.6
+si_int2 CMFB (ph2)          35.6    11.1     19.4    41.2
+==========================  ======  =======  ======  =======
+
+The CMFB loop gain at 10 kHz is 2.42 to 2.49 at every corner, state and phase,
+so the row ``cmfb_gain`` is met. The rows ``pm_booster`` and ``pm_cmfb`` are
+missed at every corner, for the two causes below. The memory loops of si_int2
+at rest agree with the loop check of the folded cell notes (section 9), which
+took si_int2 alone: cell B gives 59.5 degrees at 118 MHz at tt and 55.2 degrees
+at 99.5 MHz at ss_hot there and here, and cell A, which here sees the x1 tap of
+si_int1 on its input node, 54.6 against 57.4 degrees at tt.
+
+11.4 Memory loops of si_int1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The memory loops of si_int1 have 30 to 40 degrees. The loop's dominant pole is
+the gate node, and si_int1 carries one tap copy on the gates of cell A (and one
+gate-load copy on cell B), against three in si_int2. At rest its loops
+therefore cross over at 110 to 220 MHz, those of si_int2 at 80 to 140 MHz, and
+the pole at the shared node costs more phase there. In a copy of the ss_hot
+deck of cell A at J = 125 uA, an added gate load equal to the x2 tap of si_int2
+(27/2.5 um, 20 fingers a side) moved the margin from 30.2 to 51.7 degrees and
+the crossover from 124 to 74 MHz. Removing the wire-load estimates of si_int1,
+or the x2 tap of si_int2 from its input node, moved it by less than 1 degree.
+Cell A of si_int2 misses as well, by up to 3 degrees. The memory loop therefore
+needs compensation at the gate or folding node, which moves the settling and
+must be checked against eps_mem.
+
+11.5 CMFB of si_int2 while it samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CMFB of si_int2 in ph2, where cell A samples, has 11 to 54 degrees, against
+89 to 108 degrees in ph1 and in si_int1. Its loop gain rises above its
+low-frequency value of 2.45 near 5 to 14 MHz, to as much as 95 at ss_hot, so
+the loop with the CMFB broken is itself close to a resonance. In ph2 both taps
+of si_int2 drive si_int1's input, which is parked on si_int1's dump, so their
+outputs swing with the common mode of the gate. The tap cascodes couple that
+swing into the bias lines ``vbn`` and ``vbcg`` of si_int2, and ``vbcg`` sets
+the folding sinks and the folding cascode gates, which closes a second
+common-mode path around the CMFB. In copies of the ss_hot deck at rest and J =
+125 uA (19.4 degrees), an ideal 1 uF on ``vbn`` or on ``vbcg`` of si_int2 gave
+79.4 and 81.0 degrees, and the tap outputs on ideal 2.09 V sources gave 102.7
+degrees. A 1 uF on ``ib`` or ``vref`` did not help (33.3 and 5.8 degrees). The
+loop check of the folded cell notes held the tap outputs at ideal sources,
+which is why it found 94 to 99 degrees. The fix is a stiffer ``vbn`` and
+``vbcg`` in each integrator, or tap cascodes biased apart from the cell's own
+lines, and it needs the review of the cell first.
+
+11.6 Memory loops at held states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where the sampling cell carries a state of about 80 % of J, its memory loop
+gain at 10 kHz falls from about 2000 to between 4 and 6, starting near 180
+degrees, at every corner. A copy of the ss_hot deck of cell B of si_int2 at
+step 6 (J = 100 uA), probed on each side alone, gave 1.8 on the 0.2 J side and
+0.67 at 180 degrees on the 1.8 J side, so the loss is not caused by the
+antiphase drive. The folding cascodes and sinks, both memories of each side and
+their cascodes had their drain-source voltage above their saturation voltage at
+that operating point. The folding sinks (0.47 against 0.34 V) and the memories
+that carry 1.8 J (0.94 against 0.68 V) had the least room. The cause was not
+isolated. The margin is read at the crossing, as for the telescopic boosters
+(section 7), and the gains are printed as ``gain_booster``, which no row reads.
+A loop that starts at 180 degrees with a gain above 1 can hide a second
+operating point, so these states must be confirmed in the integrator and
+resonator transients at 80 % of J.
+
+12. Start-up
+------------
+
+At ss_cold the testbench powers up the resonator of the stability decks from
+zero, as the modulator testbench powers up the modulator: vdd ramps to its
+corner value in 0.2 us, the bias currents follow from 0.2 to 0.3 us, reset is
+held until 0.6 us, and the clock phases run from 0.2 us through 100 Ohm. The
+inverted phases follow vdd. The transient runs to 2.6 us with steps of at most
+0.5 ns, at both currents, on the folded cell only. At the end of every sampling
+phase after reset, the common-mode current of each memory (``(Ip + In) / 2``)
+is compared with its value at the operating point of the same phase at rest.
+The figures are listed in the table below.
+
+===============================  ====================================================
+Figure                           Meaning
+===============================  ====================================================
+``startup_cm_error_<J>_pct``     largest common-mode error of a memory at 2.6 us, % of J
+``startup_settle_<J>_us``        time after reset release until every memory stays
+                                 within 5 % of J of its operating point
+``startup_state_<J>_pct``        largest held differential state at 2.6 us, % of J
+``startup_idle_<J>_ma``          supply current of the resonator over the last two
+                                 clocks
+``startup_ok``                   1 where every memory is within 5 % of J at 2.6 us
+``startup_cpu_s``                CPU time of the two transients
+===============================  ====================================================
+
+A transient that fails or stops early makes the testbench exit with an error,
+after it has printed every other figure. No row of the sign-off reads these
+figures. The locked rows have no start-up row, and the project's own rows were
+left unchanged while the folded cell is a candidate. The results of the ss_cold
+run of section 11.3 (schematic) are given in the table below.
+
+=======  ===============  ===========  ===========  ===========
+J        CM error         Settled      State        Idle
+=======  ===============  ===========  ===========  ===========
+100 uA   0.87 %           0.60 us      0.00 %       2.369 mA
+125 uA   0.50 %           0.15 us      0.00 %       2.958 mA
+=======  ===============  ===========  ===========  ===========
+
+Every memory comes up to its operating point, and ``startup_ok`` is 1. The idle
+current is that of one resonator (both integrators and the output tap) at 3.0 V
+and -40 C. The telescopic cell gets no start-up check, because the extracted
+si_int2 has no device currents to read.
+
+13. Not run
+-----------
+
+The following were not run with the folded cell:
+
+* mismatch samples;
+* an extracted netlist, because the folded cell is not drawn;
+* the start-up check at tt, ss_hot and ff_cold;
+* a transient that confirms the held states of section 11.6.
+
+With the telescopic cell, the changed testbench was run at tt only (section 10
+gives the other corners).
