@@ -522,5 +522,16 @@ The following were not run with the folded cell:
 * the start-up check at tt, ss_hot and ff_cold;
 * a transient that confirms the held states of section 11.6.
 
-With the telescopic cell, the changed testbench was run at tt only (section 10
-gives the other corners).
+With the telescopic cell and the extracted si_int2, the changed testbench was
+run at tt only (``signoff sim signoff/modulator.toml stability --corner tt
+--samples 0 -j 1 --out build/runs/stability-tt-telescopic``, 707 s of CPU).
+Its netlists and decks are the same as before, and it printed
+``pm_booster_deg`` 82.93, ``gain_cmfb`` 0.604 and ``pm_input_deg`` 63.73 as in
+section 10. ``pm_cmfb_deg`` is 84.49 against 87.39. The CMFB of si_int2 at
+step 5 (ph2, J = 125 uA) rises in phase by about 250 degrees through a peak of
+12.5 near 4 MHz and crosses unity at 19.3 MHz with a phase of 264.5 degrees,
+which was read as 444.49 degrees before the margins were wrapped (section 3).
+A phase that rises through a peak points to a resonance of the loop with the
+CMFB broken, and whether it holds poles in the right half plane was not
+examined. The figures of section 10 at ss_cold, ss_hot and ff_cold were read
+without the wrap and were not rerun.
