@@ -438,12 +438,14 @@ The CMFB of si_int2 in ph2, where cell A samples, has 11 to 54 degrees, against
 low-frequency value of 2.45 near 5 to 14 MHz, to as much as 95 at ss_hot, so
 the loop with the CMFB broken is itself close to a resonance. In ph2 both taps
 of si_int2 drive si_int1's input, which is parked on si_int1's dump, so their
-outputs swing with the common mode of the gate. The tap cascodes couple that
-swing into the bias lines ``vbn`` and ``vbcg`` of si_int2, and ``vbcg`` sets
-the folding sinks and the folding cascode gates, which closes a second
-common-mode path around the CMFB. In copies of the ss_hot deck at rest and J =
-125 uA (19.4 degrees), an ideal 1 uF on ``vbn`` or on ``vbcg`` of si_int2 gave
-79.4 and 81.0 degrees, and the tap outputs on ideal 2.09 V sources gave 102.7
+outputs swing with the common mode of the gate. The tap cascodes, whose gates
+sit on ``vbn``, can carry that swing into the bias lines ``vbn`` and ``vbcg``
+of si_int2 (the ``vbn`` diode is stacked on ``vbcg``). ``vbcg`` sets the
+folding sinks and the folding cascode gates, so a second common-mode path
+closes around the CMFB. The runs that follow support this path, but the coupling
+itself was not measured. In copies of the ss_hot deck at rest and J = 125 uA
+(19.4 degrees), an ideal 1 uF on ``vbn`` or on ``vbcg`` of si_int2 gave 79.4
+and 81.0 degrees, and the tap outputs on ideal 2.09 V sources gave 102.7
 degrees. A 1 uF on ``ib`` or ``vref`` did not help (33.3 and 5.8 degrees). The
 loop check of the folded cell notes held the tap outputs at ideal sources,
 which is why it found 94 to 99 degrees. The fix is a stiffer ``vbn`` and
