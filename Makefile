@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit layout extract layout-plot signoff modulator model-ideal benchmark solver-check crossed crossed-long crossed-table clean
+.PHONY: all setup test unit layout extract layout-plot signoff modulator model-ideal noise-estimate benchmark solver-check crossed crossed-long crossed-table clean
 
 all: modulator
 
@@ -77,6 +77,10 @@ modulator: $(SETUP) extract
 
 model-ideal: $(SETUP)
 	$(PYTHON) benches/model_ideal.py
+
+# sampled and tap noise of the drawn si_int2 at tt, an estimate, outside CI
+noise-estimate: $(SETUP) extract
+	$(SIGNOFF) sim benches/noise.toml noise --corner tt --samples 0 --out build/noise
 
 # CPU time of the whole-modulator run at tt, recorded in doc/benchmark.rst
 benchmark: modulator
