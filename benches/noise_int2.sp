@@ -3,13 +3,12 @@
 * noise_int2.sp  Sampled and tap noise of si_int2, an estimate
 *------------------------------------------------------------------------------
 * Each cell is frozen in its sampling state (its memory switch and the input
-* steering closed) and .noise gives the differential density on its held
-* gate. The whole integral of that density is what the switch holds, and it
-* is folded white into 0 to fs/2. The gm that turns it into a held current
-* comes from two operating points with a small differential input to cell A,
-* and cell B, which samples cell A and not the input, is taken to have the
-* same gm. The x1 tap's density at f0 while cell A holds is added over the
-* band, as a continuous source.
+* steering closed) and .noise gives the differential density on its gate.
+* Its integral from 10 kHz, above the flicker noise that a second-generation
+* cell cancels, is what the switch holds, and it is folded white into 0 to
+* fs/2. The taps are sampled too, by the loop of the cell they feed: their
+* density at f0 while cell A holds is taken over the noise bandwidth of cell
+* A's own loop and folded the same way.
 * Every figure printed here is an estimate, not a measurement.
 .option num_threads=1
 .param ib=10u vrecv=2.0 di=0.5u
@@ -52,12 +51,15 @@ Vfbp  fbp  0  {vrecv}
 Vfbn  fbn  0  {vrecv}
 Htp   tapp    0    vo1p 1
 Htn   tapdiff tapp vo1n -1
+Hfp   fbpp    0    vfbp 1
+Hfn   fbdiff  fbpp vfbn -1
 
 .control
 set num_threads=1
-let fs = 10e6
 
-* cell A: gm of the held gate, sampled noise, tap density
+* gm of one memory at rest
+* The held gate follows the sampling gate at DC through 1 TOhm, so the step
+* divides equally between the two alike memories.
 op
 set vsup = "$&v(vdd)"
 alter iinp dc = 0.5e-6
@@ -69,15 +71,22 @@ alter iinp dc = -0.5e-6
 alter iinn dc = 0.5e-6
 op
 let vdiff = v(xdut.gap) - v(xdut.gan)
-let gm = 2e-6 / ($vplus - vdiff)
-set gm_a = "$&gm"
+let gm = 1e-6 / ($vplus - vdiff)
+set gm = "$&gm"
 alter iinp dc = 0
 alter iinn dc = 0
-noise v(xdut.gap, xdut.gan) iinp dec 20 1 20g
-let var = onoise_total^2 * $gm_a^2
-set var_a = "$&var"
 
-* cell B samples in ph1, cell A holds and its x1 tap is valid
+* cell A samples in ph2
+noise v(xdut.gap, xdut.gan) iinp dec 20 10k 20g
+let var = onoise_total^2 * $gm^2
+set var_a = "$&var"
+setplot previous
+let gain2 = (onoise_spectrum / inoise_spectrum)^2 * $gm^2
+let area = integ(gain2)
+let nbw = area[length(area) - 1] / gain2[0]
+set nbw = "$&nbw"
+
+* cell B samples in ph1, cell A holds and its taps are valid
 alter vph2 dc = 0
 alter vph2b dc = $vsup
 alter vph2e dc = 0
@@ -86,24 +95,29 @@ alter vph1 dc = $vsup
 alter vph1b dc = 0
 alter vph1e dc = $vsup
 alter vp1eb dc = 0
-noise v(xdut.gbp, xdut.gbn) iinp dec 20 1 20g
-let var = onoise_total^2 * $gm_a^2
+noise v(xdut.gbp, xdut.gbn) iinp dec 20 10k 20g
+let var = onoise_total^2 * $gm^2
 set var_b = "$&var"
 noise v(tapdiff) iinp lin 3 2.49e6 2.51e6
-let tap = onoise_total^2 * 30e3 / 20e3
-set tap_a = "$&tap"
+let var = onoise_total^2 / 20e3 * $nbw
+set var_x1 = "$&var"
+noise v(fbdiff) iinp lin 3 2.49e6 2.51e6
+let var = onoise_total^2 / 20e3 * $nbw
+set var_x2 = "$&var"
 
 * in-band figures at the integrator's output
 let fold = 30e3 / 5e6
 let fs_rms2 = (50e-6)^2 / 2
-let inband = ($var_a + $var_b) * fold + $tap_a
-let gm_a_ms = $gm_a * 1e3
+let inband = ($var_a + $var_b + $var_x1 + $var_x2) * fold
+let gm_ms = $gm * 1e3
+let loop_nbw_mhz = $nbw / 1e6
 let sampled_a_na_estimate = sqrt($var_a) * 1e9
 let sampled_b_na_estimate = sqrt($var_b) * 1e9
-let sampled_dbfs_estimate = 10 * log10(($var_a + $var_b) * fold / fs_rms2)
-let tap_dbfs_estimate = 10 * log10($tap_a / fs_rms2)
+let cells_dbfs_estimate = 10 * log10(($var_a + $var_b) * fold / fs_rms2)
+let tap_x1_dbfs_estimate = 10 * log10($var_x1 * fold / fs_rms2)
+let tap_x2_dbfs_estimate = 10 * log10($var_x2 * fold / fs_rms2)
 let total_dbfs_estimate = 10 * log10(inband / fs_rms2)
 let density_pa_estimate = sqrt(inband / 30e3) * 1e12
-print gm_a_ms sampled_a_na_estimate sampled_b_na_estimate sampled_dbfs_estimate tap_dbfs_estimate total_dbfs_estimate density_pa_estimate
+print gm_ms loop_nbw_mhz sampled_a_na_estimate sampled_b_na_estimate cells_dbfs_estimate tap_x1_dbfs_estimate tap_x2_dbfs_estimate total_dbfs_estimate density_pa_estimate
 .endc
 .end
