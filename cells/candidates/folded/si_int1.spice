@@ -50,10 +50,14 @@ XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=9.5u l=2.5u           $ gate load as ce
 *------------------------------------------------------------------------------
 * Transmission gates, because the shared node sits near 2 V. Outside ph1 the
 * input pair is shorted onto the dump.
+* Near 2.2 V at 3.0 V the nmos half hardly conducts, so the pmos half of the
+* input gate is 20 um wide. The drop across it moves the drain of the sending
+* tap's uncascoded source, whose output conductance then takes a share of
+* the signal (eps_res +1.24 % at ss_hot, J = 125 uA, with 10 um).
 XSIP  inp  ph1  xp   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSIPP inp  ph1b xp   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSIPP inp  ph1b xp   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
 XSIN  inn  ph1  xn   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSINP inn  ph1b xn   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSINP inn  ph1b xn   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
 XSDP  inp  ph1b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
 XSDPP inp  ph1  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
 XSDN  inn  ph1b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
