@@ -18,11 +18,14 @@ XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
 
 * Bias lines are bypassed, because the gates on them see the folding nodes
-* swing by volts while no memory switch is closed.
+* swing by volts while no memory switch is closed. Those swings are uneven at
+* a large held state, and with 20/5 um vbcg was still a few mV low at the end
+* of the phase, so the folding sinks passed a common mode that followed the
+* square of the state. vbcg and vbn therefore carry 40/5 um.
 XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBG   vss  vbcg vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, holds the folding sinks
+XBN   vss  vbn  vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, stacked on vbcg
 
 *------------------------------------------------------------------------------
 * Dump
