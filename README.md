@@ -129,9 +129,12 @@ the extracted core), and the resonator's common-mode decay and recovery miss the
 rows at large states. On the drawn core the CMFB of si_int2 has 49.8 degrees at ss_hot,
 below the 55 of `pm_cmfb` (stability notes, section 10). The folded memory cell that keeps
 every device saturated at large states is built as a candidate in `cells/candidates/folded/`
-and run on its schematic at the four corners (folded memory cell notes). It meets eps_mem at
-every corner and eps_res except at ss_hot (+1.19 %), and still misses the common-mode rows.
-It replaces the telescopic cell together with the redraw of `si_int2`.
+and run on its schematic at the four corners (folded memory cell notes). Its twelfth
+candidate meets eps_mem, eps_res, the pulse signs and the recovery row at every corner,
+and misses the common-mode decay after the pulse of 80 % of J at ss_hot and ff_cold. It
+replaces the telescopic cell together with the redraw of `si_int2`. The park switches of
+the resonator's x1 tap are now transmission gates, and the runs of the telescopic cell
+have not been repeated since.
 
 Every step of the whole-modulator transient is bounded to 0.5 ns. With the extracted
 `si_int2`, the 1 ns bound of the schematic stopped the run at tt at 5.51 us with "timestep
