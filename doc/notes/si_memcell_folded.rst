@@ -297,7 +297,7 @@ the park switches of section 6.6, as do the runs of candidate 9 marked so.
      - pmos half of the input steering gate 20/0.5 um
      - Resonator ss_hot: eps_res +0.256, +0.095, +0.474, +0.514 %, decay 0.030, 0.760,
        0.016, 0.639, recovery 1
-     - eps_res met at ss_hot (6.9)
+     - eps_res met at ss_hot (6.9); memory loop of cell A 2 degrees lower (section 9)
    * - 12
      - e09d22c
      - Gate capacitors of ``vbcg`` and ``vbn`` 40/5 um
@@ -441,6 +441,11 @@ less at ss_cold, but 0.158 at ss_hot and 100 uA and 0.128 and 0.125 at ff_cold (
 A scratch run with 40/5 um on ``vref`` and ``vbq`` as well (ss_hot, 100 uA, 80 % of J)
 read 0.166 against 0.158, so the rest of the term does not come from those lines, and
 they stay at 20/5 um.
+
+The same term made candidate 10 fail at ff_cold, J = 125 uA and 80 % of J. The clock that
+the testbench takes as the baseline held the term of the first large output, so the
+response read 0.78 uA, below the testbench's 1 uA, and that run printed 1000 for eps_res
+and the decay. On candidate 12 the response there reads 1.74 uA.
 
 6.9 eps_res at ss_hot and 125 uA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -597,7 +602,7 @@ common-mode decay at tt and ss_cold. It misses the common-mode decay after the p
 of J at ss_hot and 100 uA (0.158) and at ff_cold (0.128 and 0.125). In those runs the
 common mode of the clocks with a large output still moves by 0.22 to 0.36 uA over the ten
 clocks, against a response of 1.7 to 2.3 uA (section 6.8). The memory loop of cell A keeps
-52.9 degrees at ss_hot and 125 uA (section 9).
+52.9 degrees at ss_hot and 54.3 degrees at ss_cold, both at 125 uA (section 9).
 
 Candidate 9 (commit f555e63), with the nmos-only park switches, gave the figures in the
 table below.
@@ -920,9 +925,10 @@ of the memory loop falls to 24 to 29 in this fixture. The cause was not taken ap
 the testbenches at 80 % of J show no error of that size, so only the margins are read
 there. At ss_hot and 125 uA the memory loop of cell A keeps 54.9 degrees on candidate 9,
 just below the 55 degrees that the specification asks of the booster loops, which this
-loop replaces. On candidate 12 it keeps 52.9 degrees there. That drop was not taken apart.
-The wider input gate of candidate 11 adds capacitance to the shared node, which is part of
-that loop. The CMFB capacitor of 20/5 um (candidate 10) moves the CMFB crossing to 20 to
+loop replaces. On candidate 12 it keeps 52.9 degrees there, and 54.3 degrees at ss_cold. The same loop check with the
+input gates of candidate 12 at 10/0.5 um (scratch copy of the run folder of candidate 12 at
+ss_hot) gives 54.9 degrees, so the wider input gate of candidate 11, which loads the shared
+node, costs 2 degrees of that loop. The CMFB capacitor of 20/5 um (candidate 10) moves the CMFB crossing to 20 to
 29 MHz, with 84 degrees or more, and its gain stays at 2.42 to 2.49.
 
 .. list-table::
@@ -996,6 +1002,21 @@ that loop. The CMFB capacitor of 20/5 um (candidate 10) moves the CMFB crossing 
      - 96.3 deg, 17.0 MHz
    * - memory A (ph2)
      - 12
+     - tt
+     - 5,560 to 5,830 (rest)
+     - 55.4 deg, 106 MHz
+   * - memory B (ph1)
+     - 12
+     - tt
+     - 7,310 to 7,810 (rest)
+     - 59.1 deg, 118 MHz
+   * - CMFB
+     - 12
+     - tt
+     - 2.47 to 2.48
+     - 87.4 deg, 23.0 MHz
+   * - memory A (ph2)
+     - 12
      - ss_hot
      - 6,750 to 9,510 (rest)
      - 52.9 deg, 89.9 MHz
@@ -1009,6 +1030,21 @@ that loop. The CMFB capacitor of 20/5 um (candidate 10) moves the CMFB crossing 
      - ss_hot
      - 2.42 to 2.46
      - 93.0 deg, 21.7 MHz
+   * - memory A (ph2)
+     - 12
+     - ss_cold
+     - 4,010 to 4,210 (rest)
+     - 54.3 deg, 124 MHz
+   * - memory B (ph1)
+     - 12
+     - ss_cold
+     - 4,980 to 5,290 (rest)
+     - 56.9 deg, 137 MHz
+   * - CMFB
+     - 12
+     - ss_cold
+     - 2.45 to 2.47
+     - 89.4 deg, 26.2 MHz
    * - memory A (ph2)
      - 12
      - ff_cold
@@ -1060,7 +1096,7 @@ The following were not run on the folded cell:
 
 * the stability testbench (section 9), so the rows ``pm_booster``, ``pm_cmfb`` and
   ``cmfb_gain`` have no figure from it; the loop check stands in at tt, ss_hot and
-  ss_cold (candidate 9), at ss_hot and ff_cold (candidate 12) and at ff_cold
+  ss_cold (candidate 9), at the four corners (candidate 12) and at ff_cold
   (candidate 7);
 * mismatch samples of any testbench;
 * the whole-modulator testbench, and with it the supply-current row and the state peak;
