@@ -18,11 +18,14 @@ XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
 
 * Bias lines are bypassed, because the gates on them see the folding nodes
-* swing by volts while no memory switch is closed.
+* swing by volts while no memory switch is closed. Those swings are uneven at
+* a large held state, and with 20/5 um vbcg was still a few mV low at the end
+* of the phase, so the folding sinks passed a common mode that followed the
+* square of the state. vbcg and vbn therefore carry 40/5 um.
 XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBG   vss  vbcg vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, holds the folding sinks
+XBN   vss  vbn  vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, stacked on vbcg
 
 *------------------------------------------------------------------------------
 * Dump
@@ -41,19 +44,27 @@ XRIP  rstb rst  vdd  vdd  sg13_hv_pmos w=2u l=0.5u             $ reset complemen
 XRIN  rstb rst  vss  vss  sg13_hv_nmos w=1u l=0.6u             $ reset complement
 XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst rstb ib vref vbcg vbn vbq vdd vss si_memcell
 
-* cell B carries the gate load of the tap copy on cell A
-XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=9.5u l=2.5u           $ gate load as cell A
-XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=9.5u l=2.5u           $ gate load as cell A
+* Gate loads set the crossover of the memory loops near that of si_int2, whose
+* gates carry three tap copies, because the shared-node pole costs too much
+* phase at the higher crossover of a gate with one copy.
+XLAP  vss  gap  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ as si_int2 taps, inverted
+XLAN  vss  gan  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ as si_int2 taps, inverted
+XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=37.5u l=2.5u          $ cell A load and tap
+XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=37.5u l=2.5u          $ cell A load and tap
 
 *------------------------------------------------------------------------------
 * Input steering
 *------------------------------------------------------------------------------
 * Transmission gates, because the shared node sits near 2 V. Outside ph1 the
 * input pair is shorted onto the dump.
+* Near 2.2 V at 3.0 V the nmos half hardly conducts, so the pmos half of the
+* input gate is 20 um wide. The drop across it moves the drain of the sending
+* tap's uncascoded source, whose output conductance then takes a share of
+* the signal (eps_res +1.24 % at ss_hot, J = 125 uA, with 10 um).
 XSIP  inp  ph1  xp   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSIPP inp  ph1b xp   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSIPP inp  ph1b xp   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
 XSIN  inn  ph1  xn   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSINP inn  ph1b xn   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSINP inn  ph1b xn   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
 XSDP  inp  ph1b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
 XSDPP inp  ph1  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
 XSDN  inn  ph1b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump

@@ -14,15 +14,26 @@ XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u ng=2        $ two reference f
 XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
 XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u l=2u               $ memory drain level
+
+* The tap cascodes get a line of their own, because in ph2 their outputs swing
+* with the common mode of the gate, and on vbn that swing reached vbcg and
+* closed a second loop around the CMFB.
+XPT   vbt  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
+XNT2  vbt  vbt  vbtc vss  sg13_hv_nmos w=3.2u l=0.8u           $ as vbn
+XNT1  vbtc vbtc vss  vss  sg13_hv_nmos w=3u l=2u               $ as vbcg
+
 XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
 
 * Bias lines are bypassed, because the gates on them see the folding nodes
-* swing by volts while no memory switch is closed.
+* swing by volts while no memory switch is closed. Those swings are uneven at
+* a large held state, and with 20/5 um vbcg was still a few mV low at the end
+* of the phase, so the folding sinks passed a common mode that followed the
+* square of the state. vbcg and vbn therefore carry 40/5 um.
 XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBG   vss  vbcg vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, holds the folding sinks
+XBN   vss  vbn  vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, stacked on vbcg
 
 *------------------------------------------------------------------------------
 * Dump
@@ -50,10 +61,14 @@ XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ gate load as ce
 *------------------------------------------------------------------------------
 * Transmission gates, because the shared node sits near 2 V. Outside ph2 the
 * input pair is shorted onto the dump.
+* Near 2.2 V at 3.0 V the nmos half hardly conducts, so the pmos half of the
+* input gate is 20 um wide. The drop across it moves the drain of the sending
+* tap's uncascoded source, whose output conductance then takes a share of
+* the signal (eps_res +1.24 % at ss_hot, J = 125 uA, with 10 um).
 XSIP  inp  ph2  xp   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSIPP inp  ph2b xp   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSIPP inp  ph2b xp   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
 XSIN  inn  ph2  xn   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSINP inn  ph2b xn   vdd  sg13_hv_pmos w=10u l=0.5u            $ input to cell
+XSINP inn  ph2b xn   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
 XSDP  inp  ph2b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
 XSDPP inp  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
 XSDN  inn  ph2b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
@@ -64,8 +79,8 @@ XSDNP inn  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
 *------------------------------------------------------------------------------
 XFP   f1p  gap  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
 XFN   f1n  gan  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
-XFCP  fbp  vbn  f1p  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
-XFCN  fbn  vbn  f1n  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
+XFCP  fbp  vbt  f1p  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
+XFCN  fbn  vbt  f1n  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
 XFJP  fbp  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 
@@ -74,8 +89,8 @@ XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 *------------------------------------------------------------------------------
 XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
 XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
-XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
-XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
+XTCP  o1p  vbt  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
+XTCN  o1n  vbt  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
 XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
 XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
 

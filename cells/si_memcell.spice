@@ -34,12 +34,14 @@ XCBN  xn   vbn  mbn  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as cascode A
 *------------------------------------------------------------------------------
 * Memory switches
 *------------------------------------------------------------------------------
+* The pmos halves conduct only where a held gate sits high (ff, large
+* states); at rest near 1.2 V they are off and the switch is the nmos alone.
 XSAP  fp   swa  gap  vss  sg13_hv_nmos w=1u l=0.6u             $ gate near 1.2 V
-XSAPP fp   swab gap  vdd  sg13_hv_pmos w=1u l=0.5u             $ cancels nmos charge
+XSAPP fp   swab gap  vdd  sg13_hv_pmos w=1u l=0.5u             $ high gate levels only
 XDAP  gap  swab gap  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 XDAPP gap  swa  gap  vdd  sg13_hv_pmos w=0.5u l=0.5u           $ half-size dummy
 XSAN  fn   swa  gan  vss  sg13_hv_nmos w=1u l=0.6u             $ gate near 1.2 V
-XSANP fn   swab gan  vdd  sg13_hv_pmos w=1u l=0.5u             $ cancels nmos charge
+XSANP fn   swab gan  vdd  sg13_hv_pmos w=1u l=0.5u             $ high gate levels only
 XDAN  gan  swab gan  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 XDANP gan  swa  gan  vdd  sg13_hv_pmos w=0.5u l=0.5u           $ half-size dummy
 
@@ -72,6 +74,10 @@ XQBN  gbn  rstb gbn  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 * of the cell that samples, so the sum of both is its common mode and stays
 * linear over the whole state swing. Every ratio below is made of whole
 * fingers of one size, because an odd finger width shifts J.
+* The CMFB node must slew from one end of its range to the other within a
+* phase. With 40/5 um on it the resonator latched in common-mode clipping
+* after a forced common mode (ss_cold), because each cell then sampled while
+* the shared folding source was still at the level that the other cell needed.
 XRPP  rp   fp   vss  vss  sg13_hv_nmos w=1.35u l=2.5u          $ memory / 10
 XRPN  rn   fn   vss  vss  sg13_hv_nmos w=1.35u l=2.5u          $ memory / 10
 XRCP  sum  vbn  rp   vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
@@ -81,5 +87,5 @@ XCM   cmfb sum  vdd  vdd  sg13_hv_pmos w=10u l=2u ng=5         $ mirror gain 1.2
 XCRC  cmfb vbn  rc   vss  sg13_hv_nmos w=11.2u l=0.8u ng=4     $ drain at the memory level
 XCR   rc   vref vss  vss  sg13_hv_nmos w=10.15u l=5u ng=7      $ 3.5 ib reference
 XCZ   cmfb cmfb vdd  vdd  sg13_hv_pmos w=2u l=1u               $ one CMFB-source finger, loop gain 2.5
-XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=40u l=5u              $ dominant pole
+XCC   vdd  cmfb vdd  vdd  sg13_hv_pmos w=20u l=5u              $ dominant pole, slews within a phase
 .ends si_memcell
