@@ -134,9 +134,13 @@ narrow-width effects cancel.
      - 2 J
      - as above
    * - Cell B gate load
-     - 28/2.5 um (``si_int2``), 9.5/2.5 um (``si_int1``)
+     - 28/2.5 um (``si_int2``), 37.5/2.5 um (``si_int1``)
      - none
      - 0.7 of the tap gate area on cell A, as an inverted gate
+   * - Cell A gate load (``si_int1``)
+     - 28/2.5 um
+     - none
+     - the gate area of the taps of ``si_int2``, as an inverted gate (section 6.7)
    * - Memory switch
      - n 1/0.6 um with p 1/0.5 um, half-size dummies of each
      - none
@@ -351,6 +355,17 @@ eps_res at ss_cold stays within +0.52 %. The fix is a pmos half beside each park
 as the output switches of ``resonator_tap`` already have. It belongs to
 ``cells/resonator.spice``, which the candidate must run unchanged, so it is left for the
 swap.
+
+6.7 Memory loops of si_int1 short of margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate of a memory loop is its dominant pole. The gates of ``si_int1`` carried one tap
+copy (cell A) or its gate-load copy (cell B), against three in ``si_int2``, so the loops
+of ``si_int1`` crossed over at 110 to 220 MHz, where the pole of the shared node costs
+more phase, and kept 30.2 to 34.3 degrees at ss_hot. Inverted gate loads of 28/2.5 um on
+cell A and 37.5/2.5 um on cell B raised them to 52.2 and 58.5 degrees (attempt 1 of
+section 11), which is still below 55 degrees for cell A, so the memory switch was widened
+as well (attempt 2).
 
 7. Figures of the present candidate
 -----------------------------------
@@ -749,7 +764,33 @@ telescopic cell. One such pair sits in each resonator, so the modulator's 5.15 m
 (README results) would rise by about 1.14 mA to about 6.3 mA, within the specification's
 9 mA. This is an estimate from the schematic operating point, not a whole-modulator run.
 
-11. Not run
+11. Loop margins in the resonator
+---------------------------------
+
+The stability testbench probes the memory and CMFB loops of both integrators inside the
+resonator (Stability testbench notes, section 11). On the cell of section 7 it read
+``pm_booster`` 30.2 to 35.1 degrees and ``pm_cmfb`` 11.1 to 52.3 degrees at the four
+corners, against at least 55 degrees for both rows. The remedies were tried one at a time
+in the order of the table below. Every figure is from ``signoff sim signoff/modulator.toml
+stability --corner ss_hot --samples 0 --schematic -j 1`` on the schematic, and gives the
+least margin of each loop over rest, held states and both currents, in degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - No.
+     - Change
+     - Figures at ss_hot
+     - Verdict
+   * - 1
+     - Gate loads on both cells of ``si_int1`` (``XLAP``, ``XLAN`` 28/2.5 um; ``XLBP``,
+       ``XLBN`` 9.5 to 37.5/2.5 um)
+     - si_int1 memory A 30.2 to 52.2, B 34.3 to 58.5; si_int2 memory A 52.0, B 55.2;
+       si_int2 CMFB in ph2 19.6; ``pm_booster`` 52.01, ``pm_cmfb`` 19.57
+     - kept, short of 55 degrees (6.7)
+
+12. Not run
 -----------
 
 The following were not run on the folded cell:
