@@ -142,9 +142,10 @@ narrow-width effects cancel.
      - none
      - the gate area of the taps of ``si_int2``, as an inverted gate (section 6.7)
    * - Memory switch
-     - n 1/0.6 um with p 1/0.5 um, half-size dummies of each
+     - n 3/0.6 um with p 3/0.5 um, half-size dummies of each
      - none
-     - transmission gate on the early phase
+     - transmission gate on the early phase, its pole above the memory loop's crossover
+       (section 6.8)
    * - Input steering
      - n 10/0.6 um with p 10/0.5 um
      - none
@@ -366,6 +367,28 @@ more phase, and kept 30.2 to 34.3 degrees at ss_hot. Inverted gate loads of 28/2
 cell A and 37.5/2.5 um on cell B raised them to 52.2 and 58.5 degrees (attempt 1 of
 section 11), which is still below 55 degrees for cell A, so the memory switch was widened
 as well (attempt 2).
+
+6.8 Charge of the wider memory switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A memory switch of 1/0.6 um (n) and 1/0.5 um (p) has an on-resistance of several kOhm,
+and with the capacitance of the folding node it places a pole near the crossover of the
+memory loop. Switches of 3 um raised every memory loop by 7.7 to 12.8 degrees at ss_hot
+(attempt 2). Their channel charge grew in proportion, and the part of it that the
+half-size dummies do not take back depends on the gate voltage, so it acts as a gain
+error of the memory. The pole error eps_gq of the integrator testbench moved from near
+zero to -0.429 % at ss_hot (100 uA, 1 FS), and eps_mem missed its limit of 0.4 %.
+
+6.9 CMFB of si_int2 while it samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In ph2 both taps of ``si_int2`` drive the input of ``si_int1``, which is parked on its
+dump, so the tap outputs swing with the common mode of cell A's gate. The tap cascodes
+carry that swing into ``vbn`` and, through the ``vbn`` diode stacked on it, into
+``vbcg``, which sets the folding sinks and cascodes, so a second common-mode path closes
+around the CMFB. With 20/5 um bypass gates on those lines the CMFB of ``si_int2`` kept 11.1
+to 41.2 degrees in ph2, and the wider switches of attempt 2 took it to 8.6 degrees at
+ss_hot. An ideal 1 uF on ``vbn`` or ``vbcg`` had given 79 to 81 degrees in an edited deck.
 
 7. Figures of the present candidate
 -----------------------------------
@@ -789,6 +812,13 @@ least margin of each loop over rest, held states and both currents, in degrees.
      - si_int1 memory A 30.2 to 52.2, B 34.3 to 58.5; si_int2 memory A 52.0, B 55.2;
        si_int2 CMFB in ph2 19.6; ``pm_booster`` 52.01, ``pm_cmfb`` 19.57
      - kept, short of 55 degrees (6.7)
+   * - 2
+     - Memory switches 1 to 3 um wide (n and p), dummies 0.5 to 1.5 um; run without
+       attempt 1
+     - si_int1 memory A 41.8, B 47.1; si_int2 memory A 59.8, B 63.5; si_int2 CMFB in
+       ph2 19.4 to 8.6; ``pm_booster`` 41.84, ``pm_cmfb`` 8.62. Integrator testbench at
+       ss_hot: eps_mem -0.423 % (100 uA, 1 FS), eps_gq -0.429 %
+     - kept for the loops; CMFB and eps_mem fail (6.8, 6.9)
 
 12. Not run
 -----------
