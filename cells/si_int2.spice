@@ -18,11 +18,13 @@ XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
 
 * Bias lines are bypassed, because the gates on them see the folding nodes
-* swing by volts while no memory switch is closed.
+* swing by volts while no memory switch is closed. vbcg and vbn carry ten
+* times more, because in ph2 the tap cascodes couple the common mode of the
+* taps into them, and that path closes a second loop around the CMFB.
 XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
+XBG   vss  vbcg vss  vss  sg13_hv_nmos w=200u l=5u ng=10       $ bypass, tap common mode
+XBN   vss  vbn  vss  vss  sg13_hv_nmos w=200u l=5u ng=10       $ bypass, tap common mode
 
 *------------------------------------------------------------------------------
 * Dump

@@ -80,7 +80,8 @@ The bias lines of an integrator are listed in the table below, with their level 
      - 1.36 V
 
 Every bias line carries an nmos gate capacitor (20/5 um), because the gates on it see the
-folding nodes swing by volts while no memory switch is closed (section 6.3).
+folding nodes swing by volts while no memory switch is closed (section 6.3). In
+``si_int2`` those on ``vbcg`` and ``vbn`` are 200/5 um (section 6.9).
 
 3. Sizes
 --------
@@ -389,6 +390,9 @@ carry that swing into ``vbn`` and, through the ``vbn`` diode stacked on it, into
 around the CMFB. With 20/5 um bypass gates on those lines the CMFB of ``si_int2`` kept 11.1
 to 41.2 degrees in ph2, and the wider switches of attempt 2 took it to 8.6 degrees at
 ss_hot. An ideal 1 uF on ``vbn`` or ``vbcg`` had given 79 to 81 degrees in an edited deck.
+Bypass gates of 200/5 um on both lines of ``si_int2`` (attempt 3) give 78.8 degrees at
+ss_hot without the other changes. The bypass of ``si_int1`` stays at 20/5 um, because its
+CMFB keeps 82 degrees or more in both phases.
 
 7. Figures of the present candidate
 -----------------------------------
@@ -819,6 +823,12 @@ least margin of each loop over rest, held states and both currents, in degrees.
        ph2 19.4 to 8.6; ``pm_booster`` 41.84, ``pm_cmfb`` 8.62. Integrator testbench at
        ss_hot: eps_mem -0.423 % (100 uA, 1 FS), eps_gq -0.429 %
      - kept for the loops; CMFB and eps_mem fail (6.8, 6.9)
+   * - 3
+     - Bypass gates on ``vbcg`` and ``vbn`` of ``si_int2`` 20/5 um to 200/5 um (10
+       fingers); run without attempts 1 and 2
+     - si_int2 CMFB in ph2 19.4 to 78.8 (rest), 85.9 (held states); every other CMFB loop
+       90.0 or more; memory loops unchanged (``pm_booster`` 30.19); ``pm_cmfb`` 78.75
+     - kept (6.9)
 
 12. Not run
 -----------
