@@ -394,6 +394,18 @@ Bypass gates of 200/5 um on both lines of ``si_int2`` (attempt 3) give 78.8 degr
 ss_hot without the other changes. The bypass of ``si_int1`` stays at 20/5 um, because its
 CMFB keeps 82 degrees or more in both phases.
 
+6.10 Slow common mode behind a large bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 200/5 um on ``vbcg`` of ``si_int2`` the line settles with a time constant near one
+clock period, and ``vbcg`` sets the current of the folding sinks. A common-mode step that
+reaches the line is thus stored for several clocks and returned to the cells as a
+common-mode current. In the resonator testbench at ss_hot the common-mode decay after the
+pulse of 80 % of J at 100 uA read 1.390 against 0.670 before, the recovery row failed, and
+at ss_cold the start-up left the memories 30 and 99.7 % of J off their common-mode current
+at 2.6 us, against 0.87 and 0.50 % before (attempt 4). Only ``vbn`` keeps the large
+bypass (attempt 6), because it sets cascode gates only.
+
 7. Figures of the present candidate
 -----------------------------------
 
@@ -829,6 +841,15 @@ least margin of each loop over rest, held states and both currents, in degrees.
      - si_int2 CMFB in ph2 19.4 to 78.8 (rest), 85.9 (held states); every other CMFB loop
        90.0 or more; memory loops unchanged (``pm_booster`` 30.19); ``pm_cmfb`` 78.75
      - kept (6.9)
+   * - 4
+     - Attempts 1 to 3 together, then dummies of the memory switches 1.5 to 2.1 um
+     - Attempts 1 to 3 together: ``pm_booster`` 59.74, ``pm_cmfb`` 68.89 (ss_hot), 58.99
+       and 70.35 (ss_cold). Integrator testbench at ss_hot: eps_mem -0.423 %. Resonator
+       testbench at ss_hot: eps_res +0.489, +0.618, +0.989, +1.323 % and common-mode decay
+       0.118, 1.390, 0.120, 0.015 (100 uA 1 FS, 80 % of J, 125 uA 1 FS, 80 % of J).
+       Start-up at ss_cold fails (common-mode error 30.3 and 99.7 % of J at 2.6 us). With
+       dummies of 2.1 um: eps_mem -0.354, -0.249, -0.096, -0.053 % (same order)
+     - not kept; common mode (6.10) and eps_mem at the limit (6.8)
 
 12. Not run
 -----------
