@@ -143,7 +143,7 @@ narrow-width effects cancel.
      - none
      - the gate area of the taps of ``si_int2``, as an inverted gate (section 6.7)
    * - Memory switch
-     - n 3/0.6 um with p 3/0.5 um, half-size dummies of each
+     - n 2/0.6 um with p 2/0.5 um, half-size dummies of each
      - none
      - transmission gate on the early phase, its pole above the memory loop's crossover
        (section 6.8)
@@ -379,6 +379,9 @@ memory loop. Switches of 3 um raised every memory loop by 7.7 to 12.8 degrees at
 half-size dummies do not take back depends on the gate voltage, so it acts as a gain
 error of the memory. The pole error eps_gq of the integrator testbench moved from near
 zero to -0.429 % at ss_hot (100 uA, 1 FS), and eps_mem missed its limit of 0.4 %.
+Dummies of 0.7 of the switch (attempt 4) moved the 1 FS case to -0.354 % but the case at
+80 % of J the other way, so the switches are 2 um wide with half-size dummies (attempt 5),
+which keeps eps_mem within -0.21 % and the memory loops at 57.8 degrees or more.
 
 6.9 CMFB of si_int2 while it samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -850,6 +853,14 @@ least margin of each loop over rest, held states and both currents, in degrees.
        Start-up at ss_cold fails (common-mode error 30.3 and 99.7 % of J at 2.6 us). With
        dummies of 2.1 um: eps_mem -0.354, -0.249, -0.096, -0.053 % (same order)
      - not kept; common mode (6.10) and eps_mem at the limit (6.8)
+   * - 5
+     - Memory switches 2 um wide (n and p), half-size dummies of 1 um, with attempt 1 and
+       ``vbn`` alone on 200/5 um
+     - si_int1 memory A 57.9, B 64.3; si_int2 memory A 57.8, B 61.4; si_int2 CMFB in ph2
+       59.9; ``pm_booster`` 57.76, ``pm_cmfb`` 59.85. Integrator testbench at ss_hot, with
+       both lines on 200/5 um: eps_mem -0.206, -0.072, -0.157, -0.042 % (100 uA 1 FS,
+       80 % of J, 125 uA 1 FS, 80 % of J)
+     - switch kept
 
 12. Not run
 -----------
