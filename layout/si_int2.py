@@ -135,14 +135,14 @@ BOTTOM_ROW = {
               ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"),
               ("m.xfqp", "m.xfqn"), ("m.xfkp", "m.xfkn"),
               ("xsip", "xsin"), ("xsdp", "xsdn"), ("xlbp", "xlbn")],
-    "ends_left": ["m.xcrc", "xnc2", "xnc1"],
+    "ends_left": ["m.xcrc", "xnc2", "xnc1", "xnt2", "xnt1"],
     "ends_right": ["xrin"],
     "outer_left": [],
     "outer_right": [],
 }
 TOP_ROW = {
     "tie": "vdd",
-    "centre": ["m.xcm", "m.xcd", "m.xcz", "xpb", "xpr", "xpc", "xpq", "xrip"],
+    "centre": ["m.xcm", "m.xcd", "m.xcz", "xpb", "xpr", "xpc", "xpt", "xpq", "xrip"],
     "pairs": [("m.xsapp", "m.xsanp"), ("m.xdapp", "m.xdanp"),
               ("m.xsbpp", "m.xsbnp"), ("m.xdbpp", "m.xdbnp"),
               ("xsipp", "xsinp"), ("xsdpp", "xsdnp"), ("m.xfcp", "m.xfcn"),
@@ -152,7 +152,7 @@ TOP_ROW = {
     "outer_left": [("xp", ["m.xfgp"]), ("vrefc", ["xprc"]),
                    ("vss", ["m.xcr", "xnr", "xbr", "xbq"])],
     "outer_right": [("xn", ["m.xfgn"]), ("dump", ["xgd"]),
-                    ("vss", ["xnd", "xnq", "xbg", "xbn"])],
+                    ("vss", ["xnd", "xnq", "xbg", "xbn", "xbt"])],
 }
 # A net that a differential pair mirrors: the track of its partner is shared.
 PARTNER_SUFFIX = ("p", "n")

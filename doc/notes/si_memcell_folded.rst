@@ -78,10 +78,14 @@ The bias lines of an integrator are listed in the table below, with their level 
    * - ``vbq``
      - nmos diode at ib; gate of the folding-sink cascodes only
      - 1.36 V
+   * - ``vbt`` (``si_int2``)
+     - a copy of the ``vbn`` stack; gate of the tap cascodes
+     - as ``vbn``
 
 Every bias line carries an nmos gate capacitor (20/5 um), because the gates on it see the
-folding nodes swing by volts while no memory switch is closed (section 6.3). In
-``si_int2`` those on ``vbcg`` and ``vbn`` are 200/5 um (section 6.9).
+folding nodes swing by volts while no memory switch is closed (section 6.3). The tap
+cascodes of ``si_int2`` have a line of their own, ``vbt``, so that their common-mode swing
+in ph2 stays off ``vbn`` and ``vbcg`` (section 6.9). Those of ``si_int1`` stay on ``vbn``.
 
 3. Sizes
 --------
@@ -393,9 +397,12 @@ carry that swing into ``vbn`` and, through the ``vbn`` diode stacked on it, into
 around the CMFB. With 20/5 um bypass gates on those lines the CMFB of ``si_int2`` kept 11.1
 to 41.2 degrees in ph2, and the wider switches of attempt 2 took it to 8.6 degrees at
 ss_hot. An ideal 1 uF on ``vbn`` or ``vbcg`` had given 79 to 81 degrees in an edited deck.
-Bypass gates of 200/5 um on both lines of ``si_int2`` (attempt 3) give 78.8 degrees at
-ss_hot without the other changes. The bypass of ``si_int1`` stays at 20/5 um, because its
-CMFB keeps 82 degrees or more in both phases.
+Bypass gates of 200/5 um on both lines of ``si_int2`` (attempt 3) gave 78.8 degrees at
+ss_hot without the other changes, but they slow the common mode (6.10). Five times the
+current in the ``vbn`` stack, with 20/5 um bypasses, gave 26.3 degrees, and 200/5 um on
+``vbn`` alone 57.2 degrees (3 um switches, ss_hot). A line of its own for the tap cascodes
+gives 66.5 degrees (attempt 6). The CMFB of ``si_int1`` keeps 82 degrees or more in both
+phases, so its taps stay on ``vbn``.
 
 6.10 Slow common mode behind a large bypass
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -406,8 +413,9 @@ reaches the line is thus stored for several clocks and returned to the cells as 
 common-mode current. In the resonator testbench at ss_hot the common-mode decay after the
 pulse of 80 % of J at 100 uA read 1.390 against 0.670 before, the recovery row failed, and
 at ss_cold the start-up left the memories 30 and 99.7 % of J off their common-mode current
-at 2.6 us, against 0.87 and 0.50 % before (attempt 4). Only ``vbn`` keeps the large
-bypass (attempt 6), because it sets cascode gates only.
+at 2.6 us, against 0.87 and 0.50 % before (attempt 4). With both lines back at 20/5 um
+and the other changes of attempt 4 the start-up at ss_cold came up within 0.59 % of J.
+The common-mode path of section 6.9 is therefore cut at its source instead (attempt 6).
 
 7. Figures of the present candidate
 -----------------------------------
@@ -861,6 +869,13 @@ least margin of each loop over rest, held states and both currents, in degrees.
        both lines on 200/5 um: eps_mem -0.206, -0.072, -0.157, -0.042 % (100 uA 1 FS,
        80 % of J, 125 uA 1 FS, 80 % of J)
      - switch kept
+   * - 6
+     - The tap cascodes of ``si_int2`` on a line of their own (``vbt``: ``XPT``, ``XNT2``,
+       ``XNT1``, bypass ``XBT`` 20/5 um), ``vbcg`` and ``vbn`` back to 20/5 um; run with
+       attempt 1 and 3 um switches
+     - si_int2 CMFB in ph2 66.5 (rest), 74.9 (held states); memory loops as in attempt 1
+       with 3 um switches (59.7); ``pm_booster`` 59.72, ``pm_cmfb`` 66.53
+     - kept (6.9)
 
 12. Not run
 -----------
