@@ -30,7 +30,6 @@ XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode ga
 XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBG   vss  vbcg vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBT   vss  vbt  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 XBN   vss  vbn  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
 
 *------------------------------------------------------------------------------

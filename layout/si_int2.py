@@ -152,7 +152,7 @@ TOP_ROW = {
     "outer_left": [("xp", ["m.xfgp"]), ("vrefc", ["xprc"]),
                    ("vss", ["m.xcr", "xnr", "xbr", "xbq"])],
     "outer_right": [("xn", ["m.xfgn"]), ("dump", ["xgd"]),
-                    ("vss", ["xnd", "xnq", "xbg", "xbn", "xbt"])],
+                    ("vss", ["xnd", "xnq", "xbg", "xbn"])],
 }
 # A net that a differential pair mirrors: the track of its partner is shared.
 PARTNER_SUFFIX = ("p", "n")

@@ -85,7 +85,9 @@ The bias lines of an integrator are listed in the table below, with their level 
 Every bias line carries an nmos gate capacitor (20/5 um), because the gates on it see the
 folding nodes swing by volts while no memory switch is closed (section 6.3). The tap
 cascodes of ``si_int2`` have a line of their own, ``vbt``, so that their common-mode swing
-in ph2 stays off ``vbn`` and ``vbcg`` (section 6.9). Those of ``si_int1`` stay on ``vbn``.
+in ph2 stays off ``vbn`` and ``vbcg`` (section 6.9). That line has no bypass beyond the
+gates of the tap cascodes, which keeps the drawn cell within its area. The taps of
+``si_int1`` stay on ``vbn``.
 
 3. Sizes
 --------
@@ -871,11 +873,19 @@ least margin of each loop over rest, held states and both currents, in degrees.
      - switch kept
    * - 6
      - The tap cascodes of ``si_int2`` on a line of their own (``vbt``: ``XPT``, ``XNT2``,
-       ``XNT1``, bypass ``XBT`` 20/5 um), ``vbcg`` and ``vbn`` back to 20/5 um; run with
-       attempt 1 and 3 um switches
+       ``XNT1``, bypass ``XBT`` 20/5 um), ``vbcg`` and ``vbn`` back to 20/5 um; first run
+       with attempt 1 and 3 um switches
      - si_int2 CMFB in ph2 66.5 (rest), 74.9 (held states); memory loops as in attempt 1
-       with 3 um switches (59.7); ``pm_booster`` 59.72, ``pm_cmfb`` 66.53
+       with 3 um switches (59.7); ``pm_booster`` 59.72, ``pm_cmfb`` 66.53. With 2 um
+       switches: ``pm_booster`` 57.76, ``pm_cmfb`` 69.25 (ss_hot); 57.75 and 69.83
+       (ss_cold), start-up within 1.18 % of J at 2.6 us
      - kept (6.9)
+   * - 7
+     - Bypass ``XBT`` of ``vbt`` taken out, because with it the drawn ``si_int2`` measures
+       819.1 x 40.0 um (32,766 um2), and 790.2 x 40.0 um (31,608 um2) without it
+     - ``pm_booster`` 57.76, ``pm_cmfb`` 69.37 (ss_hot); the gates of the tap cascodes
+       hold the line
+     - present state (section 11.1)
 
 12. Not run
 -----------
