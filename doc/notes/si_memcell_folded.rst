@@ -169,6 +169,10 @@ narrow-width effects cancel.
      - source 40/2 um, common gate 40/1 um, diode 29/5 um
      - J
      - common-gate node at the shared-node level
+   * - Tap cascode line (``si_int2``)
+     - pmos 4/2 um; nmos 3.2/0.8 um on 3/2 um
+     - ib
+     - copy of the ``vbn`` stack for the tap cascodes (section 6.9)
 
 4. Review findings
 ------------------
@@ -418,6 +422,19 @@ at ss_cold the start-up left the memories 30 and 99.7 % of J off their common-mo
 at 2.6 us, against 0.87 and 0.50 % before (attempt 4). With both lines back at 20/5 um
 and the other changes of attempt 4 the start-up at ss_cold came up within 0.59 % of J.
 The common-mode path of section 6.9 is therefore cut at its source instead (attempt 6).
+
+6.11 Switch charge at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain error that the channel charge of the memory switch leaves changes sign across
+the corners. With 2 um switches eps_gq of the integrator testbench is -0.15 to -0.21 % at
+ss_hot but +0.34 to +0.68 % at ff_cold, against +0.12 to +0.36 % in eps_mem with 1 um
+switches (section 7), so eps_mem at ff_cold reads up to +0.730 % and misses its limit of
+0.4 %. In the resonator testbench at ss_cold the memory part of the fit reads -0.74 and
+-0.80 % at 80 % of J, and the pulse-sign row fails. A switch width that keeps the memory
+loops above 55 degrees at ss_hot leaves no room in eps_mem at ff_cold, so the pole of the
+switch must be moved without more channel charge, or the charge error must be cancelled
+over the corners. Neither is done yet.
 
 7. Figures of the present candidate
 -----------------------------------
@@ -824,8 +841,10 @@ resonator (Stability testbench notes, section 11). On the cell of section 7 it r
 ``pm_booster`` 30.2 to 35.1 degrees and ``pm_cmfb`` 11.1 to 52.3 degrees at the four
 corners, against at least 55 degrees for both rows. The remedies were tried one at a time
 in the order of the table below. Every figure is from ``signoff sim signoff/modulator.toml
-stability --corner ss_hot --samples 0 --schematic -j 1`` on the schematic, and gives the
-least margin of each loop over rest, held states and both currents, in degrees.
+BENCH --corner C --samples 0 --schematic -j 1`` on the schematic, with the stability
+testbench at ss_hot unless the row names another testbench or corner. A loop figure is
+the least margin of that loop over rest, held states and both currents, in degrees. A row
+that names other changes was run with exactly those, not with every attempt before it.
 
 .. list-table::
    :header-rows: 1
@@ -887,6 +906,143 @@ least margin of each loop over rest, held states and both currents, in degrees.
        hold the line
      - present state (section 11.1)
 
+11.1 Present state
+~~~~~~~~~~~~~~~~~~
+
+The cells of attempt 7 were run at the four corners with ``signoff sim
+signoff/modulator.toml BENCH --corner C --samples 0 --schematic -j 1`` (schematic, no
+mismatch). The stability figures are given in the table below, in degrees, with the CMFB
+loop gain at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 12 10
+
+   * - Corner
+     - pm_booster rest
+     - pm_booster large
+     - pm_cmfb rest
+     - pm_cmfb large
+     - cmfb_gain
+     - CPU
+   * - tt
+     - 58.22
+     - 58.37
+     - 90.91
+     - 65.73
+     - 2.471
+     - 94 s
+   * - ss_hot
+     - 57.83
+     - 57.76
+     - 69.37
+     - 76.71
+     - 2.418
+     - 152 s
+   * - ss_cold
+     - 57.81
+     - 57.75
+     - 69.79
+     - 75.16
+     - 2.446
+     - 251 s
+   * - ff_cold
+     - 58.55
+     - 58.53
+     - 89.90
+     - 80.52
+     - 2.486
+     - 102 s
+
+The integrator and resonator figures are given in the table below, in the order 100 uA
+1 FS, 100 uA 80 % of J, 125 uA 1 FS, 125 uA 80 % of J. The limits are eps_mem +-0.4 %,
+eps_res +-1 % and a common-mode decay of at most 0.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Corner
+     - eps_mem (%)
+     - eps_res (%)
+     - Common-mode decay
+   * - tt
+     - -0.116, +0.073, -0.259, -0.055
+     - +0.161, -0.339, +0.244, -0.013
+     - 0.039, 0.505, 0.029, 0.123
+   * - ss_hot
+     - -0.201, -0.003, -0.150, +0.017
+     - +0.470, +0.452, +0.972, +1.151
+     - 0.122, 2.016, 0.084, 0.231
+   * - ss_cold
+     - -0.172, -0.045, -0.257, -0.107
+     - +0.328, +0.296, +0.521, +0.802
+     - 0.115, 0.473, 0.126, 0.999
+   * - ff_cold
+     - +0.566, +0.730, +0.345, +0.430
+     - +0.021, +0.292, +0.054, -0.018
+     - 0.001, 0.638, 0.014, 0.056
+
+Both loop rows are met at every corner, and at ss_cold the start-up brings every memory
+within 1.17 % of J at 2.6 us. At ss_hot eps_mem stays within -0.201 to +0.017 %. At ff_cold
+eps_mem misses its limit (+0.730 % at 100 uA and 80 % of J), and at ss_cold the
+pulse-sign row of the resonator fails, so the present state does not meet the settling
+rows (section 6.11). eps_res at ss_hot and 125 uA with the pulse of 80 % of J misses its
+limit, as it did before these changes (+1.186 %, section 7). The common-mode decay misses
+at every corner, as before, and at ss_hot after the pulse of 80 % of J at 100 uA it reads
+2.02 against 0.670. Its cause was not examined.
+
+11.2 Devices changed
+~~~~~~~~~~~~~~~~~~~~
+
+The devices that the attempts kept are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 18 40
+
+   * - Device
+     - Cell
+     - Change
+     - Size
+   * - ``XLAP``, ``XLAN``
+     - ``si_int1``
+     - added
+     - 28/2.5 um, inverted nmos gate on ``gap``, ``gan``
+   * - ``XLBP``, ``XLBN``
+     - ``si_int1``
+     - resized
+     - 9.5/2.5 um to 37.5/2.5 um
+   * - ``XSAP``, ``XSAN``, ``XSBP``, ``XSBN``
+     - ``si_memcell``
+     - resized
+     - nmos 1/0.6 um to 2/0.6 um
+   * - ``XSAPP``, ``XSANP``, ``XSBPP``, ``XSBNP``
+     - ``si_memcell``
+     - resized
+     - pmos 1/0.5 um to 2/0.5 um
+   * - ``XDAP``, ``XDAN``, ``XDBP``, ``XDBN``
+     - ``si_memcell``
+     - resized
+     - nmos 0.5/0.6 um to 1/0.6 um
+   * - ``XDAPP``, ``XDANP``, ``XDBPP``, ``XDBNP``
+     - ``si_memcell``
+     - resized
+     - pmos 0.5/0.5 um to 1/0.5 um
+   * - ``XPT``, ``XNT2``, ``XNT1``
+     - ``si_int2``
+     - added
+     - 4/2 um pmos; 3.2/0.8 um and 3/2 um nmos (line ``vbt``)
+   * - ``XFCP``, ``XFCN``, ``XTCP``, ``XTCN``
+     - ``si_int2``
+     - gate moved
+     - ``vbn`` to ``vbt``, sizes unchanged
+
+The ``vbt`` stack draws ib more in each ``si_int2`` (10 or 12.5 uA). The layout script
+draws the changed ``si_int2`` with 95 devices in 790.2 x 40.0 um (31,608 um2, against
+30,745 um2 before), and ``layout/si_int2.py`` places the three new devices beside the
+``vbn`` stack and the ``ib`` copies.
+
 12. Not run
 -----------
 
@@ -899,4 +1055,7 @@ The following were not run on the folded cell:
 * a ``.noise`` estimate, and any check of the plan's matching and noise targets;
 * the saturation check on candidate 9 at ss_hot and ff_cold (candidates 7 and 8 stand in);
 * a layout; every figure here is from the schematic, and ``si_int2`` carries no wire-load
-  estimate.
+  estimate;
+* DRC, LVS and extraction of the ``si_int2`` drawing after the changes of section 11, and
+  the stability testbench on an extracted netlist;
+* the saturation check after the changes of section 11.

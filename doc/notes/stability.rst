@@ -470,6 +470,19 @@ A loop that starts at 180 degrees with a gain above 1 can hide a second
 operating point, so these states must be confirmed in the integrator and
 resonator transients at 80 % of J.
 
+11.7 Changes for the margins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three changes bring ``pm_booster`` and ``pm_cmfb`` above 55 degrees at the four corners
+on the schematic, with ``cmfb_gain`` unchanged. Gate loads on both cells of si_int1 move
+its memory loops to the crossover of si_int2's (section 11.4). Memory switches of 2 um
+instead of 1 um move the pole of the switch and the gate above the crossover of every
+memory loop. The tap cascodes of si_int2 have a bias line of their own, so the path of
+section 11.5 is cut. The attempts, their figures at each corner and the devices changed
+are given in the Folded memory cell design notes, section 11. The wider switches cost
+eps_mem at ff_cold and the pulse signs of the resonator at ss_cold (same notes, section
+6.11), so the switch part is not final.
+
 12. Start-up
 ------------
 
