@@ -430,7 +430,8 @@ The gain error that the channel charge of the memory switch leaves changes sign 
 the corners. With 2 um switches eps_gq of the integrator testbench is -0.15 to -0.21 % at
 ss_hot but +0.34 to +0.68 % at ff_cold, against +0.12 to +0.36 % in eps_mem with 1 um
 switches (section 7), so eps_mem at ff_cold reads up to +0.730 % and misses its limit of
-0.4 %. In the resonator testbench at ss_cold the memory part of the fit reads -0.74 and
+0.4 %. Switches of 1.5 um still give +0.488 % there, with 55.77 degrees left at ss_hot
+(attempt 8). In the resonator testbench at ss_cold the memory part of the fit reads -0.74 and
 -0.80 % at 80 % of J, and the pulse-sign row fails. A switch width that keeps the memory
 loops above 55 degrees at ss_hot leaves no room in eps_mem at ff_cold, so the pole of the
 switch must be moved without more channel charge, or the charge error must be cancelled
@@ -905,6 +906,11 @@ that names other changes was run with exactly those, not with every attempt befo
      - ``pm_booster`` 57.76, ``pm_cmfb`` 69.37 (ss_hot); the gates of the tap cascodes
        hold the line
      - present state (section 11.1)
+   * - 8
+     - Memory switches 1.5 um wide, dummies 0.75 um, on the cells of attempt 7
+     - ``pm_booster`` 55.77, ``pm_cmfb`` 72.22 (ss_hot). Integrator testbench at ff_cold:
+       eps_mem +0.337, +0.488, +0.225, +0.314 %
+     - not kept, eps_mem at ff_cold (6.11)
 
 11.1 Present state
 ~~~~~~~~~~~~~~~~~~
