@@ -35,25 +35,25 @@ XCBN  xn   vbn  mbn  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as cascode A
 * Memory switches
 *------------------------------------------------------------------------------
 * The on-resistance of a switch and the gate capacitance behind it form a pole
-* inside the memory loop, so the switches are 2 um wide, not the minimum. At
-* 3 um their charge costs 0.4 % of memory gain.
+* inside the memory loop, so the switches are 2 um wide, not the minimum.
+* Their channel charge, a gain error, sets the upper limit on the width.
 XSAP  fp   swa  gap  vss  sg13_hv_nmos w=2u l=0.6u             $ gate near 1.2 V
 XSAPP fp   swab gap  vdd  sg13_hv_pmos w=2u l=0.5u             $ cancels nmos charge
-XDAP  gap  swab gap  vss  sg13_hv_nmos w=1u l=0.6u           $ half-size dummy
-XDAPP gap  swa  gap  vdd  sg13_hv_pmos w=1u l=0.5u           $ half-size dummy
+XDAP  gap  swab gap  vss  sg13_hv_nmos w=1u l=0.6u             $ half-size dummy
+XDAPP gap  swa  gap  vdd  sg13_hv_pmos w=1u l=0.5u             $ half-size dummy
 XSAN  fn   swa  gan  vss  sg13_hv_nmos w=2u l=0.6u             $ gate near 1.2 V
 XSANP fn   swab gan  vdd  sg13_hv_pmos w=2u l=0.5u             $ cancels nmos charge
-XDAN  gan  swab gan  vss  sg13_hv_nmos w=1u l=0.6u           $ half-size dummy
-XDANP gan  swa  gan  vdd  sg13_hv_pmos w=1u l=0.5u           $ half-size dummy
+XDAN  gan  swab gan  vss  sg13_hv_nmos w=1u l=0.6u             $ half-size dummy
+XDANP gan  swa  gan  vdd  sg13_hv_pmos w=1u l=0.5u             $ half-size dummy
 
 XSBP  fp   swb  gbp  vss  sg13_hv_nmos w=2u l=0.6u             $ as switch A
 XSBPP fp   swbb gbp  vdd  sg13_hv_pmos w=2u l=0.5u             $ as switch A
-XDBP  gbp  swbb gbp  vss  sg13_hv_nmos w=1u l=0.6u           $ half-size dummy
-XDBPP gbp  swb  gbp  vdd  sg13_hv_pmos w=1u l=0.5u           $ half-size dummy
+XDBP  gbp  swbb gbp  vss  sg13_hv_nmos w=1u l=0.6u             $ half-size dummy
+XDBPP gbp  swb  gbp  vdd  sg13_hv_pmos w=1u l=0.5u             $ half-size dummy
 XSBN  fn   swb  gbn  vss  sg13_hv_nmos w=2u l=0.6u             $ as switch A
 XSBNP fn   swbb gbn  vdd  sg13_hv_pmos w=2u l=0.5u             $ as switch A
-XDBN  gbn  swbb gbn  vss  sg13_hv_nmos w=1u l=0.6u           $ half-size dummy
-XDBNP gbn  swb  gbn  vdd  sg13_hv_pmos w=1u l=0.5u           $ half-size dummy
+XDBN  gbn  swbb gbn  vss  sg13_hv_nmos w=1u l=0.6u             $ half-size dummy
+XDBNP gbn  swb  gbn  vdd  sg13_hv_pmos w=1u l=0.5u             $ half-size dummy
 
 * Reset closes both memory loops at once. Each memory then takes J, and the
 * held gates get a DC path for the operating point. The reset switches carry
