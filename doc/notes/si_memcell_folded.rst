@@ -78,10 +78,17 @@ The bias lines of an integrator are listed in the table below, with their level 
    * - ``vbq``
      - nmos diode at ib; gate of the folding-sink cascodes only
      - 1.36 V
+   * - ``vbt`` (``si_int2``)
+     - a copy of the ``vbn`` stack; gate of the tap cascodes
+     - as ``vbn``
 
 Every bias line carries an nmos gate capacitor, because the gates on it see the folding
 nodes swing by volts while no memory switch is closed (section 6.3). It is 20/5 um on
-``vref`` and ``vbq``, and 40/5 um on ``vbcg`` and ``vbn`` (section 6.8).
+``vref`` and ``vbq``, and 40/5 um on ``vbcg`` and ``vbn`` (section 6.8). The tap cascodes of
+``si_int2`` have a line of their own, ``vbt``, so that their common-mode swing in ph2 stays
+off ``vbn`` and ``vbcg`` (section 6.9). That line has no bypass beyond the gates of the tap
+cascodes, which keeps the drawn cell within its area. The taps of ``si_int1`` stay on
+``vbn``.
 
 3. Sizes
 --------
@@ -135,13 +142,18 @@ narrow-width effects cancel.
      - 2 J
      - as above
    * - Cell B gate load
-     - 28/2.5 um (``si_int2``), 9.5/2.5 um (``si_int1``)
+     - 28/2.5 um (``si_int2``), 37.5/2.5 um (``si_int1``)
      - none
      - 0.7 of the tap gate area on cell A, as an inverted gate
-   * - Memory switch
-     - n 1/0.6 um with p 1/0.5 um, half-size dummies of each
+   * - Cell A gate load (``si_int1``)
+     - 28/2.5 um
      - none
-     - transmission gate on the early phase
+     - the gate area of the taps of ``si_int2``, as an inverted gate (section 6.7)
+   * - Memory switch
+     - n 2/0.6 um with p 2/0.5 um, half-size dummies of each
+     - none
+     - transmission gate on the early phase, its pole above the memory loop's crossover
+       (section 6.8)
    * - Input steering
      - n 10/0.6 um with p 20/0.5 um to the cell, p 10/0.5 um to the dump
      - none
@@ -160,6 +172,10 @@ narrow-width effects cancel.
      - source 40/2 um, common gate 40/1 um, diode 29/5 um
      - J
      - common-gate node at the shared-node level
+   * - Tap cascode line (``si_int2``)
+     - pmos 4/2 um; nmos 3.2/0.8 um on 3/2 um
+     - ib
+     - copy of the ``vbn`` stack for the tap cascodes (section 6.9)
 
 4. Review findings
 ------------------
@@ -459,6 +475,75 @@ grows with J. A scratch run at ss_hot (J = 125 uA, 80 % of J, candidate 10) with
 half of the input gate at 20/0.5 um instead of 10/0.5 um gave eps_res +0.514 % against
 +1.236 %, with eps_s 0.205 % against 0.195 %. This is candidate 11. A cascode on each tap
 source would remove the term at its root but adds devices.
+
+6.10 Memory loops of si_int1 short of margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate of a memory loop is its dominant pole. The gates of ``si_int1`` carried one tap
+copy (cell A) or its gate-load copy (cell B), against three in ``si_int2``, so the loops
+of ``si_int1`` crossed over at 110 to 220 MHz, where the pole of the shared node costs
+more phase, and kept 30.2 to 34.3 degrees at ss_hot. Inverted gate loads of 28/2.5 um on
+cell A and 37.5/2.5 um on cell B raised them to 52.2 and 58.5 degrees (attempt 1 of
+section 11), which is still below 55 degrees for cell A, so the memory switch was widened
+as well (attempt 2).
+
+6.11 Charge of the wider memory switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A memory switch of 1/0.6 um (n) and 1/0.5 um (p) has an on-resistance of several kOhm,
+and with the capacitance of the folding node it places a pole near the crossover of the
+memory loop. Switches of 3 um raised every memory loop by 7.7 to 12.8 degrees at ss_hot
+(attempt 2). Their channel charge grew in proportion, and the part of it that the
+half-size dummies do not take back depends on the gate voltage, so it acts as a gain
+error of the memory. The pole error eps_gq of the integrator testbench moved from near
+zero to -0.429 % at ss_hot (100 uA, 1 FS), and eps_mem missed its limit of 0.4 %.
+Dummies of 0.7 of the switch (attempt 4) moved the 1 FS case to -0.354 % but the case at
+80 % of J the other way, so the switches are 2 um wide with half-size dummies (attempt 5),
+which keeps eps_mem within -0.21 % and the memory loops at 57.8 degrees or more.
+
+6.12 CMFB of si_int2 while it samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In ph2 both taps of ``si_int2`` drive the input of ``si_int1``, which is parked on its
+dump, so the tap outputs swing with the common mode of cell A's gate. The tap cascodes
+carry that swing into ``vbn`` and, through the ``vbn`` diode stacked on it, into
+``vbcg``, which sets the folding sinks and cascodes, so a second common-mode path closes
+around the CMFB. With 20/5 um bypass gates on those lines the CMFB of ``si_int2`` kept 11.1
+to 41.2 degrees in ph2, and the wider switches of attempt 2 took it to 8.6 degrees at
+ss_hot. An ideal 1 uF on ``vbn`` or ``vbcg`` had given 79 to 81 degrees in an edited deck.
+Bypass gates of 200/5 um on both lines of ``si_int2`` (attempt 3) gave 78.8 degrees at
+ss_hot without the other changes, but they slow the common mode (6.10). Five times the
+current in the ``vbn`` stack, with 20/5 um bypasses, gave 26.3 degrees, and 200/5 um on
+``vbn`` alone 57.2 degrees (3 um switches, ss_hot). A line of its own for the tap cascodes
+gives 66.5 degrees (attempt 6). The CMFB of ``si_int1`` keeps 82 degrees or more in both
+phases, so its taps stay on ``vbn``.
+
+6.13 Slow common mode behind a large bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 200/5 um on ``vbcg`` of ``si_int2`` the line settles with a time constant near one
+clock period, and ``vbcg`` sets the current of the folding sinks. A common-mode step that
+reaches the line is thus stored for several clocks and returned to the cells as a
+common-mode current. In the resonator testbench at ss_hot the common-mode decay after the
+pulse of 80 % of J at 100 uA read 1.390 against 0.670 before, the recovery row failed, and
+at ss_cold the start-up left the memories 30 and 99.7 % of J off their common-mode current
+at 2.6 us, against 0.87 and 0.50 % before (attempt 4). With both lines back at 20/5 um
+and the other changes of attempt 4 the start-up at ss_cold came up within 0.59 % of J.
+The common-mode path of section 6.9 is therefore cut at its source instead (attempt 6).
+
+6.14 Switch charge at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain error that the channel charge of the memory switch leaves changes sign across
+the corners. With 2 um switches eps_gq of the integrator testbench is -0.15 to -0.21 % at
+ss_hot but +0.34 to +0.68 % at ff_cold, against +0.12 to +0.36 % in eps_mem with 1 um
+switches (section 7), so eps_mem at ff_cold reads up to +0.730 % and misses its limit of
+0.4 %. Switches of 1.5 um still give +0.488 % there, with 55.77 degrees left at ss_hot
+(attempt 8). In the resonator testbench at ss_cold the memory part of the fit reads -0.74 and
+-0.80 % at 80 % of J, and the pulse-sign row fails. A switch width that keeps the memory
+loops above 55 degrees at ss_hot leaves no room in eps_mem at ff_cold, so the pole of the
+switch must be moved without more channel charge, or the charge error must be cancelled
+over the corners. Neither is done yet.
 
 7. Figures of the present candidate
 -----------------------------------
@@ -1086,7 +1171,222 @@ that the x2 tap sources into its output.
      - 1.74 mA
      - 2.98 mA
 
-11. Not run
+11. Loop margins in the resonator
+---------------------------------
+
+The stability testbench probes the memory and CMFB loops of both integrators inside the
+resonator (Stability testbench notes, section 11). On the cell of section 7 it read
+``pm_booster`` 30.2 to 35.1 degrees and ``pm_cmfb`` 11.1 to 52.3 degrees at the four
+corners, against at least 55 degrees for both rows. The remedies were tried one at a time
+in the order of the table below. Every figure is from ``signoff sim signoff/modulator.toml
+BENCH --corner C --samples 0 --schematic -j 1`` on the schematic, with the stability
+testbench at ss_hot unless the row names another testbench or corner. A loop figure is
+the least margin of that loop over rest, held states and both currents, in degrees. A row
+that names other changes was run with exactly those, not with every attempt before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - No.
+     - Change
+     - Figures at ss_hot
+     - Verdict
+   * - 1
+     - Gate loads on both cells of ``si_int1`` (``XLAP``, ``XLAN`` 28/2.5 um; ``XLBP``,
+       ``XLBN`` 9.5 to 37.5/2.5 um)
+     - si_int1 memory A 30.2 to 52.2, B 34.3 to 58.5; si_int2 memory A 52.0, B 55.2;
+       si_int2 CMFB in ph2 19.6; ``pm_booster`` 52.01, ``pm_cmfb`` 19.57
+     - kept, short of 55 degrees (6.7)
+   * - 2
+     - Memory switches 1 to 3 um wide (n and p), dummies 0.5 to 1.5 um; run without
+       attempt 1
+     - si_int1 memory A 41.8, B 47.1; si_int2 memory A 59.8, B 63.5; si_int2 CMFB in
+       ph2 19.4 to 8.6; ``pm_booster`` 41.84, ``pm_cmfb`` 8.62. Integrator testbench at
+       ss_hot: eps_mem -0.423 % (100 uA, 1 FS), eps_gq -0.429 %
+     - kept for the loops; CMFB and eps_mem fail (6.8, 6.9)
+   * - 3
+     - Bypass gates on ``vbcg`` and ``vbn`` of ``si_int2`` 20/5 um to 200/5 um (10
+       fingers); run without attempts 1 and 2
+     - si_int2 CMFB in ph2 19.4 to 78.8 (rest), 85.9 (held states); every other CMFB loop
+       90.0 or more; memory loops unchanged (``pm_booster`` 30.19); ``pm_cmfb`` 78.75
+     - kept (6.9)
+   * - 4
+     - Attempts 1 to 3 together, then dummies of the memory switches 1.5 to 2.1 um
+     - Attempts 1 to 3 together: ``pm_booster`` 59.74, ``pm_cmfb`` 68.89 (ss_hot), 58.99
+       and 70.35 (ss_cold). Integrator testbench at ss_hot: eps_mem -0.423 %. Resonator
+       testbench at ss_hot: eps_res +0.489, +0.618, +0.989, +1.323 % and common-mode decay
+       0.118, 1.390, 0.120, 0.015 (100 uA 1 FS, 80 % of J, 125 uA 1 FS, 80 % of J).
+       Start-up at ss_cold fails (common-mode error 30.3 and 99.7 % of J at 2.6 us). With
+       dummies of 2.1 um: eps_mem -0.354, -0.249, -0.096, -0.053 % (same order)
+     - not kept; common mode (6.10) and eps_mem at the limit (6.8)
+   * - 5
+     - Memory switches 2 um wide (n and p), half-size dummies of 1 um, with attempt 1 and
+       ``vbn`` alone on 200/5 um
+     - si_int1 memory A 57.9, B 64.3; si_int2 memory A 57.8, B 61.4; si_int2 CMFB in ph2
+       59.9; ``pm_booster`` 57.76, ``pm_cmfb`` 59.85. Integrator testbench at ss_hot, with
+       both lines on 200/5 um: eps_mem -0.206, -0.072, -0.157, -0.042 % (100 uA 1 FS,
+       80 % of J, 125 uA 1 FS, 80 % of J)
+     - switch kept
+   * - 6
+     - The tap cascodes of ``si_int2`` on a line of their own (``vbt``: ``XPT``, ``XNT2``,
+       ``XNT1``, bypass ``XBT`` 20/5 um), ``vbcg`` and ``vbn`` back to 20/5 um; first run
+       with attempt 1 and 3 um switches
+     - si_int2 CMFB in ph2 66.5 (rest), 74.9 (held states); memory loops as in attempt 1
+       with 3 um switches (59.7); ``pm_booster`` 59.72, ``pm_cmfb`` 66.53. With 2 um
+       switches: ``pm_booster`` 57.76, ``pm_cmfb`` 69.25 (ss_hot); 57.75 and 69.83
+       (ss_cold), start-up within 1.18 % of J at 2.6 us
+     - kept (6.9)
+   * - 7
+     - Bypass ``XBT`` of ``vbt`` taken out, because with it the drawn ``si_int2`` measures
+       819.1 x 40.0 um (32,766 um2), and 790.2 x 40.0 um (31,608 um2) without it
+     - ``pm_booster`` 57.76, ``pm_cmfb`` 69.37 (ss_hot); the gates of the tap cascodes
+       hold the line
+     - present state (section 11.1)
+   * - 8
+     - Memory switches 1.5 um wide, dummies 0.75 um, on the cells of attempt 7
+     - ``pm_booster`` 55.77, ``pm_cmfb`` 72.22 (ss_hot). Integrator testbench at ff_cold:
+       eps_mem +0.337, +0.488, +0.225, +0.314 %
+     - not kept, eps_mem at ff_cold (6.11)
+
+11.1 Present state
+~~~~~~~~~~~~~~~~~~
+
+The cells of attempt 7 were run at the four corners with ``signoff sim
+signoff/modulator.toml BENCH --corner C --samples 0 --schematic -j 1`` (schematic, no
+mismatch). The stability figures are given in the table below, in degrees, with the CMFB
+loop gain at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 12 10
+
+   * - Corner
+     - pm_booster rest
+     - pm_booster large
+     - pm_cmfb rest
+     - pm_cmfb large
+     - cmfb_gain
+     - CPU
+   * - tt
+     - 58.22
+     - 58.37
+     - 90.91
+     - 65.73
+     - 2.471
+     - 94 s
+   * - ss_hot
+     - 57.83
+     - 57.76
+     - 69.37
+     - 76.71
+     - 2.418
+     - 152 s
+   * - ss_cold
+     - 57.81
+     - 57.75
+     - 69.79
+     - 75.16
+     - 2.446
+     - 251 s
+   * - ff_cold
+     - 58.55
+     - 58.53
+     - 89.90
+     - 80.52
+     - 2.486
+     - 102 s
+
+The integrator and resonator figures are given in the table below, in the order 100 uA
+1 FS, 100 uA 80 % of J, 125 uA 1 FS, 125 uA 80 % of J. The limits are eps_mem +-0.4 %,
+eps_res +-1 % and a common-mode decay of at most 0.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30 28
+
+   * - Corner
+     - eps_mem (%)
+     - eps_res (%)
+     - Common-mode decay
+   * - tt
+     - -0.116, +0.073, -0.259, -0.055
+     - +0.161, -0.339, +0.244, -0.013
+     - 0.039, 0.505, 0.029, 0.123
+   * - ss_hot
+     - -0.201, -0.003, -0.150, +0.017
+     - +0.470, +0.452, +0.972, +1.151
+     - 0.122, 2.016, 0.084, 0.231
+   * - ss_cold
+     - -0.172, -0.045, -0.257, -0.107
+     - +0.328, +0.296, +0.521, +0.802
+     - 0.115, 0.473, 0.126, 0.999
+   * - ff_cold
+     - +0.566, +0.730, +0.345, +0.430
+     - +0.021, +0.292, +0.054, -0.018
+     - 0.001, 0.638, 0.014, 0.056
+
+Both loop rows are met at every corner, and at ss_cold the start-up brings every memory
+within 1.17 % of J at 2.6 us. At ss_hot eps_mem stays within -0.201 to +0.017 %. At ff_cold
+eps_mem misses its limit (+0.730 % at 100 uA and 80 % of J), and at ss_cold the
+pulse-sign row of the resonator fails, so the present state does not meet the settling
+rows (section 6.11). eps_res at ss_hot and 125 uA with the pulse of 80 % of J misses its
+limit, as it did before these changes (+1.186 %, section 7). The common-mode decay misses
+at every corner, as before, and at ss_hot after the pulse of 80 % of J at 100 uA it reads
+2.02 against 0.670. Its cause was not examined.
+
+11.2 Devices changed
+~~~~~~~~~~~~~~~~~~~~
+
+The devices that the attempts kept are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 18 40
+
+   * - Device
+     - Cell
+     - Change
+     - Size
+   * - ``XLAP``, ``XLAN``
+     - ``si_int1``
+     - added
+     - 28/2.5 um, inverted nmos gate on ``gap``, ``gan``
+   * - ``XLBP``, ``XLBN``
+     - ``si_int1``
+     - resized
+     - 9.5/2.5 um to 37.5/2.5 um
+   * - ``XSAP``, ``XSAN``, ``XSBP``, ``XSBN``
+     - ``si_memcell``
+     - resized
+     - nmos 1/0.6 um to 2/0.6 um
+   * - ``XSAPP``, ``XSANP``, ``XSBPP``, ``XSBNP``
+     - ``si_memcell``
+     - resized
+     - pmos 1/0.5 um to 2/0.5 um
+   * - ``XDAP``, ``XDAN``, ``XDBP``, ``XDBN``
+     - ``si_memcell``
+     - resized
+     - nmos 0.5/0.6 um to 1/0.6 um
+   * - ``XDAPP``, ``XDANP``, ``XDBPP``, ``XDBNP``
+     - ``si_memcell``
+     - resized
+     - pmos 0.5/0.5 um to 1/0.5 um
+   * - ``XPT``, ``XNT2``, ``XNT1``
+     - ``si_int2``
+     - added
+     - 4/2 um pmos; 3.2/0.8 um and 3/2 um nmos (line ``vbt``)
+   * - ``XFCP``, ``XFCN``, ``XTCP``, ``XTCN``
+     - ``si_int2``
+     - gate moved
+     - ``vbn`` to ``vbt``, sizes unchanged
+
+The ``vbt`` stack draws ib more in each ``si_int2`` (10 or 12.5 uA). The layout script
+draws the changed ``si_int2`` with 95 devices in 790.2 x 40.0 um (31,608 um2, against
+30,745 um2 before), and ``layout/si_int2.py`` places the three new devices beside the
+``vbn`` stack and the ``ib`` copies.
+
+12. Not run
 -----------
 
 The following were not run on the folded cell:
@@ -1101,4 +1401,7 @@ The following were not run on the folded cell:
 * candidates 10 and 11 at the corners that section 5 does not list, and the integrator
   testbench on either;
 * a layout; every figure here is from the schematic, and ``si_int2`` carries no wire-load
-  estimate.
+  estimate;
+* DRC, LVS and extraction of the ``si_int2`` drawing after the changes of section 11, and
+  the stability testbench on an extracted netlist;
+* the saturation check after the changes of section 11.
