@@ -415,3 +415,82 @@ state at this commit.
      - With D2 the comment is true.
      - The sign-off's line naming the blocks that are simulated from schematics (``si_int1``,
        ``si_input``, ``comparator``, ``dac1b``, ``bias``, ``clkgen``).
+
+6. Review of the folded cell before the swap
+--------------------------------------------
+
+Before the folded memory cell replaced the telescopic cell in ``cells/``, candidate 9 was
+read by a reviewer with no part in it, given the specification, the plan, the netlists and
+the cell's notes. Its scratch runs used the kit's corner models on the schematics. Its
+findings are listed below with their state at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R-G1
+     - The park switches of ``resonator_tap`` were nmos only. At 3.0 V the parked x1 tap
+       of I2 floated to 2.98 V, its pmos source left saturation by up to 326 mV, and a
+       scratch resonator at ss_cold and 80 % of J fitted a growing pole pair (radius
+       1.0078). With a pmos half the fit gave radius 0.9948.
+     - serious
+     - A pmos half on ph1 beside each park switch (``cells/resonator.spice``).
+     - Resonator testbench at 80 % of J at every corner and sample.
+   * - R-G2
+     - The noise estimate took gm from two operating points in which both memories share
+       the step, so its gm was the sum of both and the variance 3.9 times too high. It
+       counted the taps as continuous sources at f0, while the cell they feed samples
+       them, and it integrated from 1 Hz.
+     - serious
+     - gm of one memory (half the shared step), the integral from 10 kHz, and each tap's
+       density at f0 taken over the noise bandwidth of the sampling loop (209 MHz on the
+       schematic at tt) and folded.
+     - ``make noise-estimate`` (``benches/noise_int2.sp``). Its figures at tt are in the
+       folded memory cell notes. A unit check on a source with a known answer is not
+       built yet (``noise_estimate`` in ``signoff/pending``).
+   * - R-G3
+     - The folded cell's sampled noise is high. Corrected, each cell holds 144 to 150 nA
+       rms differential at tt, against 27 nA a device in the plan's relation. Summed over
+       resonator 1, this gives about -57 dBFS at the modulator input in the band, against
+       the plan's -65 dBFS. 57 % of the variance comes from the current sources inside the
+       memory loop (folding sources 38 %, sinks 19 %).
+     - serious
+     - Less gm in the current sources of the memory loop (degeneration, higher overdrive
+       within the ss_cold headroom) and a loop bandwidth no wider than settling needs.
+     - The model's peak SNDR with the noise estimate (``sndr_peak``, not built).
+   * - R-G4
+     - The memory and tap areas (33.75 um2 and 67.5 um2) are a quarter of the plan's
+       130 um2. The plan's relation gives sigma(eps_res) near 0.53 % at tt and 0.60 % at
+       ss_cold, against 0.25 %, an estimate.
+     - serious
+     - Confirm with the mismatch samples. If confirmed, about 4.5 times the area, which
+       costs settling, or taps that do not rely on matching.
+     - ``eps_res_mismatch`` and ``eps_mem_mismatch`` in every sample.
+   * - R-G5
+     - The stability testbench found its loops by the telescopic cell's nets, so it had no
+       figure on the folded cell.
+     - serious
+     - The testbench breaks each folded cell's memory loop at its gates and the CMFB at
+       ``cmfb``, in both phases, both currents, at rest and +-80 % of held state, and
+       starts the modulator from the supply ramp at ss_cold (stability notes).
+     - ``pm_booster``, ``pm_cmfb`` and ``cmfb_gain`` at every corner.
+   * - R-G6
+     - The integrator testbench held the x2 tap drains at 1.2 V against about 2 V at the
+       real receiver, so the x2 tap cascodes left saturation at ss_hot.
+     - minor
+     - Every tap output of the testbench is held at 2.0 V. At ss_hot on the extracted
+       ``si_int2`` this moved eps_mem by less than 0.004 points at 1 FS and by up to
+       0.18 points at 80 % of J.
+     - Integrator testbench at every corner.
+   * - R-G7
+     - The pmos half of each memory switch is off at the gate level (|Vth| 1.36 V against
+       a Vsg of 1.25 V at ss_cold), so the switch is an nmos of about 3.5 kOhm and the
+       comment that the pmos half cancels the nmos charge was not true.
+     - minor
+     - The comment now says where the pmos half conducts. Whether it helps is open.
+     - Integrator testbench at ff_cold.
