@@ -124,17 +124,19 @@ CC_LEFT = ["xfp", "m.xmap", "xtp", "m.xmbp", "xfp",
            "xfn", "m.xmbn", "xtn", "m.xman", "xfn"]
 CC_DUMMY_FINGERS = 2               # dummy at each end (gate, drain, source on vss)
 
-# The replicas, a tenth of a memory, stand next to the group.
+# The gate loads, memory switches, dummies and reset switches stand right
+# beside the group, so the held-gate tracks end there. The replicas follow.
 BOTTOM_ROW = {
     "tie": "vss",
     "centre": "cc",
-    "pairs": [("m.xrpp", "m.xrpn"), ("m.xcap", "m.xcan"), ("m.xcbp", "m.xcbn"),
-              ("xtcp", "xtcn"), ("xfcp", "xfcn"), ("m.xrcp", "m.xrcn"),
+    "pairs": [("xlbp", "xlbn"),
               ("m.xsap", "m.xsan"), ("m.xdap", "m.xdan"), ("m.xrap", "m.xran"),
               ("m.xqap", "m.xqan"), ("m.xsbp", "m.xsbn"), ("m.xdbp", "m.xdbn"),
               ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"),
+              ("m.xrpp", "m.xrpn"), ("m.xcap", "m.xcan"), ("m.xcbp", "m.xcbn"),
+              ("xtcp", "xtcn"), ("xfcp", "xfcn"), ("m.xrcp", "m.xrcn"),
               ("m.xfqp", "m.xfqn"), ("m.xfkp", "m.xfkn"),
-              ("xsip", "xsin"), ("xsdp", "xsdn"), ("xlbp", "xlbn")],
+              ("xsip", "xsin"), ("xsdp", "xsdn")],
     "ends_left": ["m.xcrc", "xnc2", "xnc1"],
     "ends_right": ["xrin"],
     "outer_left": [],
@@ -171,6 +173,12 @@ SHIELD_NET = "vss"
 # strip made up for the dummy charge that the extracted fringe takes away
 # (Drawn core of si_int2, section 8).
 GUARD_SPLIT = 0.5    # guard between the via and the strip, fraction of the gap
+# A bottom-row device whose gate is a shielded net gets its gate strap and via
+# on the rail side, because a strap on the channel side runs under the via
+# stacks of its own drain strips (about 0.2 fF each). Its held-gate track is
+# drawn at the minimum width to keep its capacitance to the shields low.
+HELD = ["gap", "gan", "gbp", "gbn"]
+HELD_TRACK = 0.20
 
 #------------------------------------------------------------------------------
 # 3. Geometry constants (um), from the kit's PCells and rules
@@ -399,8 +407,15 @@ class Drawer:
             else:
                 xg = x0 + u.wact + gdx
                 xp1, xp2 = x0 + POLY0, xg + 0.15
-            self.box("GatPoly", xp1, y_edge + side * STRAP[0], xp2, y_edge + side * STRAP[1])
-            yg = y_edge + side * GVIA_U
+            y_strap = y_edge
+            if side > 0 and u.g in SHIELDED:
+                y_strap, side_strap = y_edge - u.wf, -1
+            else:
+                side_strap = side
+            self.box("GatPoly", xp1, y_strap + side_strap * STRAP[0],
+                     xp2, y_strap + side_strap * STRAP[1])
+            yg = y_strap + side_strap * GVIA_U
+            assert side_strap == side or yg - PAD[1] / 2 - 0.2 > rail_y + RAIL_H / 2, u.name
             self.xext.append(xg)
             self.via("GatPoly", stub_layer, xg, yg)
             self.stubs.setdefault(u.g, []).append((xg, rowkey, yg))
@@ -612,7 +627,8 @@ def build():
                 dr.via("Metal2", "Metal3", x, yt)
     for net, (a, b) in spans.items():
         yt = track_y[net]
-        dr.box(LAYER_TRACK, a, yt - STUB / 2, b, yt + STUB / 2)
+        half = (HELD_TRACK if net in HELD else STUB) / 2
+        dr.box(LAYER_TRACK, a, yt - half, b, yt + half)
 
     # vss connector from the bottom rail to every vss line
     vss_lines = [n for n in track_y if n == SHIELD_NET or n.startswith(SHIELD_NET + "#")]
