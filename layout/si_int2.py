@@ -196,7 +196,9 @@ GAP = 1.0            # Activ-free gap between devices
 STUB = 0.30          # stub and track width
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
 TRACK_PITCH = 0.60
-TRACK_CLEAR = 1.20   # first track centre from the row edge
+TRACK_CLEAR = 1.05   # first track centre from the bottom row edge (M3.b to gate via pads)
+TOP_CLEAR = 0.60     # last track centre from the top row edge, which has no Metal3
+HELD_PITCH = 0.90    # held-gate track to its neighbours
 LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
 SEG_GAP = 4.0        # between top-row segments: 1 um well margin each side, NW.b1 1.8 um
 BAR_MARGIN = (1.5, 0.5)   # tap bar beyond a segment, left (connector side) and right
@@ -601,8 +603,13 @@ def build():
     guarded = [x for pair in zip(shields, shielded + [None]) for x in pair if x and x != barrier]
     others = set(spans) - set(guarded) - clocks - {barrier}
     assign, nlines = pack_tracks(spans, [guarded, others, [barrier], clocks])
-    track_y = {n: y_n + TRACK_CLEAR + i * TRACK_PITCH for n, i in assign.items()}
-    y_p = y_n + TRACK_CLEAR + (nlines - 1) * TRACK_PITCH + TRACK_CLEAR
+    held_lines = {assign[n] for n in HELD if n in assign}
+    line_y = [y_n + TRACK_CLEAR]
+    for i in range(1, nlines):
+        step = HELD_PITCH if {i - 1, i} & held_lines else TRACK_PITCH
+        line_y.append(line_y[-1] + step)
+    track_y = {n: line_y[i] for n, i in assign.items()}
+    y_p = line_y[-1] + TOP_CLEAR
     ptop = y_p + wmax_row["top"]
     rail_p = ptop + RAIL_GAP + TAP_H["ntap1"] / 2
 
