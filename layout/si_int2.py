@@ -179,6 +179,10 @@ GUARD_SPLIT = 0.5    # guard between the via and the strip, fraction of the gap
 # drawn at the minimum width to keep its capacitance to the shields low.
 HELD = ["gap", "gan", "gbp", "gbn"]
 HELD_TRACK = 0.20
+# A top-row switch would run the stubs of its held-gate and folding-node
+# strips side by side across the whole channel. Its held-gate strip gets no
+# stub and is joined in Metal1 over the tie side to the next dummy's strip.
+JUMPER_RISE = 0.60   # jumper beyond the far Activ edge
 
 #------------------------------------------------------------------------------
 # 3. Geometry constants (um), from the kit's PCells and rules
@@ -371,7 +375,9 @@ class Drawer:
         Returns the x after the last unit and its gap."""
         rowkey = "bottom" if side > 0 else "top"
         x = x_start
-        for u in units:
+        jumped = self.jumped(units) if side < 0 else {}
+        held = []                                    # (unit, x, far edge, net)
+        for k, u in enumerate(units):
             gleft, gdx = u.gate_place()
             room = gdx + SIDE - GVIA_DX            # beside the Activ, for the gate via
             if gleft:
@@ -396,6 +402,10 @@ class Drawer:
                 xs = (x0 + u.wact - STRIP0 - i * u.pitch) if u.mirror else (x0 + STRIP0 + i * u.pitch)
                 far = y_edge - side * u.wf
                 self.xext.append(xs)
+                if net in HELD:
+                    held.append((k, xs, far, net))
+                if jumped.get(k) == net:
+                    continue
                 if net == u.rail:
                     self.box("Metal1", xs - 0.08, far, xs + 0.08, rail_y)
                 else:
@@ -428,7 +438,31 @@ class Drawer:
                 strip = xg + (1 if gleft else -1) * (gdx + STRIP0)
                 self.guards.append((xg + GUARD_SPLIT * (strip - xg), rowkey))
             x = x0 + u.wact + (0 if gleft else room) + GAP
+
+        # Metal1 jumper over the tie side from a skipped strip to the nearest
+        # strip of the same net in another unit
+        for k, net in jumped.items():
+            x1, far1 = [(xs, far) for j, xs, far, n in held if j == k and n == net][0]
+            x2, far2 = min([(xs, far) for j, xs, far, n in held if j != k and n == net],
+                           key=lambda h: abs(h[0] - x1))
+            yj = y_edge - side * (max(abs(far1 - y_edge), abs(far2 - y_edge)) + JUMPER_RISE)
+            self.box("Metal1", x1 - 0.08, far1, x1 + 0.08, yj)
+            self.box("Metal1", x2 - 0.08, far2, x2 + 0.08, yj)
+            self.box("Metal1", min(x1, x2) - 0.08, yj - 0.1, max(x1, x2) + 0.08, yj + 0.1)
         return x
+
+    @staticmethod
+    def jumped(units):
+        """Top-row units whose held-gate strip stands beside a folding-node
+        strip, as {unit index: net}, where another unit has that net too."""
+        out = {}
+        for k, u in enumerate(units):
+            nets = u.strip_nets()
+            for net in HELD:
+                if net in nets and set(nets) & (set(SHIELDED) - set(HELD)) and any(
+                        net in v.strip_nets() for j, v in enumerate(units) if j != k):
+                    out[k] = net
+        return out
 
 
 def partner(net):
