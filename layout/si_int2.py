@@ -195,12 +195,13 @@ GVIA_U = 0.37        # gate via centre beyond the Activ edge
 GVIA_DX = 0.45       # gate via centre beyond the last strip's Activ edge
 GVIA_FAR = 2.00      # the same beside a strip on a shielded net
 SVIA_V = 0.30        # strip via centre inside the Activ edge
+SVIA_OUT = 0.45      # the same outside it, beside a held gate with its strap on the rail side
 SIDE = 0.75          # room for the gate via beside a device
 GAP = 1.0            # Activ-free gap between devices
 STUB = 0.30          # stub and track width
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
 TRACK_PITCH = 0.60
-TRACK_CLEAR = 1.05   # first track centre from the bottom row edge (M3.b to gate via pads)
+TRACK_CLEAR = 1.15   # first track centre from the bottom row edge (M3.b to gate via pads)
 TOP_CLEAR = 0.60     # last track centre from the top row edge, which has no Metal3
 HELD_PITCH = 0.90    # held-gate track to its neighbours
 LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
@@ -408,6 +409,11 @@ class Drawer:
                     continue
                 if net == u.rail:
                     self.box("Metal1", xs - 0.08, far, xs + 0.08, rail_y)
+                elif side > 0 and u.g in HELD:
+                    yv = y_edge + SVIA_OUT
+                    self.box("Metal1", xs - 0.08, y_edge - 0.1, xs + 0.08, yv)
+                    self.via("Metal1", stub_layer, xs, yv)
+                    self.stubs.setdefault(net, []).append((xs, rowkey, yv))
                 else:
                     yv = y_edge - side * SVIA_V
                     self.via("Metal1", stub_layer, xs, yv)
