@@ -164,7 +164,7 @@ PARTNER_SUFFIX = ("p", "n")
 #  - the other analog nets, packed;
 #  - a vss barrier line;
 #  - the clocks, packed, so that no clock runs beside an analog net.
-SHIELDED = ["gap", "gan", "gbp", "gbn", "m.fp", "m.fn"]
+SHIELDED = ["m.fp", "m.fn", "gap", "gan", "gbp", "gbn"]
 CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst", "rstb"]
 SHIELD_NET = "vss"
 # A clock via beside a held-gate strip gets a vss guard stub between it and
@@ -203,7 +203,7 @@ PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144
 TRACK_PITCH = 0.60
 TRACK_CLEAR = 1.15   # first track centre from the bottom row edge (M3.b to gate via pads)
 TOP_CLEAR = 0.60     # last track centre from the top row edge, which has no Metal3
-HELD_PITCH = 0.90    # held-gate track to its neighbours
+HELD_PITCH = 0.80    # shielded track to its neighbours
 LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
 SEG_GAP = 4.0        # between top-row segments: 1 um well margin each side, NW.b1 1.8 um
 BAR_MARGIN = (1.5, 0.5)   # tap bar beyond a segment, left (connector side) and right
@@ -643,7 +643,7 @@ def build():
     guarded = [x for pair in zip(shields, shielded + [None]) for x in pair if x and x != barrier]
     others = set(spans) - set(guarded) - clocks - {barrier}
     assign, nlines = pack_tracks(spans, [guarded, others, [barrier], clocks])
-    held_lines = {assign[n] for n in HELD if n in assign}
+    held_lines = {assign[n] for n in SHIELDED if n in assign}
     line_y = [y_n + TRACK_CLEAR]
     for i in range(1, nlines):
         step = HELD_PITCH if {i - 1, i} & held_lines else TRACK_PITCH
@@ -674,7 +674,7 @@ def build():
                 dr.via("Metal2", "Metal3", x, yt)
     for net, (a, b) in spans.items():
         yt = track_y[net]
-        half = (HELD_TRACK if net in HELD else STUB) / 2
+        half = (HELD_TRACK if net in SHIELDED else STUB) / 2
         dr.box(LAYER_TRACK, a, yt - half, b, yt + half)
 
     # vss connector from the bottom rail to every vss line
