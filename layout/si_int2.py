@@ -124,15 +124,15 @@ CC_LEFT = ["xfp", "m.xmap", "xtp", "m.xmbp", "xfp",
            "xfn", "m.xmbn", "xtn", "m.xman", "xfn"]
 CC_DUMMY_FINGERS = 2               # dummy at each end (gate, drain, source on vss)
 
-# The gate loads, memory switches, dummies and reset switches stand right
-# beside the group, so the held-gate tracks end there. The replicas follow.
+# The memory switches, dummies and reset switches of cell A, then those of
+# cell B and its gate loads stand right beside the group, so the held-gate
+# tracks end there. The replicas follow.
 BOTTOM_ROW = {
     "tie": "vss",
     "centre": "cc",
-    "pairs": [("xlbp", "xlbn"),
-              ("m.xsap", "m.xsan"), ("m.xdap", "m.xdan"), ("m.xrap", "m.xran"),
+    "pairs": [("m.xsap", "m.xsan"), ("m.xdap", "m.xdan"), ("m.xrap", "m.xran"),
               ("m.xqap", "m.xqan"), ("m.xsbp", "m.xsbn"), ("m.xdbp", "m.xdbn"),
-              ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"),
+              ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"), ("xlbp", "xlbn"),
               ("m.xrpp", "m.xrpn"), ("m.xcap", "m.xcan"), ("m.xcbp", "m.xcbn"),
               ("xtcp", "xtcn"), ("xfcp", "xfcn"), ("m.xrcp", "m.xrcn"),
               ("m.xfqp", "m.xfqn"), ("m.xfkp", "m.xfkn"),
@@ -202,8 +202,8 @@ STUB = 0.30          # stub and track width
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
 TRACK_PITCH = 0.60
 TRACK_CLEAR = 1.15   # first track centre from the bottom row edge (M3.b to gate via pads)
-TOP_CLEAR = 0.60     # last track centre from the top row edge, which has no Metal3
-HELD_PITCH = 0.80    # shielded track to its neighbours
+TOP_CLEAR = 0.45     # last track centre from the top row edge, which has no Metal3
+HELD_PITCH = 0.84    # shielded track to its neighbours
 LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
 SEG_GAP = 4.0        # between top-row segments: 1 um well margin each side, NW.b1 1.8 um
 BAR_MARGIN = (1.5, 0.5)   # tap bar beyond a segment, left (connector side) and right
@@ -674,7 +674,8 @@ def build():
                 dr.via("Metal2", "Metal3", x, yt)
     for net, (a, b) in spans.items():
         yt = track_y[net]
-        half = (HELD_TRACK if net in SHIELDED else STUB) / 2
+        narrow = net in SHIELDED or net.startswith(SHIELD_NET + "#shield")
+        half = (HELD_TRACK if narrow else STUB) / 2
         dr.box(LAYER_TRACK, a, yt - half, b, yt + half)
 
     # vss connector from the bottom rail to every vss line
