@@ -199,6 +199,7 @@ SVIA_OUT = 0.45      # the same outside it, beside a held gate with its strap on
 SIDE = 0.75          # room for the gate via beside a device
 GAP = 1.0            # Activ-free gap between devices
 STUB = 0.30          # stub and track width
+STUB_MIN = 0.50      # shortest stub, 0.15 um2 at STUB wide
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
 TRACK_PITCH = 0.60
 TRACK_CLEAR = 1.15   # first track centre from the bottom row edge (M3.b to gate via pads)
@@ -667,7 +668,10 @@ def build():
     for net, lst in stubs.items():
         yt = track_y[net]
         for x, rowkey, y0 in lst:
-            dr.box(LAYER_STUB[rowkey], x - STUB / 2, y0, x + STUB / 2, yt)
+            # a stub shorter than STUB_MIN leaves pad slivers under M2.d
+            grow = max(0.0, (STUB_MIN - abs(yt - y0)) / 2)
+            ya, yb = min(y0, yt) - grow, max(y0, yt) + grow
+            dr.box(LAYER_STUB[rowkey], x - STUB / 2, ya, x + STUB / 2, yb)
             if rowkey == "bottom":
                 dr.via("Metal3", "Metal4", x, yt)
             else:
