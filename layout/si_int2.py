@@ -9,7 +9,8 @@
 #
 # Floorplan, bottom to top:
 #   ptap row + Metal1 rail vss
-#   bottom row     nmos, gates and channel side at the top edge
+#   bottom row     nmos, channel side at the top edge; devices on a held
+#                  gate or folding node have their gate strap on the rail side
 #   channel        one horizontal Metal3 track per net (two mirrored nets may
 #                  share a track); bottom stubs rise on Metal4, top stubs fall
 #                  on Metal2, and a via joins a stub to its own track only
@@ -159,7 +160,7 @@ TOP_ROW = {
 # A net that a differential pair mirrors: the track of its partner is shared.
 PARTNER_SUFFIX = ("p", "n")
 # Channel order, bottom to top:
-#  - held memory gates and folding nodes, each on its own line between two
+#  - folding nodes and held memory gates, each on its own line between two
 #    vss shield lines, so no track runs beside them;
 #  - the other analog nets, packed;
 #  - a vss barrier line;

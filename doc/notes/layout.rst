@@ -33,8 +33,8 @@ band                   content
 =====================  ==============================================================
 ptap row, vss rail     ptap1 and a 1.2 um Metal1 rail over the whole width
 bottom row             every nmos device of the memories, cascodes, switches, taps,
-                       folding sinks and replicas, channel side (gates) at the top
-                       edge, strips on vss run down to the rail in Metal1
+                       folding sinks and replicas, channel side at the top edge,
+                       strips on vss run down to the rail in Metal1
 channel                one horizontal Metal3 track per net, bottom stubs rise on
                        Metal4, top stubs fall on Metal2, and a via joins a stub to
                        its own track only
@@ -80,8 +80,12 @@ rules below.
 * Cascodes, switches and gate capacitors (drain, source and bulk on one rail) are cut
   into fingers of at most 3.2 um in the bottom row and 4 um in the top row.
 
-A poly strap on the channel side joins a device's fingers and ends in a poly-to-metal
-via_stack beside the device. The via goes beside an outer strip on the tie, which has no
+A poly strap joins a device's fingers and ends in a poly-to-metal via_stack beside the
+device. The strap lies on the channel side, except on the bottom-row devices whose gate is
+a held gate or a folding node (the memory group, the gate loads and the replicas). There it
+lies on the rail side, because on the channel side it runs under the via stacks of the
+device's own drain strips. The drain vias of the held-gate devices stand 0.45 um outside
+the Activ edge for the same reason. The via goes beside an outer strip on the tie, which has no
 stub, where there is one, else beside a strip that is not a held gate or folding node,
 else 2 um away from the last strip. The memory switches, reset switches and half-size
 dummies touch only held gates and folding nodes, so their clock vias stand 2 um off, and
@@ -90,19 +94,38 @@ Metal4 to the last shield line, a top guard falls on Metal2 to the first, and ea
 joined to every shield line it crosses. Both halves of a transmission gate carry the same
 rule, the nmos half in the bottom row and the pmos half in the top row.
 
+The pmos half of a memory switch has one strip on the held gate and one on the folding
+node, 0.88 um apart. Their stubs would run side by side across the whole channel, so the
+held-gate strip gets no stub. A Metal1 jumper 0.6 um beyond the tie-side Activ edge joins
+it to the nearest strip of the half-size dummy beside it.
+
 4. Channel
 ----------
 
-The channel holds 55 tracks on 43 lines at a 0.6 um pitch. From the bottom row up it holds
-the groups below.
+The channel holds 55 tracks on 42 lines. From the bottom row up it holds the groups below.
 
-1. The held memory gates ``gap``, ``gan``, ``gbp``, ``gbn`` and the folding nodes
-   ``m.fp``, ``m.fn``, one line each, with a vss shield line between every two and at both
+1. The folding nodes ``m.fp``, ``m.fn`` and the held memory gates ``gap``, ``gan``,
+   ``gbp``, ``gbn``, one line each, with a vss shield line between every two and at both
    ends. The gates of the group's dummies land on the first shield line.
 2. The other analog nets, packed left-edge first. A net and its mirrored partner share a
    line where their spans stand apart.
 3. A vss barrier line.
 4. The clocks ``ph1*``, ``ph2*``, ``rst`` and the reset complement ``rstb``.
+
+The line spacing is given in the table below. The shielded lines stand further apart
+because the lateral capacitance to the shields was the largest part of a held gate's
+wiring (section 9).
+
+=============================  ==========  ==============================
+item                           value (um)  rule or reason
+=============================  ==========  ==============================
+shielded line pitch            0.84        held-gate load
+shielded track width           0.2         M3.a
+other line pitch               0.6         M3.b with 0.3 um tracks
+first line above bottom row    1.15        M3.b to the drain via pads
+last line below top row        0.45        no Metal3 in the top row
+shortest stub                  0.5         M2.d with both via pads
+=============================  ==========  ==============================
 
 The shields and the barrier join the vss rail through one Metal4 connector at the left
 edge. Ports are labelled on Metal3 (pin 30/2, text 30/2 and 30/25) at the left end of
@@ -119,8 +142,12 @@ their tracks, vss on the bottom rail and vdd on the left end of the vdd bar. ``p
   m.xman xfn`` from the outside in, and the right half is its mirror image, so every
   device has one unit at +x and one at -x. A dummy of two fingers (gate, drain and source
   on vss) stands at each end.
-* The replicas ``m.xrpp`` and ``m.xrpn``, a tenth of a memory, stand next to the group,
-  followed by the memory cascodes and the tap cascodes.
+* The memory switches, dummies and reset switches of cell A stand right beside the group,
+  followed by those of cell B and the gate loads ``xlbp``, ``xlbn``. The held-gate tracks
+  end there, so ``gap`` spans 354 um (x = -190 to 164 um) and ``gbp`` 325 um, against
+  430 um and 463 um when the switches stood beyond the cascodes.
+* The replicas ``m.xrpp`` and ``m.xrpn``, a tenth of a memory, follow, and then the
+  memory cascodes and the tap cascodes.
 * Every differential pair is mirrored about the same axis, x = 0, with p-side devices
   left and n-side devices right, drawn as mirror images. This holds for the folding
   sources, the tap sources and the pmos islands of the common-gate cascodes as well.
@@ -131,7 +158,7 @@ their tracks, vss on the bottom rail and vdd on the left end of the vdd bar. ``p
 6. Area
 -------
 
-The drawn core measures 780.3 um x 39.4 um = 30,745 um2 (``si_int2.area_um2``), under the
+The drawn core measures 780.3 um x 40.9 um = 31,899 um2 (``si_int2.area_um2``), under the
 32,000 um2 of row ``area``. The rows are long because the memory group alone is 100
 fingers of 2.5 um and the bias capacitors and diodes have 5 um gates. Both rows reach
 about the same length (bottom 774 um, top 771 um) because the vss segments of the top
@@ -140,7 +167,7 @@ row take bias devices out of the bottom row.
 7. Sign-off
 -----------
 
-``signoff run signoff/si_int2.toml -j 2`` (kind analog, corners tt, ss_cold and ff_cold
+``signoff run signoff/si_int2.toml -j 1`` (kind analog, corners tt, ss_cold and ff_cold
 at the locked values) ends SIGNOFF PASS. The results are listed in the table below.
 
 =================  ===========================================================
@@ -150,8 +177,8 @@ drc                zero errors in the kit's KLayout deck (density and antenna
                    rules are not run for this block)
 lvs                92 devices and 18 ports match (Magic and netgen, parallel
                    fingers merged, the all-vss dummies dropped as shorted)
-pex                4,050 fF of wiring capacitance in 798 capacitors
-area               30,745 um2 (at most 32,000)
+pex                3,710 fF of wiring capacitance in 815 capacitors
+area               31,899 um2 (at most 32,000)
 idd                1,388.5 uA at ss_cold, 1,392.6 uA at tt, 1,394.8 uA at
                    ff_cold (1,210 to 1,575)
 tap_offset         0.23 uA at tt, 0.06 uA at ss_cold, 0.47 uA at ff_cold
@@ -179,31 +206,132 @@ nets merge.
 length (``scripts/merge_fingers.py``, unit tests ``tests/test_merge_fingers.py``). On this
 drawing Magic gives 577 MOS fingers, merged into 93 devices against 92 in the schematic.
 The extra device is the pair of group dummies, which merge into one device with every
-terminal on vss. All 798 capacitors are kept.
+terminal on vss. All 815 capacitors are kept.
 
-The coupling of the held gates and the folding nodes to the clocks in that netlist is
-listed in the table below, in fF. Nets inside the memory cell carry the instance prefix
-(``xm_fp``).
+The wiring of the held gates in that netlist is listed in the table below, in fF, as
+summed by ``scripts/gate_coupling.py``. Nets inside the memory cell carry the instance
+prefix (``xm_fp``). Only the difference of a gate's coupling to ``xm_fp`` and to ``xm_fn``
+acts on a differential state.
 
-=========  ===========  ===========  ===========  ===========  ===========  =========
-net        ph1e, ph1eb  ph2e, ph2eb  ph2, ph2b    rst, rstb    all clocks   total
-=========  ===========  ===========  ===========  ===========  ===========  =========
-gap        0.34         0.51         0.15         0.46         1.46         186
-gan        0.39         0.56         0.15         0.56         1.66         162
-gbp        0.64         0.23         0.44         0.72         2.03         182
-gbn        0.69         0.23         0.44         0.87         2.23         166
-xm_fp      0.77         0.39         0.41         1.02         2.59         130
-xm_fn      0.62         0.75         0.41         0.81         2.58         131
-=========  ===========  ===========  ===========  ===========  ===========  =========
+=========  ======  ===========  =====  =====  ===========  =========  =========
+gate       vss     all signals  xm_fp  xm_fn  all clocks   largest    total
+=========  ======  ===========  =====  =====  ===========  =========  =========
+gap        93.5    11.8         1.04   0.18   1.79         f1p 2.46   105.3
+gan        82.6    13.0         0.16   1.24   2.08         f1n 2.10   95.6
+gbp        75.6    8.8          0.96   0.09   2.19         mbp 1.13   84.3
+gbn        68.6    9.2          0.09   1.21   2.41         f1n 1.23   77.8
+=========  ======  ===========  =====  =====  ===========  =========  =========
 
-The integrator, resonator and modulator testbenches were not run on this drawing, so its
-pole and settling errors (eps_gq, eps_s, eps_mem) are not known. On the telescopic cell the
-pole error moved by about 0.5 % a fF of switching-clock coupling into a held gate, and
-the guard stubs were set for that cell. Whether the folded cell's transmission gates and
-pmos dummies need the same compensation is open.
+The couplings to the drains of the tap copies and memories (``f1p``, ``t1p``, ``xm_map``,
+``xm_mbp``) sit inside the devices, between the drain strips and the gate fingers of the
+kit's PCell, and are left. Moving them to vss in the extracted netlist changed no eps
+figure by more than 0.05 % (section 9).
 
-9. Design failures met
-----------------------
+The integrator testbench at ss_hot on this extraction is given in the table below
+(``signoff sim signoff/modulator.toml integrator --corner ss_hot --samples 0``, run
+``build/runs/integrator-ss_hot-a9``, si_int1 on its schematic, no mismatch samples).
+
+=============  ===========  ===========  ===========
+case           eps_gq (%)   eps_s (%)    eps_mem (%)
+=============  ===========  ===========  ===========
+100 uA, 1 FS   +0.260       +0.016       +0.276
+100 uA, 0.8 J  +0.134       -0.506       -0.372
+125 uA, 1 FS   +0.320       +0.001       +0.321
+125 uA, 0.8 J  +0.241       -0.004       +0.238
+=============  ===========  ===========  ===========
+
+Every case is within the +-0.4 % of eps_mem. The margin is smallest at 100 uA and 80 % of
+J, where the settling part of a slower loop at 0.2 J and the pole error have opposite
+signs. The resonator and modulator testbenches, the other corners and mismatch were not
+run on this drawing.
+
+9. Held-gate wiring
+-------------------
+
+The first folded drawing met the layout rules but not eps_mem. Its integrator testbench at
+ss_hot read eps_gq = +1.05 % at the 1 FS pulse (schematic -0.01 %) and eps_s = -1.06 % at
+80 % of J and 100 uA (schematic +0.24 %). The held gates carried 160 to 190 fF of wiring,
+mostly to vss, against about 0.4 to 0.5 pF of gate. The changes below were made one after
+another, each judged on its own extraction with the integrator testbench at ss_hot
+(runs ``build/runs/integrator-ss_hot-<tag>``, not kept).
+
+1. The switches and dummies of both cells moved beside the memory group, the devices on a
+   held gate got their gate strap on the rail side, and the held-gate tracks went to
+   0.2 um (tag a1). Fails.
+2. The shielded held-gate lines went from 0.6 um to 0.9 um pitch, with the bottom and top
+   clearances cut to 1.05 um and 0.6 um to stay within the area (a2). The gate wiring fell
+   by 40 %, but eps_gq rose, because the same coupling now stands against less
+   capacitance. Fails.
+3. Two runs on the extraction of step 2 with couplings moved to vss, not drawings. Moving
+   the five held-gate to folding-node capacitors brought eps_gq at 1 FS to +0.05 % (d1),
+   and moving the 32 capacitors to the tap and memory drains changed nothing (d2). The
+   folding node is the aggressor, because it swings by volts while the other cell
+   samples.
+4. The pmos switch halves lost their held-gate stub for a Metal1 jumper to the dummy,
+   and the drain vias of the held-gate devices moved outside the Activ (a6). Coupling of
+   ``gap`` to ``xm_fp`` fell from 2.33 to 0.80 fF. Fails at 80 % of J.
+5. The folding nodes went below the held gates, and all six shielded lines to 0.2 um
+   tracks at 0.8 um pitch (a7). The folding-node wiring fell from 141 to 88 fF, which
+   speeds the memory loop at 0.2 J. Fails at 100 uA and 80 % of J by 0.16 %.
+6. Cell B's gate loads moved beyond its switches, the shields went to 0.2 um, the shielded
+   pitch to 0.84 um and the top clearance to 0.45 um (a8, then a9 after the stub fix of
+   section 10). Passes.
+
+The wiring of the held gates at each step is listed in the table below, in fF. The n-side
+gates ``gan`` and ``gbn`` lie 7 to 25 fF below their p-side partners at every step.
+
+=====  ==========  ==========  ==============  ==============  ============
+step   gap vss     gbp vss     gap to xm_fp    gbp to xm_fp    xm_fp total
+=====  ==========  ==========  ==============  ==============  ============
+start  171.1       167.6       2.44            3.11            130
+1      141.3       119.8       2.35            2.73            139
+2      96.9        79.1        2.33            2.89            143
+4      95.5        78.0        0.80            1.37            141
+5      106.1       87.4        1.02            0.94            88
+6      93.5        75.6        1.04            0.96            81
+=====  ==========  ==========  ==============  ==============  ============
+
+The eps figures of each step are listed in the table below, in %. The worst eps_mem is
+the row of the testbench, at most 0.4 in magnitude.
+
+=====  ===========  ===========  ============  ============  ===========
+step   eps_mem      eps_mem      eps_mem       eps_mem       verdict
+       100 uA 1 FS  125 uA 1 FS  100 uA 0.8 J  125 uA 0.8 J
+=====  ===========  ===========  ============  ============  ===========
+start  -            -            -             -             fails
+1      1.03         1.03         -0.26         0.402         fails
+2      1.11         1.12         0.14          0.78          fails
+3, d1  0.07         0.09         -1.59         -0.59         (netlist)
+3, d2  1.11         1.12         0.18          0.81          (netlist)
+4      0.53         0.55         -0.59         0.15          fails
+5      0.28         0.32         -0.56         0.12          fails
+6      0.28         0.32         -0.37         0.24          passes
+=====  ===========  ===========  ============  ============  ===========
+
+The starting drawing's eps_mem was not rerun here. Its eps_gq and eps_s are those quoted
+at the top of this section.
+
+10. Design failures met
+-----------------------
+
+Held gates loaded by their shields
+   With vss shield lines at 0.6 um pitch on both sides of a 0.3 um track, each held gate
+   carried 147 to 171 fF to vss, about 40 % of its gate capacitance, and at ss_hot the
+   memory loop at 0.2 J settled to eps_s = -1.06 %. The shielded lines now stand 0.84 um
+   apart with 0.2 um tracks and shields, and the switches stand beside the group, which
+   leaves 69 to 94 fF.
+
+Switch stubs beside the folding node
+   The pmos switch half ran the stubs of its held-gate and folding-node strips 0.88 um
+   apart across the channel. Each held gate saw 2.3 to 3.1 fF to its own folding node and
+   none to the other, and eps_gq read +1.08 %. The held-gate strip now joins the dummy
+   through a Metal1 jumper and the folding nodes lie below the held gates, which leaves
+   0.96 to 1.24 fF.
+
+Pad slivers at the top line
+   With the last line 0.45 um below the top row, the stub from a clock's gate via to that
+   line was 0.08 um long, and its two via pads left Metal2 under M2.a and M2.d. A stub is
+   now at least 0.5 um long.
 
 Floating dummy gates
    The first LVS of the folded drawing found one nmos too many and a net with a single

@@ -113,7 +113,7 @@ Rows not met, in the words of the sign-off:
 
 <!-- results table: end -->
 
-`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (folded memory cell, 30,745 um2), and
+`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (folded memory cell, 31,899 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
 rest and a planted layout fault (layout notes). Every deck of `signoff/modulator.toml`
 simulates Magic's netlist of it with the parallel fingers merged by `make extract`: 93
