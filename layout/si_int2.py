@@ -9,7 +9,8 @@
 #
 # Floorplan, bottom to top:
 #   ptap row + Metal1 rail vss
-#   bottom row     nmos, gates and channel side at the top edge
+#   bottom row     nmos, channel side at the top edge; devices on a held
+#                  gate or folding node have their gate strap on the rail side
 #   channel        one horizontal Metal3 track per net (two mirrored nets may
 #                  share a track); bottom stubs rise on Metal4, top stubs fall
 #                  on Metal2, and a via joins a stub to its own track only
@@ -124,17 +125,19 @@ CC_LEFT = ["xfp", "m.xmap", "xtp", "m.xmbp", "xfp",
            "xfn", "m.xmbn", "xtn", "m.xman", "xfn"]
 CC_DUMMY_FINGERS = 2               # dummy at each end (gate, drain, source on vss)
 
-# The replicas, a tenth of a memory, stand next to the group.
+# The memory switches, dummies and reset switches of cell A, then those of
+# cell B and its gate loads stand right beside the group, so the held-gate
+# tracks end there. The replicas follow.
 BOTTOM_ROW = {
     "tie": "vss",
     "centre": "cc",
-    "pairs": [("m.xrpp", "m.xrpn"), ("m.xcap", "m.xcan"), ("m.xcbp", "m.xcbn"),
-              ("xtcp", "xtcn"), ("xfcp", "xfcn"), ("m.xrcp", "m.xrcn"),
-              ("m.xsap", "m.xsan"), ("m.xdap", "m.xdan"), ("m.xrap", "m.xran"),
+    "pairs": [("m.xsap", "m.xsan"), ("m.xdap", "m.xdan"), ("m.xrap", "m.xran"),
               ("m.xqap", "m.xqan"), ("m.xsbp", "m.xsbn"), ("m.xdbp", "m.xdbn"),
-              ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"),
+              ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"), ("xlbp", "xlbn"),
+              ("m.xrpp", "m.xrpn"), ("m.xcap", "m.xcan"), ("m.xcbp", "m.xcbn"),
+              ("xtcp", "xtcn"), ("xfcp", "xfcn"), ("m.xrcp", "m.xrcn"),
               ("m.xfqp", "m.xfqn"), ("m.xfkp", "m.xfkn"),
-              ("xsip", "xsin"), ("xsdp", "xsdn"), ("xlbp", "xlbn")],
+              ("xsip", "xsin"), ("xsdp", "xsdn")],
     "ends_left": ["m.xcrc", "xnc2", "xnc1", "xnt2", "xnt1"],
     "ends_right": ["xrin"],
     "outer_left": [],
@@ -157,12 +160,12 @@ TOP_ROW = {
 # A net that a differential pair mirrors: the track of its partner is shared.
 PARTNER_SUFFIX = ("p", "n")
 # Channel order, bottom to top:
-#  - held memory gates and folding nodes, each on its own line between two
+#  - folding nodes and held memory gates, each on its own line between two
 #    vss shield lines, so no track runs beside them;
 #  - the other analog nets, packed;
 #  - a vss barrier line;
 #  - the clocks, packed, so that no clock runs beside an analog net.
-SHIELDED = ["gap", "gan", "gbp", "gbn", "m.fp", "m.fn"]
+SHIELDED = ["m.fp", "m.fn", "gap", "gan", "gbp", "gbn"]
 CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst", "rstb"]
 SHIELD_NET = "vss"
 # A clock via beside a held-gate strip gets a vss guard stub between it and
@@ -171,6 +174,16 @@ SHIELD_NET = "vss"
 # strip made up for the dummy charge that the extracted fringe takes away
 # (Drawn core of si_int2, section 8).
 GUARD_SPLIT = 0.5    # guard between the via and the strip, fraction of the gap
+# A bottom-row device whose gate is a shielded net gets its gate strap and via
+# on the rail side, because a strap on the channel side runs under the via
+# stacks of its own drain strips (about 0.2 fF each). Its held-gate track is
+# drawn at the minimum width to keep its capacitance to the shields low.
+HELD = ["gap", "gan", "gbp", "gbn"]
+HELD_TRACK = 0.20
+# A top-row switch would run the stubs of its held-gate and folding-node
+# strips side by side across the whole channel. Its held-gate strip gets no
+# stub and is joined in Metal1 over the tie side to the next dummy's strip.
+JUMPER_RISE = 0.60   # jumper beyond the far Activ edge
 
 #------------------------------------------------------------------------------
 # 3. Geometry constants (um), from the kit's PCells and rules
@@ -183,12 +196,16 @@ GVIA_U = 0.37        # gate via centre beyond the Activ edge
 GVIA_DX = 0.45       # gate via centre beyond the last strip's Activ edge
 GVIA_FAR = 2.00      # the same beside a strip on a shielded net
 SVIA_V = 0.30        # strip via centre inside the Activ edge
+SVIA_OUT = 0.45      # the same outside it, beside a held gate with its strap on the rail side
 SIDE = 0.75          # room for the gate via beside a device
 GAP = 1.0            # Activ-free gap between devices
 STUB = 0.30          # stub and track width
+STUB_MIN = 0.50      # shortest stub, 0.15 um2 at STUB wide
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
 TRACK_PITCH = 0.60
-TRACK_CLEAR = 1.20   # first track centre from the row edge
+TRACK_CLEAR = 1.15   # first track centre from the bottom row edge (M3.b to gate via pads)
+TOP_CLEAR = 0.45     # last track centre from the top row edge, which has no Metal3
+HELD_PITCH = 0.84    # shielded track to its neighbours
 LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
 SEG_GAP = 4.0        # between top-row segments: 1 um well margin each side, NW.b1 1.8 um
 BAR_MARGIN = (1.5, 0.5)   # tap bar beyond a segment, left (connector side) and right
@@ -361,7 +378,9 @@ class Drawer:
         Returns the x after the last unit and its gap."""
         rowkey = "bottom" if side > 0 else "top"
         x = x_start
-        for u in units:
+        jumped = self.jumped(units) if side < 0 else {}
+        held = []                                    # (unit, x, far edge, net)
+        for k, u in enumerate(units):
             gleft, gdx = u.gate_place()
             room = gdx + SIDE - GVIA_DX            # beside the Activ, for the gate via
             if gleft:
@@ -386,8 +405,17 @@ class Drawer:
                 xs = (x0 + u.wact - STRIP0 - i * u.pitch) if u.mirror else (x0 + STRIP0 + i * u.pitch)
                 far = y_edge - side * u.wf
                 self.xext.append(xs)
+                if net in HELD:
+                    held.append((k, xs, far, net))
+                if jumped.get(k) == net:
+                    continue
                 if net == u.rail:
                     self.box("Metal1", xs - 0.08, far, xs + 0.08, rail_y)
+                elif side > 0 and u.g in HELD:
+                    yv = y_edge + SVIA_OUT
+                    self.box("Metal1", xs - 0.08, y_edge - 0.1, xs + 0.08, yv)
+                    self.via("Metal1", stub_layer, xs, yv)
+                    self.stubs.setdefault(net, []).append((xs, rowkey, yv))
                 else:
                     yv = y_edge - side * SVIA_V
                     self.via("Metal1", stub_layer, xs, yv)
@@ -399,8 +427,15 @@ class Drawer:
             else:
                 xg = x0 + u.wact + gdx
                 xp1, xp2 = x0 + POLY0, xg + 0.15
-            self.box("GatPoly", xp1, y_edge + side * STRAP[0], xp2, y_edge + side * STRAP[1])
-            yg = y_edge + side * GVIA_U
+            y_strap = y_edge
+            if side > 0 and u.g in SHIELDED:
+                y_strap, side_strap = y_edge - u.wf, -1
+            else:
+                side_strap = side
+            self.box("GatPoly", xp1, y_strap + side_strap * STRAP[0],
+                     xp2, y_strap + side_strap * STRAP[1])
+            yg = y_strap + side_strap * GVIA_U
+            assert side_strap == side or yg - PAD[1] / 2 - 0.2 > rail_y + RAIL_H / 2, u.name
             self.xext.append(xg)
             self.via("GatPoly", stub_layer, xg, yg)
             self.stubs.setdefault(u.g, []).append((xg, rowkey, yg))
@@ -411,7 +446,31 @@ class Drawer:
                 strip = xg + (1 if gleft else -1) * (gdx + STRIP0)
                 self.guards.append((xg + GUARD_SPLIT * (strip - xg), rowkey))
             x = x0 + u.wact + (0 if gleft else room) + GAP
+
+        # Metal1 jumper over the tie side from a skipped strip to the nearest
+        # strip of the same net in another unit
+        for k, net in jumped.items():
+            x1, far1 = [(xs, far) for j, xs, far, n in held if j == k and n == net][0]
+            x2, far2 = min([(xs, far) for j, xs, far, n in held if j != k and n == net],
+                           key=lambda h: abs(h[0] - x1))
+            yj = y_edge - side * (max(abs(far1 - y_edge), abs(far2 - y_edge)) + JUMPER_RISE)
+            self.box("Metal1", x1 - 0.08, far1, x1 + 0.08, yj)
+            self.box("Metal1", x2 - 0.08, far2, x2 + 0.08, yj)
+            self.box("Metal1", min(x1, x2) - 0.08, yj - 0.1, max(x1, x2) + 0.08, yj + 0.1)
         return x
+
+    @staticmethod
+    def jumped(units):
+        """Top-row units whose held-gate strip stands beside a folding-node
+        strip, as {unit index: net}, where another unit has that net too."""
+        out = {}
+        for k, u in enumerate(units):
+            nets = u.strip_nets()
+            for net in HELD:
+                if net in nets and set(nets) & (set(SHIELDED) - set(HELD)) and any(
+                        net in v.strip_nets() for j, v in enumerate(units) if j != k):
+                    out[k] = net
+        return out
 
 
 def partner(net):
@@ -586,8 +645,13 @@ def build():
     guarded = [x for pair in zip(shields, shielded + [None]) for x in pair if x and x != barrier]
     others = set(spans) - set(guarded) - clocks - {barrier}
     assign, nlines = pack_tracks(spans, [guarded, others, [barrier], clocks])
-    track_y = {n: y_n + TRACK_CLEAR + i * TRACK_PITCH for n, i in assign.items()}
-    y_p = y_n + TRACK_CLEAR + (nlines - 1) * TRACK_PITCH + TRACK_CLEAR
+    held_lines = {assign[n] for n in SHIELDED if n in assign}
+    line_y = [y_n + TRACK_CLEAR]
+    for i in range(1, nlines):
+        step = HELD_PITCH if {i - 1, i} & held_lines else TRACK_PITCH
+        line_y.append(line_y[-1] + step)
+    track_y = {n: line_y[i] for n, i in assign.items()}
+    y_p = line_y[-1] + TOP_CLEAR
     ptop = y_p + wmax_row["top"]
     rail_p = ptop + RAIL_GAP + TAP_H["ntap1"] / 2
 
@@ -605,14 +669,19 @@ def build():
     for net, lst in stubs.items():
         yt = track_y[net]
         for x, rowkey, y0 in lst:
-            dr.box(LAYER_STUB[rowkey], x - STUB / 2, y0, x + STUB / 2, yt)
+            # a stub shorter than STUB_MIN leaves pad slivers under M2.d
+            grow = max(0.0, (STUB_MIN - abs(yt - y0)) / 2)
+            ya, yb = min(y0, yt) - grow, max(y0, yt) + grow
+            dr.box(LAYER_STUB[rowkey], x - STUB / 2, ya, x + STUB / 2, yb)
             if rowkey == "bottom":
                 dr.via("Metal3", "Metal4", x, yt)
             else:
                 dr.via("Metal2", "Metal3", x, yt)
     for net, (a, b) in spans.items():
         yt = track_y[net]
-        dr.box(LAYER_TRACK, a, yt - STUB / 2, b, yt + STUB / 2)
+        narrow = net in SHIELDED or net.startswith(SHIELD_NET + "#shield")
+        half = (HELD_TRACK if narrow else STUB) / 2
+        dr.box(LAYER_TRACK, a, yt - half, b, yt + half)
 
     # vss connector from the bottom rail to every vss line
     vss_lines = [n for n in track_y if n == SHIELD_NET or n.startswith(SHIELD_NET + "#")]
