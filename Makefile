@@ -7,7 +7,7 @@ CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP         := build/.setup
 MODULATOR_RUN := build/signoff/modulator.sim.modulator/spec/modulator/tt
 
-.PHONY: all setup test unit layout extract layout-plot signoff modulator model-ideal noise-estimate benchmark solver-check crossed crossed-long crossed-table clean
+.PHONY: all setup test unit layout extract layout-plot signoff modulator model-ideal noise-estimate candidate-layout benchmark solver-check crossed crossed-long crossed-table clean
 
 all: modulator
 
@@ -46,6 +46,12 @@ layout: build/gds/si_int2.gds
 build/gds/si_int2.gds: layout/si_int2.py cells/si_int2.spice cells/si_memcell.spice
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/si_int2.py -rd out=$@
+
+# the folded candidate's drawing, signed off by hand with
+# signoff run benches/candidates/si_int2_folded.toml (outside CI)
+candidate-layout:
+	@mkdir -p build/candidates/gds
+	$(KLAYOUT) -zz -r layout/candidates/si_int2_folded.py -rd out=build/candidates/gds/si_int2.gds
 
 # Magic's netlist of si_int2 with its parallel fingers merged, which every deck
 # simulates. The empty entry keeps signoff extract from returning this file itself.

@@ -61,9 +61,7 @@ XDUT  inp inn fbp fbn o1p o1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib2 vd
 Vmp   o1p  lp   0
 Vmn   o1n  ln   0
 XLOAD lp ln lop lon ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb clr ib1 vdd 0 si_int1
-* Tap outputs at the level of a folded receiver's shared node and dump, so
-* the tap cascodes keep the drain voltage they have in the resonator.
-Vtlp  lop  0    2.0
-Vtln  lon  0    2.0
-Vtfp  fbp  0    2.0
-Vtfn  fbn  0    2.0
+Vtlp  lop  0    1.4
+Vtln  lon  0    1.4
+Vtfp  fbp  0    1.2
+Vtfn  fbn  0    1.2

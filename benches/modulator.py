@@ -35,9 +35,11 @@ BIT_INSTANT    = 0.90       # of the period after clk rises: y is valid in ph2
 END_OF_PH1     = 0.52       # ph1 ends 55 ns after clk rises, ph1e 2 ns earlier
 END_OF_PH2     = 1.02
 
-# memory devices of cells A and B of every integrator, both sides
+# memory devices of every integrator, both sides: a telescopic si_memcell holds
+# one cell (two instances an integrator), a folded one both cells
 INTEGRATORS = {"xi1": "si_int1", "xi2": "si_int2"}
-MEMORY = ("xmap", "xman", "xmbp", "xmbn")
+MEMORY = ("xmmp", "xmmn")
+MEMORY_FOLDED = ("xmap", "xman", "xmbp", "xmbn")
 
 
 def subckt_lines(lines, name):
@@ -56,15 +58,19 @@ def state_probes(netlist):
     name. A drawn one is flat and renumbered (and a device may be split into
     fingers), so its memory devices are found by their nets: the gate and the
     drain that the schematic gives them, as the extraction names them (node
-    map of XM becomes xm_map).
+    ap of XA becomes xa_ap).
     """
     lines = [line for line in pathlib.Path(netlist).read_text().splitlines() if line.strip()]
-    cell = subckt_lines((ROOT / "cells" / "si_memcell.spice").read_text().splitlines(), "si_memcell")
-    header = next(line for line in (ROOT / "cells" / "si_memcell.spice").read_text().splitlines()
-                  if line.lower().startswith(".subckt"))
+    source = lines if subckt_lines(lines, "si_memcell") else \
+        (ROOT / "cells" / "si_memcell.spice").read_text().splitlines()
+    cell = subckt_lines(source, "si_memcell")
+    header = next(line for line in source if line.lower().split()[:2] == [".subckt", "si_memcell"])
     ports = header.lower().split()[2:]
+    names = MEMORY_FOLDED if any(t and t[0].lower() == "xmap" for t in cell) else MEMORY
     memory = {t[0].lower(): (t[1].lower(), t[2].lower(), t[3].lower())
-              for t in cell if t and t[0].lower() in MEMORY}
+              for t in cell if t and t[0].lower() in names}
+    if not memory:
+        raise SystemExit("modulator: no memory device in si_memcell")
     probes = {}
     for integrator, name in INTEGRATORS.items():
         body = subckt_lines(lines, name)
@@ -76,7 +82,7 @@ def state_probes(netlist):
             path = f"xcore.{resonator}.{integrator}"
             if instances:
                 for inst in instances:
-                    for device in MEMORY:
+                    for device in memory:
                         probes[f"{path}.{inst}.{device}"] = [
                             f"@n.{path}.{inst}.{device}.nsg13_hv_nmos[ids]"]
                 continue

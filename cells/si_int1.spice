@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* si_int1.spice  Folded SI integrator I1, samples in ph1
+* si_int1.spice  SI integrator I1, samples in ph1
 *------------------------------------------------------------------------------
 
 .subckt si_int1 inp inn o1p o1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib vdd vss
@@ -7,98 +7,76 @@
 *------------------------------------------------------------------------------
 * Bias from ib
 *------------------------------------------------------------------------------
-XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ J / 10 at Vov 0.5 V
-XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u             $ drain at the tap-source level
-XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u ng=2        $ two reference fingers
-XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
-XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u l=2u               $ memory drain level
-XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
-
-* Bias lines are bypassed, because the gates on them see the folding nodes
-* swing by volts while no memory switch is closed. Those swings are uneven at
-* a large held state, and with 20/5 um vbcg was still a few mV low at the end
-* of the phase, so the folding sinks passed a common mode that followed the
-* square of the state. vbcg and vbn therefore carry 40/5 um.
-XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, holds the folding sinks
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, stacked on vbcg
+XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=2u   l=2u    $ J / 10 at Vov 0.8 V
+XPR   vref ib   vdd  vdd  sg13_hv_pmos w=2u   l=2u    $ ib copy
+XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ memory / 10, width trimmed
+XPC1  vbpm vbpm vdd  vdd  sg13_hv_pmos w=12u  l=1u    $ Vt-level diode
+XPC2  vbpc vbpc vbpm vdd  sg13_hv_pmos w=16u  l=1u    $ cascode gate vdd - 2.05 V
+XNC   vbpc vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sinks ib
+XPD   dump ib   vdd  vdd  sg13_hv_pmos w=8u   l=2u    $ 4 ib
+XND   dump dump vss  vss  sg13_hv_nmos w=11.6u l=5u   $ dump at the memory voltage
 
 *------------------------------------------------------------------------------
-* Dump
+* Memory cells
 *------------------------------------------------------------------------------
-* A common-gate node at the shared-node level, so that a parked tap sees the
-* voltage of its receiver. It carries J, because the taps of a cell that
-* samples follow its gate while it settles.
-XPD   dump ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J
-XGD   dnd  vbcg dump dump sg13_hv_pmos w=40u l=1u              $ as the folding cascode
-XND   dnd  dnd  vss  vss  sg13_hv_nmos w=29u l=5u ng=10        $ takes J and the tap offsets
-
-*------------------------------------------------------------------------------
-* Memory pair
-*------------------------------------------------------------------------------
-XRIP  rstb rst  vdd  vdd  sg13_hv_pmos w=2u l=0.5u             $ reset complement
-XRIN  rstb rst  vss  vss  sg13_hv_nmos w=1u l=0.6u             $ reset complement
-XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst rstb ib vref vbcg vbn vbq vdd vss si_memcell
-
-* Gate loads set the crossover of the memory loops near that of si_int2, whose
-* gates carry three tap copies, because the shared-node pole costs too much
-* phase at the higher crossover of a gate with one copy.
-XLAP  vss  gap  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ as si_int2 taps, inverted
-XLAN  vss  gan  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ as si_int2 taps, inverted
-XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=37.5u l=2.5u          $ cell A load and tap
-XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=37.5u l=2.5u          $ cell A load and tap
+XA    xp xn gap gan cgap cgan ph1e ph1eb rst vref ib vbpc vdd vss si_memcell
+XB    xp xn gbp gbn cgbp cgbn ph2e ph2eb rst vref ib vbpc vdd vss si_memcell
 
 *------------------------------------------------------------------------------
 * Input steering
 *------------------------------------------------------------------------------
-* Transmission gates, because the shared node sits near 2 V. Outside ph1 the
-* input pair is shorted onto the dump.
-* Near 2.2 V at 3.0 V the nmos half hardly conducts, so the pmos half of the
-* input gate is 20 um wide. The drop across it moves the drain of the sending
-* tap's uncascoded source, whose output conductance then takes a share of
-* the signal (eps_res +1.24 % at ss_hot, J = 125 uA, with 10 um).
-XSIP  inp  ph1  xp   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSIPP inp  ph1b xp   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
-XSIN  inn  ph1  xn   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSINP inn  ph1b xn   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
-XSDP  inp  ph1b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
-XSDPP inp  ph1  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
-XSDN  inn  ph1b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
-XSDNP inn  ph1  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
+* The input pair is shorted onto the dump outside ph1. Only the small common
+* mode reaches the dump diode, so it needs no more than 4 ib.
+XSIP  inp  ph1  xp   vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
+XSIN  inn  ph1  xn   vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
+XSDP  inp  ph1b dump vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
+XSDN  inn  ph1b dump vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
 
 *------------------------------------------------------------------------------
 * Output tap x1
 *------------------------------------------------------------------------------
-XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
-XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
-XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
-XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
-XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
-XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
+XTP   t1p  gap  vss  vss  sg13_hv_nmos w=27u  l=5u    $ copy of memory
+XTN   t1n  gan  vss  vss  sg13_hv_nmos w=27u  l=5u    $ copy of memory
+XTCP  o1p  cgap t1p  vss  sg13_hv_nmos w=32u  l=0.8u  $ as the cell cascode
+XTCN  o1n  cgan t1n  vss  sg13_hv_nmos w=32u  l=0.8u  $ as the cell cascode
+XTJP  j1p  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u    $ J, trimmed for CLM
+XTJN  j1n  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u    $ J, trimmed for CLM
+XTKP  o1p  vbpc j1p  vdd  sg13_hv_pmos w=30u  l=0.5u  $ as the cell cascode
+XTKN  o1n  vbpc j1n  vdd  sg13_hv_pmos w=30u  l=0.5u  $ as the cell cascode
 
 *------------------------------------------------------------------------------
 * Wire loads
 *------------------------------------------------------------------------------
-XCW1  xp       vss  cparasitic c=30f
-XCW2  xn       vss  cparasitic c=30f
-XCW3  inp      vss  cparasitic c=10f
-XCW4  inn      vss  cparasitic c=10f
-XCW5  o1p      vss  cparasitic c=10f
-XCW6  o1n      vss  cparasitic c=10f
-XCW7  dump     vss  cparasitic c=10f
-XCW8  ib       vss  cparasitic c=10f
-XCW9  vbn      vss  cparasitic c=10f
-XCW10 vbcg     vss  cparasitic c=10f
-XCW11 gap      vss  cparasitic c=10f
-XCW12 gan      vss  cparasitic c=10f
-XCW13 gbp      vss  cparasitic c=10f
-XCW14 gbn      vss  cparasitic c=10f
-XCW15 xm.fp    vss  cparasitic c=10f   $ folding node
-XCW16 xm.fn    vss  cparasitic c=10f   $ folding node
-XCW17 xm.cmfb  vss  cparasitic c=10f
-XCW18 xm.sum   vss  cparasitic c=5f
+XCW1  xp   vss  cparasitic c=20f
+XCW2  xn   vss  cparasitic c=20f
+XCW3  inp  vss  cparasitic c=10f
+XCW4  inn  vss  cparasitic c=10f
+XCW5  o1p  vss  cparasitic c=10f
+XCW6  o1n  vss  cparasitic c=10f
+XCW7  dump vss  cparasitic c=10f
+XCW8  ib   vss  cparasitic c=10f
+XCWB  vbpc vss  cparasitic c=10f
+*
+* Wire loads of the two memory cells, moved here from si_memcell.spice when
+* si_int2 was drawn. Port nets of a cell take the load on the net it is
+* wired to; its inner nets are reached by their hierarchical names (xa.ap is
+* node ap inside XA), which ngspice joins to the cell's own node.
+XCMA1 xp       vss  cparasitic c=15f   $ iop of XA
+XCMA2 xn       vss  cparasitic c=15f   $ ion of XA
+XCMA3 gap      vss  cparasitic c=10f   $ gp of XA
+XCMA4 gan      vss  cparasitic c=10f   $ gn of XA
+XCMA5 xa.ap    vss  cparasitic c=5f   $ ap of XA
+XCMA6 xa.an    vss  cparasitic c=5f   $ an of XA
+XCMA7 cgap     vss  cparasitic c=10f   $ cgp of XA
+XCMA8 cgan     vss  cparasitic c=10f   $ cgn of XA
+XCMA9 xa.cmfb  vss  cparasitic c=10f   $ cmfb of XA
+XCMB1 xp       vss  cparasitic c=15f   $ iop of XB
+XCMB2 xn       vss  cparasitic c=15f   $ ion of XB
+XCMB3 gbp      vss  cparasitic c=10f   $ gp of XB
+XCMB4 gbn      vss  cparasitic c=10f   $ gn of XB
+XCMB5 xb.ap    vss  cparasitic c=5f   $ ap of XB
+XCMB6 xb.an    vss  cparasitic c=5f   $ an of XB
+XCMB7 cgbp     vss  cparasitic c=10f   $ cgp of XB
+XCMB8 cgbn     vss  cparasitic c=10f   $ cgn of XB
+XCMB9 xb.cmfb  vss  cparasitic c=10f   $ cmfb of XB
 .ends si_int1

@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* si_int2.spice  Folded SI integrator I2, samples in ph2
+* si_int2.spice  SI integrator I2, samples in ph2
 *------------------------------------------------------------------------------
 
 .subckt si_int2 inp inn fbp fbn o1p o1n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst ib vdd vss
@@ -7,92 +7,59 @@
 *------------------------------------------------------------------------------
 * Bias from ib
 *------------------------------------------------------------------------------
-XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ J / 10 at Vov 0.5 V
-XPR   vrefc ib  vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XPRC  vref vbcg vrefc vrefc sg13_hv_pmos w=4u l=1u             $ drain at the tap-source level
-XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u ng=2        $ two reference fingers
-XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
-XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u l=2u               $ memory drain level
-
-* The tap cascodes get a line of their own, because in ph2 their outputs swing
-* with the common mode of the gate, and on vbn that swing reached vbcg and
-* closed a second loop around the CMFB.
-XPT   vbt  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XNT2  vbt  vbt  vbtc vss  sg13_hv_nmos w=3.2u l=0.8u           $ as vbn
-XNT1  vbtc vbtc vss  vss  sg13_hv_nmos w=3u l=2u               $ as vbcg
-
-XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
-XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
-
-* Bias lines are bypassed, because the gates on them see the folding nodes
-* swing by volts while no memory switch is closed. Those swings are uneven at
-* a large held state, and with 20/5 um vbcg was still a few mV low at the end
-* of the phase, so the folding sinks passed a common mode that followed the
-* square of the state. vbcg and vbn therefore carry 40/5 um.
-XBR   vss  vref vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBQ   vss  vbq  vss  vss  sg13_hv_nmos w=20u l=5u              $ bypass
-XBG   vss  vbcg vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, holds the folding sinks
-XBN   vss  vbn  vss  vss  sg13_hv_nmos w=40u l=5u              $ bypass, stacked on vbcg
+XPB   ib   ib   vdd  vdd  sg13_hv_pmos w=2u   l=2u    $ J / 10 at Vov 0.8 V
+XPR   vref ib   vdd  vdd  sg13_hv_pmos w=2u   l=2u    $ ib copy
+XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ memory / 10, width trimmed
+XPC1  vbpm vbpm vdd  vdd  sg13_hv_pmos w=12u  l=1u    $ Vt-level diode
+XPC2  vbpc vbpc vbpm vdd  sg13_hv_pmos w=16u  l=1u    $ cascode gate vdd - 2.05 V
+XNC   vbpc vref vss  vss  sg13_hv_nmos w=2.9u l=5u    $ sinks ib
+XPD   dump ib   vdd  vdd  sg13_hv_pmos w=8u   l=2u    $ 4 ib
+XND   dump dump vss  vss  sg13_hv_nmos w=11.6u l=5u   $ dump at the memory voltage
 
 *------------------------------------------------------------------------------
-* Dump
+* Memory cells
 *------------------------------------------------------------------------------
-* A common-gate node at the shared-node level, so that a parked tap sees the
-* voltage of its receiver. It carries J, because the taps of a cell that
-* samples follow its gate while it settles.
-XPD   dump ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J
-XGD   dnd  vbcg dump dump sg13_hv_pmos w=40u l=1u              $ as the folding cascode
-XND   dnd  dnd  vss  vss  sg13_hv_nmos w=29u l=5u ng=10        $ takes J and the tap offsets
-
-*------------------------------------------------------------------------------
-* Memory pair
-*------------------------------------------------------------------------------
-XRIP  rstb rst  vdd  vdd  sg13_hv_pmos w=2u l=0.5u             $ reset complement
-XRIN  rstb rst  vss  vss  sg13_hv_nmos w=1u l=0.6u             $ reset complement
-XM    xp xn gap gan gbp gbn ph2e ph2eb ph1e ph1eb rst rstb ib vref vbcg vbn vbq vdd vss si_memcell
-
-* cell B carries the gate load of the three tap copies on cell A
-XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ gate load as cell A
-XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ gate load as cell A
+XA    xp xn gap gan cgap cgan ph2e ph2eb rst vref ib vbpc vdd vss si_memcell
+XB    xp xn gbp gbn cgbp cgbn ph1e ph1eb rst vref ib vbpc vdd vss si_memcell
 
 *------------------------------------------------------------------------------
 * Input steering
 *------------------------------------------------------------------------------
-* Transmission gates, because the shared node sits near 2 V. Outside ph2 the
-* input pair is shorted onto the dump.
-* Near 2.2 V at 3.0 V the nmos half hardly conducts, so the pmos half of the
-* input gate is 20 um wide. The drop across it moves the drain of the sending
-* tap's uncascoded source, whose output conductance then takes a share of
-* the signal (eps_res +1.24 % at ss_hot, J = 125 uA, with 10 um).
-XSIP  inp  ph2  xp   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSIPP inp  ph2b xp   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
-XSIN  inn  ph2  xn   vss  sg13_hv_nmos w=10u l=0.6u            $ input to cell
-XSINP inn  ph2b xn   vdd  sg13_hv_pmos w=20u l=0.5u            $ input to cell, low drop near 2.2 V
-XSDP  inp  ph2b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
-XSDPP inp  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
-XSDN  inn  ph2b dump vss  sg13_hv_nmos w=10u l=0.6u            $ input to dump
-XSDNP inn  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
+* The input pair is shorted onto the dump outside ph2. Only the small common
+* mode reaches the dump diode, so it needs no more than 4 ib.
+XSIP  inp  ph2  xp   vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
+XSIN  inn  ph2  xn   vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
+XSDP  inp  ph2b dump vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
+XSDN  inn  ph2b dump vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
 
 *------------------------------------------------------------------------------
 * Feedback tap x2
 *------------------------------------------------------------------------------
-XFP   f1p  gap  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
-XFN   f1n  gan  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
-XFCP  fbp  vbt  f1p  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
-XFCN  fbn  vbt  f1n  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
-XFJP  fbp  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
-XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
+XFP1  f1p  gap  vss  vss  sg13_hv_nmos w=27u  l=5u    $ two copies of memory
+XFP2  f1p  gap  vss  vss  sg13_hv_nmos w=27u  l=5u
+XFN1  f1n  gan  vss  vss  sg13_hv_nmos w=27u  l=5u
+XFN2  f1n  gan  vss  vss  sg13_hv_nmos w=27u  l=5u
+XFCP  fbp  cgap f1p  vss  sg13_hv_nmos w=64u  l=0.8u  $ Vdsat 0.25 V at 1.6 J
+XFCN  fbn  cgan f1n  vss  sg13_hv_nmos w=64u  l=0.8u  $ Vdsat 0.25 V at 1.6 J
+XFJP1 k1p  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u    $ 2 J in two halves
+XFJP2 k1p  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u
+XFJN1 k1n  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u
+XFJN2 k1n  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u
+XFKP  fbp  vbpc k1p  vdd  sg13_hv_pmos w=60u  l=0.5u  $ twice the cell cascode
+XFKN  fbn  vbpc k1n  vdd  sg13_hv_pmos w=60u  l=0.5u  $ twice the cell cascode
 
 *------------------------------------------------------------------------------
 * Output tap x1
 *------------------------------------------------------------------------------
-XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
-XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
-XTCP  o1p  vbt  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
-XTCN  o1n  vbt  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
-XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
-XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
+XTP   t1p  gap  vss  vss  sg13_hv_nmos w=27u  l=5u    $ copy of memory
+XTN   t1n  gan  vss  vss  sg13_hv_nmos w=27u  l=5u    $ copy of memory
+XTCP  o1p  cgap t1p  vss  sg13_hv_nmos w=32u  l=0.8u  $ as the cell cascode
+XTCN  o1n  cgan t1n  vss  sg13_hv_nmos w=32u  l=0.8u  $ as the cell cascode
+XTJP  j1p  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u    $ J, trimmed for CLM
+XTJN  j1n  ib   vdd  vdd  sg13_hv_pmos w=20.8u l=2u    $ J, trimmed for CLM
+XTKP  o1p  vbpc j1p  vdd  sg13_hv_pmos w=30u  l=0.5u  $ as the cell cascode
+XTKN  o1n  vbpc j1n  vdd  sg13_hv_pmos w=30u  l=0.5u  $ as the cell cascode
 
-* No wire-load estimates: the cell is drawn again with the swap.
+* No wire-load estimates: the cell is drawn (layout/si_int2.py), and every
+* deck simulates its extracted netlist (signoff/modulator.toml).
 .ends si_int2

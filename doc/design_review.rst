@@ -369,15 +369,18 @@ state at this commit.
        folded versions of section 4 existed only in scratch runs.
      - serious
      - The second folded version is built as a candidate in ``cells/candidates/folded/``
-       (nine attempts in the folded memory cell notes). On its schematic eps_mem lies
-       within +0.11 to +0.36 % at the four corners and both pulses, and eps_res within
-       +-0.51 % except +1.19 % at ss_hot. It still misses the common-mode decay and
-       recovery rows and leaves a parked tap source out of saturation at 3.0 V. It replaces
-       the telescopic cell together with the redraw of ``si_int2``, and until then every
-       row it serves stays in ``signoff/pending`` under ``large_state_cells``.
-     - Integrator and resonator testbenches at both pulses and every corner
-       (``benches/candidates/folded.toml``, run on the candidate). Still to run: the
-       stability testbench on its loops, the mismatch samples and a ``.noise`` estimate.
+       (thirteen attempts in the folded memory cell design notes) and drawn by
+       ``layout/candidates/si_int2_folded.py``. On its schematic candidate 13 meets eps_mem,
+       eps_res, the pulse signs, recovery, ``pm_cmfb`` and ``cmfb_gain`` at the four
+       corners, and misses the common-mode decay at 80 % of J and ``pm_booster`` (50.1 to
+       54.4 degrees). It is reviewed (section 6) but not swapped in, because
+       ``pm_booster`` is met by the telescopic cell and its drawing is past the area row.
+       Until then every row it serves stays in ``signoff/pending`` under
+       ``large_state_cells``.
+     - Integrator, resonator and stability testbenches at every corner
+       (``benches/candidates/folded.toml``, and ``signoff/modulator.toml`` with the
+       candidate in ``cells/``). Still to run: the mismatch samples and the testbenches on
+       the candidate's drawing.
    * - D2
      - No deck simulated the extracted ``si_int2``. Magic's netlist keeps every finger (197
        devices against 86) and cost 2 to 2.7 times the schematic's CPU time.
@@ -419,9 +422,9 @@ state at this commit.
 6. Review of the folded cell before the swap
 --------------------------------------------
 
-Before the folded memory cell replaced the telescopic cell in ``cells/``, candidate 9 was
-read by a reviewer with no part in it, given the specification, the plan, the netlists and
-the cell's notes. Its scratch runs used the kit's corner models on the schematics. Its
+Before the folded memory cell was to replace the telescopic cell in ``cells/``, candidate 9
+was read by a reviewer with no part in it, given the specification, the plan, the
+netlists and the cell's notes. Its scratch runs used the kit's corner models on the schematics. Its
 findings are listed below with their state at this commit.
 
 .. list-table::
@@ -451,7 +454,7 @@ findings are listed below with their state at this commit.
        density at f0 taken over the noise bandwidth of the sampling loop (209 MHz on the
        schematic at tt) and folded.
      - ``make noise-estimate`` (``benches/noise_int2.sp``). Its figures at tt are in the
-       folded memory cell notes. A unit check on a source with a known answer is not
+       folded memory cell design notes. A unit check on a source with a known answer is not
        built yet (``noise_estimate`` in ``signoff/pending``).
    * - R-G3
      - The folded cell's sampled noise is high. Corrected, each cell holds 144 to 150 nA
@@ -483,14 +486,27 @@ findings are listed below with their state at this commit.
      - The integrator testbench held the x2 tap drains at 1.2 V against about 2 V at the
        real receiver, so the x2 tap cascodes left saturation at ss_hot.
      - minor
-     - Every tap output of the testbench is held at 2.0 V. At ss_hot on the extracted
-       ``si_int2`` this moved eps_mem by less than 0.004 points at 1 FS and by up to
-       0.18 points at 80 % of J.
-     - Integrator testbench at every corner.
+     - The folded cell's receivers sit near 2 V, and with every tap output of the
+       testbench at 2.0 V eps_mem on the extracted candidate 9 moved by less than 0.004
+       points at 1 FS and by up to 0.18 points at 80 % of J (ss_hot). The telescopic
+       cell's receivers sit near 1.2 to 1.4 V, so the testbench keeps its levels until the
+       swap.
+     - Integrator testbench at every corner, with the swap.
    * - R-G7
      - The pmos half of each memory switch is off at the gate level (|Vth| 1.36 V against
        a Vsg of 1.25 V at ss_cold), so the switch is an nmos of about 3.5 kOhm and the
        comment that the pmos half cancels the nmos charge was not true.
      - minor
-     - The comment now says where the pmos half conducts. Whether it helps is open.
+     - The candidate's comment now says where the pmos half conducts. Whether it helps is
+       open.
      - Integrator testbench at ff_cold.
+
+Two findings followed the review, from the stability testbench and from the drawing. The
+memory loops of candidate 13 keep 50.1 to 54.4 degrees, below the 55 of ``pm_booster``,
+and each wider switch that gave the margin lost eps_mem at ff_cold (Folded memory cell
+design notes, sections 11 and 12). On the first folded drawing eps_gq read +1.05 % at
+1 FS at ss_hot against -0.01 % on the schematic, from the coupling of each held gate to its
+own folding node. The drawing was changed until eps_mem met its limit there on the
+extraction (Drawn folded core of si_int2, section 9). Neither the candidate nor its drawing
+is in the sign-off yet, because ``pm_booster`` is met by the telescopic cell and must not
+be lost, and the candidate's drawing is past the area row.

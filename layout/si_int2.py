@@ -1,27 +1,26 @@
 #------------------------------------------------------------------------------
-# si_int2.py  Drawn core of the folded SI integrator I2
+# si_int2.py  Drawn core of the SI integrator I2 (kit PCells, straight tracks)
 #------------------------------------------------------------------------------
 # Run:  KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #       klayout -zz -r layout/si_int2.py [-rd out=build/gds/si_int2.gds]
 #
-# Devices, sizes and nets come from the schematic (cells/si_int2.spice with
-# its si_memcell instance); section 2 holds only where each device goes.
+# The devices, their sizes and their nets are read from the schematic
+# (cells/si_int2.spice and its si_memcell instances); this script only holds
+# where each device goes. A change of sizes needs no edit here; a change of
+# topology edits the tables of section 2 (which row, which order, which pair).
 #
 # Floorplan, bottom to top:
 #   ptap row + Metal1 rail vss
-#   bottom row     nmos, channel side at the top edge; devices on a held
-#                  gate or folding node have their gate strap on the rail side
+#   nmos row       gates and channel side at the top edge, vss strips go down
 #   channel        one horizontal Metal3 track per net (two mirrored nets may
-#                  share a track); bottom stubs rise on Metal4, top stubs fall
+#                  share a track); nmos stubs rise on Metal4, pmos stubs fall
 #                  on Metal2, and a via joins a stub to its own track only
-#   top row        segments side by side, each on its own tie: the pmos core
-#                  in the vdd well, pmos islands in wells tied to their
-#                  source, nmos gate capacitors and diodes over a vss tie
-#   tap bars       ntap1 or ptap1 with a Metal1 bar, one a segment
+#   pmos row       gates and channel side at the bottom edge, vdd strips go up
+#   ntap row + Metal1 rail vdd
 # Both rows are mirrored about x = 0: p-side devices left, n-side devices
-# right, drawn as mirror images. The memories and the nmos copies that share
-# their gates form one common-centroid, interdigitated group at the centre
-# of the bottom row, with dummies at its ends.
+# right, drawn as mirror images. The memory devices and the nmos copies that
+# share their gates form one common-centroid, interdigitated group at the
+# centre of the nmos row, with dummies at its ends.
 #------------------------------------------------------------------------------
 import math
 import os
@@ -39,7 +38,7 @@ except NameError:
     OUT = os.path.join(ROOT, "build", "gds", CELL + ".gds")
 
 #------------------------------------------------------------------------------
-# 1. Schematic: flatten the top cell into devices {name: (kind, d, g, s, b, w, l, ng)}
+# 1. Schematic: flatten the top cell into devices {name: (kind, d, g, s, b, w, l)}
 #------------------------------------------------------------------------------
 MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 SKIP = {"cparasitic"}          # wire-load estimates are not drawn
@@ -90,8 +89,7 @@ def flatten(subckts, top):
             if model in MODELS:
                 d, g, s, b = nets
                 devices[prefix + inst] = (MODELS[model], d, g, s, b,
-                                          si_value(params["w"]), si_value(params["l"]),
-                                          int(params.get("ng", 0)))
+                                          si_value(params["w"]), si_value(params["l"]))
             else:
                 sub = subckts[model]
                 walk(model, prefix + inst[1:] + ".",
@@ -102,88 +100,74 @@ def flatten(subckts, top):
 
 
 #------------------------------------------------------------------------------
-# 2. Placement tables
+# 2. Placement tables (the only part a topology change should touch)
 #------------------------------------------------------------------------------
-# Names are the schematic's, flattened: "m.xmap" is XMAP inside XM.
-# Each row: pairs run from the centre outwards as (p-side, n-side), centre is
-# a list of unpaired devices or the common-centroid group, ends_left and
-# ends_right hold devices with no mirror partner. outer_left and outer_right
-# are segments beyond the row's own tie, from the inside outwards, each as
-# (tie net, devices): a pmos segment gets a well of its own on that net.
-RAILS = ("vdd", "vss")
-WMAX = {"bottom": 3.2, "top": 4.0}    # finger width limit where the schematic sets none
+# Names are the schematic's, flattened: "a.xmmp" is XMMP inside XA.
+# Each row: ends_left and ends_right hold devices with no mirror partner,
+# pairs run from the centre outwards as (p-side, n-side), centre is either a
+# list of unpaired devices or the common-centroid group.
+WMAX = {"nmos": 7.0, "pmos": 7.0}     # finger width limit of cascodes and switches
 # A device with its source on a rail sets a current by its gate voltage, and
-# the kit's model gives a narrow finger a little more or less current a um.
-# Such a device keeps the schematic's fingers (one where it gives no ng), so
-# the ratios built of whole fingers hold. Cascodes, switches and gate
-# capacitors are cut freely.
+# the kit's model gives a narrow finger a little more or less current a um
+# (about 1 % between 20.8 um and 6.9 um). The schematic draws every device as
+# one finger, and its mirror ratios were trimmed so, so such a device keeps
+# the schematic's one finger. Only the memory group is cut, into equal units.
 
 # Common-centroid group: the left half, outside to centre; the right half is
 # its mirror, so every device has one unit at +x and one at -x. A device named
-# k times gets 2k units of ng/(2k) fingers.
-CC_LEFT = ["xfp", "m.xmap", "xtp", "m.xmbp", "xfp",
-           "xfn", "m.xmbn", "xtn", "m.xman", "xfn"]
-CC_DUMMY_FINGERS = 2               # dummy at each end (gate, drain, source on vss)
+# k times gets 2k units of w/(2k).
+CC_LEFT = ["xfp1", "a.xmmp", "xtp", "b.xmmp", "xfp2",
+           "xfn2", "b.xmmn", "xtn", "a.xmmn", "xfn1"]
+CC_WMAX = 14.0                     # finger width limit in the group
+CC_DUMMIES = 1                     # dummy units at each end (gate, drain, source on vss)
 
-# The memory switches, dummies and reset switches of cell A, then those of
-# cell B and its gate loads stand right beside the group, so the held-gate
-# tracks end there. The replicas follow.
-BOTTOM_ROW = {
-    "tie": "vss",
+# The CMFB devices of a cell join both halves, so they sit next to the axis
+# (cell A left, cell B right), which keeps their single-ended nets short.
+NMOS_ROW = {
+    "rail": "vss",
     "centre": "cc",
-    "pairs": [("m.xsap", "m.xsan"), ("m.xdap", "m.xdan"), ("m.xrap", "m.xran"),
-              ("m.xqap", "m.xqan"), ("m.xsbp", "m.xsbn"), ("m.xdbp", "m.xdbn"),
-              ("m.xrbp", "m.xrbn"), ("m.xqbp", "m.xqbn"), ("xlbp", "xlbn"),
-              ("m.xrpp", "m.xrpn"), ("m.xcap", "m.xcan"), ("m.xcbp", "m.xcbn"),
-              ("xtcp", "xtcn"), ("xfcp", "xfcn"), ("m.xrcp", "m.xrcn"),
-              ("m.xfqp", "m.xfqn"), ("m.xfkp", "m.xfkn"),
+    "pairs": [("a.xmx1", "b.xmx1"), ("a.xmx2", "b.xmx2"),
+              ("xfcp", "xfcn"), ("xtcp", "xtcn"),
+              ("a.xmcp", "a.xmcn"), ("a.xmbp", "a.xmbn"), ("a.xswp", "a.xswn"),
+              ("a.xdmp", "a.xdmn"), ("a.xrsp", "a.xrsn"),
+              ("b.xmcp", "b.xmcn"), ("b.xmbp", "b.xmbn"), ("b.xswp", "b.xswn"),
+              ("b.xdmp", "b.xdmn"), ("b.xrsp", "b.xrsn"),
               ("xsip", "xsin"), ("xsdp", "xsdn")],
-    "ends_left": ["m.xcrc", "xnc2", "xnc1", "xnt2", "xnt1"],
-    "ends_right": ["xrin"],
-    "outer_left": [],
-    "outer_right": [],
+    "ends_left": ["xnr", "xnc"],
+    "ends_right": ["xnd"],
 }
-TOP_ROW = {
-    "tie": "vdd",
-    "centre": ["m.xcm", "m.xcd", "m.xcz", "xpb", "xpr", "xpc", "xpt", "xpq", "xrip"],
-    "pairs": [("m.xsapp", "m.xsanp"), ("m.xdapp", "m.xdanp"),
-              ("m.xsbpp", "m.xsbnp"), ("m.xdbpp", "m.xdbnp"),
-              ("xsipp", "xsinp"), ("xsdpp", "xsdnp"), ("m.xfcp", "m.xfcn"),
-              ("m.xfsp", "m.xfsn"), ("xtjp", "xtjn"), ("xfjp", "xfjn")],
-    "ends_left": ["m.xcc"],
-    "ends_right": ["xpd"],
-    "outer_left": [("xp", ["m.xfgp"]), ("vrefc", ["xprc"]),
-                   ("vss", ["m.xcr", "xnr", "xbr", "xbq"])],
-    "outer_right": [("xn", ["m.xfgn"]), ("dump", ["xgd"]),
-                    ("vss", ["xnd", "xnq", "xbg", "xbn"])],
+PMOS_ROW = {
+    "rail": "vdd",
+    "centre": ["a.xmz", "xpc1", "xpc2", "xpb", "xpr", "xpd", "b.xmz"],
+    "pairs": [("a.xms1", "a.xms2"), ("b.xms1", "b.xms2"), ("a.xms3", "a.xms4"),
+              ("b.xms3", "b.xms4"), ("a.xmtp", "a.xmtn"), ("b.xmtp", "b.xmtn"),
+              ("a.xmjp", "a.xmjn"), ("b.xmjp", "b.xmjn"),
+              ("a.xmlp", "a.xmln"), ("b.xmlp", "b.xmln"), ("xfkp", "xfkn"), ("xtkp", "xtkn"),
+              ("xfjp1", "xfjn1"), ("xfjp2", "xfjn2"), ("xtjp", "xtjn"),
+              ("a.xmkp", "a.xmkn"), ("b.xmkp", "b.xmkn")],
+    "ends_left": [],
+    "ends_right": [],
 }
 # A net that a differential pair mirrors: the track of its partner is shared.
 PARTNER_SUFFIX = ("p", "n")
-# Channel order, bottom to top:
-#  - folding nodes and held memory gates, each on its own line between two
-#    vss shield lines, so no track runs beside them;
+# Channel order, bottom (nmos side) to top:
+#  - held memory gates and the cascode gates of the regulated cascodes, each on
+#    its own line between two vss shield lines, so no track runs beside them;
 #  - the other analog nets, packed;
 #  - a vss barrier line;
 #  - the clocks, packed, so that no clock runs beside an analog net.
-SHIELDED = ["m.fp", "m.fn", "gap", "gan", "gbp", "gbn"]
-CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst", "rstb"]
+SHIELDED = ["gap", "gan", "gbp", "gbn", "cgap", "cgan", "cgbp", "cgbn"]
+CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst"]
 SHIELD_NET = "vss"
-# A clock via beside a held-gate strip gets a vss guard stub between it and
-# that strip, from its row to the shield lines. Its far side is left open, as
-# on the telescopic cell's drawing, where the coupling to the next switch's
-# strip made up for the dummy charge that the extracted fringe takes away
-# (Drawn core of si_int2, section 8).
+# The ph2 via of an input switch would face the held-gate strip of cell B's
+# reset switch, and ph2 rises while cell B holds; these vias go outwards.
+VIA_OUTWARD = {"xsip", "xsin"}
+# A clock via beside a held-gate strip (the half-size dummies) gets a vss
+# guard stub between it and that strip, from the row up to the last shielded
+# line. Its far side is left open on purpose: the coupling to the next
+# switch's strip stands in for the dummy charge that the extracted fringe
+# takes away (layout notes, section 9).
 GUARD_SPLIT = 0.5    # guard between the via and the strip, fraction of the gap
-# A bottom-row device whose gate is a shielded net gets its gate strap and via
-# on the rail side, because a strap on the channel side runs under the via
-# stacks of its own drain strips (about 0.2 fF each). Its held-gate track is
-# drawn at the minimum width to keep its capacitance to the shields low.
-HELD = ["gap", "gan", "gbp", "gbn"]
-HELD_TRACK = 0.20
-# A top-row switch would run the stubs of its held-gate and folding-node
-# strips side by side across the whole channel. Its held-gate strip gets no
-# stub and is joined in Metal1 over the tie side to the next dummy's strip.
-JUMPER_RISE = 0.60   # jumper beyond the far Activ edge
 
 #------------------------------------------------------------------------------
 # 3. Geometry constants (um), from the kit's PCells and rules
@@ -196,26 +180,20 @@ GVIA_U = 0.37        # gate via centre beyond the Activ edge
 GVIA_DX = 0.45       # gate via centre beyond the last strip's Activ edge
 GVIA_FAR = 2.00      # the same beside a strip on a shielded net
 SVIA_V = 0.30        # strip via centre inside the Activ edge
-SVIA_OUT = 0.45      # the same outside it, beside a held gate with its strap on the rail side
 SIDE = 0.75          # room for the gate via beside a device
 GAP = 1.0            # Activ-free gap between devices
 STUB = 0.30          # stub and track width
-STUB_MIN = 0.50      # shortest stub, 0.15 um2 at STUB wide
 PAD = (0.30, 0.60)   # inner via landing pad, 0.18 um2 (minimum metal area 0.144)
-TRACK_PITCH = 0.60
-TRACK_CLEAR = 1.15   # first track centre from the bottom row edge (M3.b to gate via pads)
-TOP_CLEAR = 0.45     # last track centre from the top row edge, which has no Metal3
-HELD_PITCH = 0.84    # shielded track to its neighbours
+TRACK_PITCH = 0.70
+TRACK_CLEAR = 1.20   # first track centre from the row edge
 LU_MAX = 20.0        # LU.a, LU.b: any source or drain at most this far from a tie
-SEG_GAP = 4.0        # between top-row segments: 1 um well margin each side, NW.b1 1.8 um
-BAR_MARGIN = (1.5, 0.5)   # tap bar beyond a segment, left (connector side) and right
+INNER_TAP_U = 1.2    # a second ntap row on the channel side of a tall pmos row
 TRACK_SPACE = 0.60   # end-to-end distance of two tracks on one line
 RAIL_GAP = 1.0       # tallest device to the tap's Activ
-TAP_H = {"ptap1": 0.6, "ntap1": 1.0}   # ntap1 at 1 um for NBL.a
+TAP_H = {"nmos": 0.6, "pmos": 1.0}   # ntap1 at 1 um for NBL.a
 RAIL_H = 1.2
 EDGE = 3.0           # rail and well margin beyond the outermost device
-WELL_TOP = 0.70      # NWell and ThickGateOx beyond the top taps (NW.e1: 0.62)
-LAYER_STUB = {"bottom": "Metal4", "top": "Metal2"}
+LAYER_STUB = {"nmos": "Metal4", "pmos": "Metal2"}
 LAYER_TRACK = "Metal3"
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -228,26 +206,27 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0
 # 4. Units: one PCell instance each
 #------------------------------------------------------------------------------
 class Unit:
-    """One PCell instance: a device or a part of one, with its nets and the
-    tie net of the segment it stands in."""
+    """One PCell instance: a device or a part of one, with its nets."""
 
-    def __init__(self, name, kind, d, g, s, w, l, ng, rail, mirror=False):
-        self.name, self.kind, self.rail = name, kind, rail
+    def __init__(self, name, kind, d, g, s, w, l, ng, mirror=False):
+        self.name, self.kind = name, kind
         self.d, self.g, self.s = d, g, s
         self.w, self.l, self.ng, self.mirror = w, l, ng, mirror
         self.pitch = l + CPITCH
         self.wact = 2 * STRIP0 + ng * self.pitch
         self.wf = w / ng
 
-    def gate_place(self):
+    def gate_place(self, rail):
         """Side and distance of the gate via. It goes beside an outer strip on
-        the tie, which has no stub, so the gate stub runs beside no signal;
+        the rail, which has no stub, so the gate stub runs beside no signal;
         else beside one that is not a shielded net (a held gate keeps its
         switch's clock away); else beside the last strip, further out when
         that strip is a shielded net. A mirrored unit is drawn the other way
         round. Returns (left, distance from the Activ edge)."""
         first, last = self.strip_nets()[0], self.strip_nets()[-1]
-        if first == self.rail and last != self.rail:
+        if self.name in VIA_OUTWARD:
+            left = True
+        elif first == rail and last != rail:
             left = True
         elif first not in SHIELDED and last in SHIELDED:
             left = True
@@ -259,7 +238,7 @@ class Unit:
 
     @property
     def width(self):
-        return self.wact + self.gate_place()[1] + SIDE - GVIA_DX
+        return self.wact + self.gate_place(rail_net(self.kind))[1] + SIDE - GVIA_DX
 
     def strip_nets(self):
         return [self.s if i % 2 == 0 else self.d for i in range(self.ng + 1)]
@@ -273,56 +252,40 @@ def fingers(w, wmax):
     return ng
 
 
-def units_of(devices, name, wmax, rail, mirror=False, parts=1):
-    kind, d, g, s, b, w, l, ng = devices[name]
-    if ng:
-        assert ng % parts == 0, "%s: %d fingers in %d parts" % (name, ng, parts)
-        ng //= parts
-    elif s != d and (s in RAILS or d in RAILS):
-        ng = 1
-    else:
-        ng = fingers(w / parts, wmax)
-    return [Unit(name, kind, d, g, s, w / parts, l, ng, rail, mirror) for _ in range(parts)]
+def units_of(devices, name, wmax, mirror=False, parts=1):
+    kind, d, g, s, b, w, l = devices[name]
+    wu = w / parts
+    ng = 1 if parts == 1 and rail_net(kind) in (s, d) else fingers(wu, wmax)
+    return [Unit(name, kind, d, g, s, wu, l, ng, mirror) for _ in range(parts)]
 
 
-def row_units(devices, row, wmax):
-    """Left-to-right units of one row, mirrored about the centre, as
-    (left, centre, right, outer segments left, outer segments right)."""
-    tie = row["tie"]
+def row_units(devices, row):
+    """Left-to-right list of units of one row, mirrored about the centre."""
     left, right = [], []
     if row["centre"] == "cc":
         count = {n: CC_LEFT.count(n) for n in CC_LEFT}
+        ref = devices[CC_LEFT[0]]
         half = []
         for n in CC_LEFT:
-            half += units_of(devices, n, wmax, tie, parts=2 * count[n])[:1]
-        ref = half[0]
-        dummy = Unit("dummy", ref.kind, tie, tie, tie, ref.wf * CC_DUMMY_FINGERS, ref.l,
-                     CC_DUMMY_FINGERS, tie)
-        centre_l = [dummy] + half
-        centre_r = [Unit(u.name, u.kind, u.d, u.g, u.s, u.w, u.l, u.ng, tie, True)
+            half += units_of(devices, n, CC_WMAX, parts=2 * count[n])[:1]
+        dummy = [Unit("dummy", ref[0], row["rail"], row["rail"], row["rail"],
+                      half[0].w, ref[6], half[0].ng) for _ in range(CC_DUMMIES)]
+        centre_l = dummy + half
+        centre_r = [Unit(u.name, u.kind, u.d, u.g, u.s, u.w, u.l, u.ng, True)
                     for u in reversed(centre_l)]
         centre = centre_l + centre_r
     else:
         centre = []
         for n in row["centre"]:
-            centre += units_of(devices, n, wmax, tie)
+            centre += units_of(devices, n, WMAX[devices[n][0]])
     for p, n in row["pairs"]:
-        left = units_of(devices, p, wmax, tie) + left
-        right += units_of(devices, n, wmax, tie, mirror=True)
+        left = units_of(devices, p, WMAX[devices[p][0]]) + left
+        right += units_of(devices, n, WMAX[devices[n][0]], mirror=True)
     for n in reversed(row["ends_left"]):
-        left = units_of(devices, n, wmax, tie) + left
+        left = units_of(devices, n, WMAX[devices[n][0]]) + left
     for n in row["ends_right"]:
-        right += units_of(devices, n, wmax, tie, mirror=True)
-    outer = []
-    for key, mirror in (("outer_left", False), ("outer_right", True)):
-        segments = []
-        for net, names in row[key]:
-            units = []
-            for n in names:
-                units += units_of(devices, n, wmax, net, mirror=mirror)
-            segments.append((net, units if mirror else units[::-1]))
-        outer.append(segments)
-    return left, centre, right, outer[0], outer[1]
+        right += units_of(devices, n, WMAX[devices[n][0]], mirror=True)
+    return left, centre, right
 
 
 #------------------------------------------------------------------------------
@@ -342,8 +305,8 @@ class Drawer:
             self.top = self.ly.create_cell(CELL)
             self.li = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
             self.pcells = {}
-        self.stubs = {}        # net -> list of (x, row, from_y)
-        self.guards = []       # (x, row) of vss guard stubs beside clock vias
+        self.stubs = {}        # net -> list of (x, kind, from_y)
+        self.guards = []       # x of vss guard stubs beside clock vias
         self.xext = []         # x of every strip and gate via, for the outline
 
     def box(self, layer, x1, y1, x2, y2):
@@ -374,14 +337,10 @@ class Drawer:
 
     # one row ----------------------------------------------------------------
     def row(self, units, x_start, y_edge, side, rail_y):
-        """side = +1: channel above (bottom row); -1: channel below (top row).
-        Returns the x after the last unit and its gap."""
-        rowkey = "bottom" if side > 0 else "top"
+        """side = +1: channel above (nmos); -1: channel below (pmos)."""
         x = x_start
-        jumped = self.jumped(units) if side < 0 else {}
-        held = []                                    # (unit, x, far edge, net)
-        for k, u in enumerate(units):
-            gleft, gdx = u.gate_place()
+        for u in units:
+            gleft, gdx = u.gate_place(rail_net(u.kind))
             room = gdx + SIDE - GVIA_DX            # beside the Activ, for the gate via
             if gleft:
                 x += room
@@ -399,27 +358,18 @@ class Drawer:
                 trans = pya.DTrans(pya.DTrans.R180 if u.mirror else pya.DTrans.M0,
                                    x0 + (u.wact if u.mirror else 0), y_edge + u.wf)
             self.place(cell, trans)
-            stub_layer = LAYER_STUB[rowkey]
-            # strips: the tie net goes straight to the bar, others to the channel
+            stub_layer = LAYER_STUB[u.kind]
+            # strips: rail nets go straight to the rail, others to the channel
             for i, net in enumerate(u.strip_nets()):
                 xs = (x0 + u.wact - STRIP0 - i * u.pitch) if u.mirror else (x0 + STRIP0 + i * u.pitch)
                 far = y_edge - side * u.wf
                 self.xext.append(xs)
-                if net in HELD:
-                    held.append((k, xs, far, net))
-                if jumped.get(k) == net:
-                    continue
-                if net == u.rail:
+                if net == rail_net(u.kind):
                     self.box("Metal1", xs - 0.08, far, xs + 0.08, rail_y)
-                elif side > 0 and u.g in HELD:
-                    yv = y_edge + SVIA_OUT
-                    self.box("Metal1", xs - 0.08, y_edge - 0.1, xs + 0.08, yv)
-                    self.via("Metal1", stub_layer, xs, yv)
-                    self.stubs.setdefault(net, []).append((xs, rowkey, yv))
                 else:
                     yv = y_edge - side * SVIA_V
                     self.via("Metal1", stub_layer, xs, yv)
-                    self.stubs.setdefault(net, []).append((xs, rowkey, yv))
+                    self.stubs.setdefault(net, []).append((xs, u.kind, yv))
             # gate strap and gate via
             if gleft:
                 xg = x0 - gdx
@@ -427,50 +377,23 @@ class Drawer:
             else:
                 xg = x0 + u.wact + gdx
                 xp1, xp2 = x0 + POLY0, xg + 0.15
-            y_strap = y_edge
-            if side > 0 and u.g in SHIELDED:
-                y_strap, side_strap = y_edge - u.wf, -1
-            else:
-                side_strap = side
-            self.box("GatPoly", xp1, y_strap + side_strap * STRAP[0],
-                     xp2, y_strap + side_strap * STRAP[1])
-            yg = y_strap + side_strap * GVIA_U
-            assert side_strap == side or yg - PAD[1] / 2 - 0.2 > rail_y + RAIL_H / 2, u.name
+            self.box("GatPoly", xp1, y_edge + side * STRAP[0], xp2, y_edge + side * STRAP[1])
+            yg = y_edge + side * GVIA_U
             self.xext.append(xg)
             self.via("GatPoly", stub_layer, xg, yg)
-            self.stubs.setdefault(u.g, []).append((xg, rowkey, yg))
+            self.stubs.setdefault(u.g, []).append((xg, u.kind, yg))
 
             # guard of a clock via beside a held-gate strip
             near = u.strip_nets()[0 if gleft != u.mirror else -1]
             if u.g in CLOCKS and near in SHIELDED:
                 strip = xg + (1 if gleft else -1) * (gdx + STRIP0)
-                self.guards.append((xg + GUARD_SPLIT * (strip - xg), rowkey))
+                self.guards.append(xg + GUARD_SPLIT * (strip - xg))
             x = x0 + u.wact + (0 if gleft else room) + GAP
-
-        # Metal1 jumper over the tie side from a skipped strip to the nearest
-        # strip of the same net in another unit
-        for k, net in jumped.items():
-            x1, far1 = [(xs, far) for j, xs, far, n in held if j == k and n == net][0]
-            x2, far2 = min([(xs, far) for j, xs, far, n in held if j != k and n == net],
-                           key=lambda h: abs(h[0] - x1))
-            yj = y_edge - side * (max(abs(far1 - y_edge), abs(far2 - y_edge)) + JUMPER_RISE)
-            self.box("Metal1", x1 - 0.08, far1, x1 + 0.08, yj)
-            self.box("Metal1", x2 - 0.08, far2, x2 + 0.08, yj)
-            self.box("Metal1", min(x1, x2) - 0.08, yj - 0.1, max(x1, x2) + 0.08, yj + 0.1)
         return x
 
-    @staticmethod
-    def jumped(units):
-        """Top-row units whose held-gate strip stands beside a folding-node
-        strip, as {unit index: net}, where another unit has that net too."""
-        out = {}
-        for k, u in enumerate(units):
-            nets = u.strip_nets()
-            for net in HELD:
-                if net in nets and set(nets) & (set(SHIELDED) - set(HELD)) and any(
-                        net in v.strip_nets() for j, v in enumerate(units) if j != k):
-                    out[k] = net
-        return out
+
+def rail_net(kind):
+    return NMOS_ROW["rail"] if kind == "nmos" else PMOS_ROW["rail"]
 
 
 def partner(net):
@@ -533,94 +456,59 @@ def width_of(units):
     return sum(u.width + GAP for u in units) - GAP if units else 0.0
 
 
-def place_row(row):
-    """Segments of a row as (tie net, kind, x0, x1, [(units, x_start)]),
-    the core first; the core's centre part is centred on x = 0."""
-    left, centre, right, outer_left, outer_right = row
-    xc = -width_of(centre) / 2.0
-    xl, xr = xc - GAP - width_of(left), xc + width_of(centre) + GAP
-    core = left + centre + right
-    segments = [(core[0].rail, core[0].kind, xl, xr + width_of(right),
-                 [(left, xl), (centre, xc), (right, xr)])]
-    x = xl
-    for net, units in outer_left:
-        x1 = x - SEG_GAP
-        x = x1 - width_of(units)
-        segments.append((net, units[0].kind, x, x1, [(units, x)]))
-    x = segments[0][3]
-    for net, units in outer_right:
-        x0 = x + SEG_GAP
-        x = x0 + width_of(units)
-        segments.append((net, units[0].kind, x0, x, [(units, x0)]))
-    return segments
-
-
 def build():
     devices, ports = flatten(read_subckts(SCHEMATIC), CELL)
-    rows = {"bottom": row_units(devices, BOTTOM_ROW, WMAX["bottom"]),
-            "top": row_units(devices, TOP_ROW, WMAX["top"])}
-    segments = {k: place_row(rows[k]) for k in rows}
-    units = {k: [u for seg in segments[k] for part, _ in seg[4] for u in part] for k in rows}
-    for seg in segments["bottom"] + segments["top"]:
-        kinds = {u.kind for part, _ in seg[4] for u in part}
-        assert len(kinds) == 1, "segment on %s mixes %s" % (seg[0], sorted(kinds))
-        assert seg[1] == "pmos" or seg[0] == "vss", "nmos segment tied to %s" % seg[0]
-    for u in units["bottom"] + units["top"]:
-        if u.name != "dummy":
-            assert devices[u.name][4] == u.rail, "%s: bulk %s, tie %s" % (
-                u.name, devices[u.name][4], u.rail)
-    placed = [u.name for k in rows for u in units[k] if u.name != "dummy"]
+    for name, (kind, d, g, s, b, w, l) in devices.items():
+        assert b == rail_net(kind), "%s: bulk %s is not the %s rail" % (name, b, kind)
+    rows = {"nmos": row_units(devices, NMOS_ROW), "pmos": row_units(devices, PMOS_ROW)}
+    placed = [u.name for k in rows for part in rows[k] for u in part if u.name != "dummy"]
     missing = set(devices) - set(placed)
     assert not missing, "devices with no place in the tables: %s" % sorted(missing)
-    wmax_row = {k: max(u.wf for u in units[k]) for k in rows}
-    assert max(wmax_row.values()) + RAIL_GAP < LU_MAX
 
     dr = Drawer()
+    wmax_row = {k: max(u.wf for part in rows[k] for u in part) for k in rows}
 
-    # bottom row, with its channel edge at y = 0
+    # x of each row: the centre part is centred on x = 0
+    def row_x(kind):
+        left, centre, right = rows[kind]
+        xc = -width_of(centre) / 2.0
+        return xc - GAP - width_of(left), xc, xc + width_of(centre) + GAP
+
+    # nmos row, with its channel edge at y = 0
     y_n = 0.0
-    rail_n = y_n - wmax_row["bottom"] - RAIL_GAP - TAP_H["ptap1"] / 2
-    for seg in segments["bottom"]:
-        for part, x0 in seg[4]:
-            dr.row(part, x0, y_n, +1, rail_n)
-    bottom_stubs = {k: list(v) for k, v in dr.stubs.items()}
-    bottom_guards = list(dr.guards)
+    rail_n = y_n - wmax_row["nmos"] - RAIL_GAP - TAP_H["nmos"] / 2
+    xl, xc, xr = row_x("nmos")
+    dr.row(rows["nmos"][0], xl, y_n, +1, rail_n)
+    dr.row(rows["nmos"][1], xc, y_n, +1, rail_n)
+    dr.row(rows["nmos"][2], xr, y_n, +1, rail_n)
+    nmos_stubs = {k: list(v) for k, v in dr.stubs.items()}
+    nmos_guards = list(dr.guards)
 
-    # the top row's place hangs on the channel's height, which hangs on its
+    # the pmos row's place hangs on the channel's height, which hangs on its
     # stubs: draw it once in a scratch cell to learn where they fall
     scratch = Drawer(share=dr)
-    for seg in segments["top"]:
-        for part, x0 in seg[4]:
-            scratch.row(part, x0, 0.0, -1, 0.0)
-    top_stubs = scratch.stubs
+    pxl, pxc, pxr = row_x("pmos")
+    for part, x0 in zip(rows["pmos"], (pxl, pxc, pxr)):
+        scratch.row(part, x0, 0.0, -1, 0.0)
+    pmos_stubs = scratch.stubs
     dr.ly.delete_cell(scratch.top.cell_index())
 
-    # x extent and connectors: the bottom rail joins the vss lines at the
-    # left edge, every top bar but the vdd core's joins its own track, and a
-    # vss bar the barrier line
+    # x extent and rail connectors
     all_x = dr.xext + scratch.xext
     xmin, xmax = min(all_x) - EDGE, max(all_x) + EDGE
-    bars = [(net, kind, x0 - BAR_MARGIN[0], x1 + BAR_MARGIN[1])
-            for net, kind, x0, x1, _ in segments["top"]]
-    xmin = min([xmin] + [b[2] - 1.0 for b in bars])
-    xmax = max([xmax] + [b[3] + 1.0 for b in bars])
-    conn_vss = xmin + 1.0
-    barrier = "%s#barrier" % SHIELD_NET
-    top_conn = [(barrier if net == SHIELD_NET else net, a + 0.5, a, b) for net, kind, a, b in bars
-                if net != TOP_ROW["tie"] or net in bottom_stubs or net in top_stubs]
+    conn = {}
+    if "vss" in nmos_stubs or "vss" in pmos_stubs:
+        conn["vss"] = ("nmos", xmin + 1.0)
+    if "vdd" in nmos_stubs or "vdd" in pmos_stubs:
+        conn["vdd"] = ("pmos", xmin + 1.8)
 
-    # tracks; a vss gate in the bottom row (the group's dummies) lands on the
-    # first shield line
-    first_shield = "%s#shield0" % SHIELD_NET
-    if SHIELD_NET in bottom_stubs:
-        bottom_stubs[first_shield] = bottom_stubs.pop(SHIELD_NET)
-    nets = (set(bottom_stubs) | set(top_stubs) | {c[0] for c in top_conn}) - {barrier, first_shield}
+    # tracks
+    nets = set(nmos_stubs) | set(pmos_stubs)
     spans = {}
     for net in nets:
-        xs = [x for st in (bottom_stubs, top_stubs) for x, _, _ in st.get(net, [])]
-        xs += [c[1] for c in top_conn if c[0] == net]
-        if net == SHIELD_NET:
-            xs.append(conn_vss)
+        xs = [x for st in (nmos_stubs, pmos_stubs) for x, _, _ in st.get(net, [])]
+        if net in conn:
+            xs.append(conn[net][1])
         spans[net] = (min(xs) - STUB / 2, max(xs) + STUB / 2)
     for p in ports:                       # a port with no device still gets a labelled track
         if p not in spans and p not in ("vdd", "vss"):
@@ -633,111 +521,95 @@ def build():
     for i in range(len(shielded) + 1):
         near = [spans[n] for n in shielded[max(0, i - 1):i + 1]]
         name = "%s#shield%d" % (SHIELD_NET, i)
-        spans[name] = (conn_vss - STUB / 2, max(b for a, b in near) + 1.0)
-        if name in bottom_stubs:
-            spans[name] = (spans[name][0], max([spans[name][1]] +
-                                               [x + STUB for x, _, _ in bottom_stubs[name]]))
+        spans[name] = (conn[SHIELD_NET][1] - STUB / 2, max(b for a, b in near) + 1.0)
         shields.append(name)
     clocks = {n for n in CLOCKS if n in spans}
-    spans[barrier] = (conn_vss - STUB / 2, max([spans[n][1] + 1.0 for n in clocks] +
-                                               [c[1] + STUB / 2 for c in top_conn if c[0] == barrier]))
+    barrier = "%s#barrier" % SHIELD_NET
+    spans[barrier] = (conn[SHIELD_NET][1] - STUB / 2, max(spans[n][1] for n in clocks) + 1.0)
     shields.append(barrier)
     guarded = [x for pair in zip(shields, shielded + [None]) for x in pair if x and x != barrier]
     others = set(spans) - set(guarded) - clocks - {barrier}
     assign, nlines = pack_tracks(spans, [guarded, others, [barrier], clocks])
-    held_lines = {assign[n] for n in SHIELDED if n in assign}
-    line_y = [y_n + TRACK_CLEAR]
-    for i in range(1, nlines):
-        step = HELD_PITCH if {i - 1, i} & held_lines else TRACK_PITCH
-        line_y.append(line_y[-1] + step)
-    track_y = {n: line_y[i] for n, i in assign.items()}
-    y_p = line_y[-1] + TOP_CLEAR
-    ptop = y_p + wmax_row["top"]
-    rail_p = ptop + RAIL_GAP + TAP_H["ntap1"] / 2
+    track_y = {n: y_n + TRACK_CLEAR + i * TRACK_PITCH for n, i in assign.items()}
+    # a pmos row too tall for the ntap row above it gets a second one below
+    inner_tap = wmax_row["pmos"] + RAIL_GAP > LU_MAX
+    clear_p = TRACK_CLEAR + (INNER_TAP_U + TAP_H["pmos"] + 0.6 if inner_tap else 0.0)
+    y_p = y_n + TRACK_CLEAR + (nlines - 1) * TRACK_PITCH + clear_p
+    rail_p = y_p + wmax_row["pmos"] + RAIL_GAP + TAP_H["pmos"] / 2
 
-    # top row for real
-    dr.stubs, dr.guards = {}, []
-    for seg in segments["top"]:
-        for part, x0 in seg[4]:
-            dr.row(part, x0, y_p, -1, rail_p)
-    stubs = dict(bottom_stubs)
+    # pmos row for real
+    dr.stubs = {}
+    for part, x0 in zip(rows["pmos"], (pxl, pxc, pxr)):
+        dr.row(part, x0, y_p, -1, rail_p)
+    stubs = dict(nmos_stubs)
     for k, v in dr.stubs.items():
         stubs.setdefault(k, []).extend(v)
-    top_guards = list(dr.guards)
 
     # stubs, vias and tracks
     for net, lst in stubs.items():
         yt = track_y[net]
-        for x, rowkey, y0 in lst:
-            # a stub shorter than STUB_MIN leaves pad slivers under M2.d
-            grow = max(0.0, (STUB_MIN - abs(yt - y0)) / 2)
-            ya, yb = min(y0, yt) - grow, max(y0, yt) + grow
-            dr.box(LAYER_STUB[rowkey], x - STUB / 2, ya, x + STUB / 2, yb)
-            if rowkey == "bottom":
+        for x, kind, y0 in lst:
+            lay = LAYER_STUB[kind]
+            dr.box(lay, x - STUB / 2, y0, x + STUB / 2, yt)
+            if kind == "nmos":
                 dr.via("Metal3", "Metal4", x, yt)
             else:
                 dr.via("Metal2", "Metal3", x, yt)
     for net, (a, b) in spans.items():
         yt = track_y[net]
-        narrow = net in SHIELDED or net.startswith(SHIELD_NET + "#shield")
-        half = (HELD_TRACK if narrow else STUB) / 2
-        dr.box(LAYER_TRACK, a, yt - half, b, yt + half)
+        dr.box(LAYER_TRACK, a, yt - STUB / 2, b, yt + STUB / 2)
+    for name in shields:                  # shields join the vss connector
+        dr.via("Metal3", "Metal4", conn[SHIELD_NET][1], track_y[name])
 
-    # vss connector from the bottom rail to every vss line
-    vss_lines = [n for n in track_y if n == SHIELD_NET or n.startswith(SHIELD_NET + "#")]
-    dr.via("Metal1", "Metal4", conn_vss, rail_n)
-    dr.box("Metal4", conn_vss - STUB / 2, rail_n, conn_vss + STUB / 2,
-           max(track_y[n] for n in vss_lines))
-    for name in vss_lines:
-        dr.via("Metal3", "Metal4", conn_vss, track_y[name])
-
-    # top bar connectors down to their tracks
-    for net, x, a, b in top_conn:
-        dr.via("Metal1", "Metal2", x, rail_p)
-        dr.box("Metal2", x - STUB / 2, track_y[net], x + STUB / 2, rail_p)
-        dr.via("Metal2", "Metal3", x, track_y[net])
-
-    # guard stubs from their row to the shield lines, joined to every shield
-    # line they cross
-    lines = [track_y[n] for n in shields if n != barrier]
-    for x, rowkey in bottom_guards + top_guards:
-        if rowkey == "bottom":
-            y0, y1 = -PAD[1], max(lines)
-        else:
-            y0, y1 = min(lines), y_p + PAD[1]
-        dr.box(LAYER_STUB[rowkey], x - STUB / 2, y0, x + STUB / 2, y1)
-        joined = 0
+    # guard stubs: Metal4 from the nmos row to the last shield line, joined
+    # to every shield line they cross
+    top_shield = max(track_y[n] for n in shields if n != barrier)
+    for x in nmos_guards:
+        dr.box(LAYER_STUB["nmos"], x - STUB / 2, -PAD[1], x + STUB / 2, top_shield)
         for name in shields:
             a, b = spans[name]
             if name != barrier and a < x < b:
-                via = ("Metal3", "Metal4") if rowkey == "bottom" else ("Metal2", "Metal3")
-                dr.via(via[0], via[1], x, track_y[name])
-                joined += 1
-        assert joined, "guard at x = %.2f joins no shield line" % x
+                dr.via("Metal3", "Metal4", x, track_y[name])
+    for net, (kind, x) in conn.items():
+        yt = max(track_y[n] for n in track_y if n == net or n.startswith(net + "#"))
+        ry = rail_n if kind == "nmos" else rail_p
+        lay = LAYER_STUB[kind]
+        dr.via("Metal1", lay, x, ry)
+        dr.box(lay, x - STUB / 2, ry, x + STUB / 2, yt)
+        yt = track_y[net]
+        dr.via("Metal3", "Metal4", x, yt) if kind == "nmos" else dr.via("Metal2", "Metal3", x, yt)
 
-    # taps, rails, bars, wells and implants
+    # taps, rails, wells and implants
     L = xmax - xmin
-    tap = dr.pcell("ptap1", {"w": "%gu" % round(L - 1.0, 3), "l": "%gu" % TAP_H["ptap1"]})
-    dr.place(tap, pya.DTrans(xmin + 0.5, rail_n - TAP_H["ptap1"] / 2))
+    tap = dr.pcell("ptap1", {"w": "%gu" % round(L - 1.0, 3), "l": "%gu" % TAP_H["nmos"]})
+    dr.place(tap, pya.DTrans(xmin + 0.5, rail_n - TAP_H["nmos"] / 2))
+    tap = dr.pcell("ntap1", {"w": "%gu" % round(L - 1.0, 3), "l": "%gu" % TAP_H["pmos"]})
+    dr.place(tap, pya.DTrans(xmin + 0.5, rail_p - TAP_H["pmos"] / 2))
     dr.box("Metal1", xmin, rail_n - RAIL_H / 2, xmax, rail_n + RAIL_H / 2)
-    for (net, kind, x0, x1, _), (_, _, a, b) in zip(segments["top"], bars):
-        name = "ntap1" if kind == "pmos" else "ptap1"
-        tap = dr.pcell(name, {"w": "%gu" % round(x1 - x0, 3), "l": "%gu" % TAP_H[name]})
-        dr.place(tap, pya.DTrans(x0, rail_p - TAP_H[name] / 2))
-        dr.box("Metal1", a, rail_p - RAIL_H / 2, b, rail_p + RAIL_H / 2)
-        if kind == "pmos":
-            dr.box("NWell", x0 - 1.0, y_p - 1.5, x1 + 1.0, rail_p + TAP_H[name] / 2 + WELL_TOP)
-            dr.box("pSD", x0 - 0.5, y_p - 1.0, x1 + 0.5, ptop + 0.5)
-    dr.box("ThickGateOx", xmin, rail_n - RAIL_H / 2, xmax, rail_p + TAP_H["ntap1"] / 2 + WELL_TOP)
+    dr.box("Metal1", xmin, rail_p - RAIL_H / 2, xmax, rail_p + RAIL_H / 2)
+    ptop = y_p + wmax_row["pmos"]
+    if inner_tap:
+        y_tap = y_p - INNER_TAP_U - TAP_H["pmos"]
+        tap = dr.pcell("ntap1", {"w": "%gu" % round(L - 1.0, 3), "l": "%gu" % TAP_H["pmos"]})
+        dr.place(tap, pya.DTrans(xmin + 0.5, y_tap))
+        for x1, x2 in ((xmin + 0.1, xmin + 0.7), (xmax - 0.7, xmax - 0.1)):
+            dr.box("Metal1", x1, y_tap + TAP_H["pmos"] / 2, x2, rail_p)   # tie to the vdd rail
+        well_bottom, psd_bottom = y_tap - 0.8, y_p - 0.6    # NW.e1: 0.62
+    else:
+        well_bottom, psd_bottom = y_p - 1.5, y_p - 1.0
+    dr.box("NWell", xmin - 0.5, well_bottom, xmax + 0.5, rail_p + TAP_H["pmos"] / 2 + 1.0)
+    dr.box("pSD", xmin + 0.5, psd_bottom, xmax - 0.5, ptop + 0.5)
+    dr.box("ThickGateOx", xmin - 0.5, rail_n - TAP_H["nmos"] / 2 - 1.0,
+           xmax + 0.5, rail_p + TAP_H["pmos"] / 2 + 1.0)
 
     # port labels: signal ports on their tracks, supplies on their rails
-    vdd_bar = [b for b in bars if b[0] == "vdd"][0]
     for p in ports:
         if p in ("vdd", "vss"):
-            x0, y = (xmin, rail_n) if p == "vss" else (vdd_bar[2], rail_p)
-            dr.box("Metal1.pin", x0, y - RAIL_H / 2, x0 + 1.2, y + RAIL_H / 2)
+            y = rail_n if p == "vss" else rail_p
+            x = xmin + 0.6
+            dr.box("Metal1.pin", xmin, y - RAIL_H / 2, xmin + 1.2, y + RAIL_H / 2)
             for lay in ("Metal1.pin", "Metal1.text"):
-                dr.top.shapes(dr.li[lay]).insert(pya.DText(p, pya.DTrans(x0 + 0.6, y)))
+                dr.top.shapes(dr.li[lay]).insert(pya.DText(p, pya.DTrans(x, y)))
         else:
             a, b = spans[p]
             y = track_y[p]
@@ -749,7 +621,7 @@ def build():
     dr.ly.write(OUT)
     bb = dr.top.dbbox()
     print("si_int2: %d devices, %d PCell units, %d tracks on %d lines, %.1f x %.1f um = %.0f um2 -> %s"
-          % (len(devices), sum(len(units[k]) for k in rows), len(spans), nlines,
+          % (len(devices), sum(len(p) for k in rows for p in rows[k]), len(spans), nlines,
              bb.width(), bb.height(), bb.width() * bb.height(), OUT))
 
 

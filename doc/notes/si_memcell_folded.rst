@@ -4,8 +4,9 @@ Folded memory cell design notes
 The folded memory cell is a candidate for the integrators ``si_int1`` and ``si_int2``. It
 lives in ``cells/candidates/folded/`` with the same subcircuit names and integrator ports as
 the cells that the sign-off uses, and ``benches/candidates/folded.toml`` runs the project's
-own testbenches on it. It replaces the telescopic cell only together with a redraw of the
-layout, so every figure below comes from the schematic.
+own testbenches on it. Its drawing is ``layout/candidates/si_int2_folded.py`` (Drawn folded
+core of si_int2). It replaces the telescopic cell only together with that drawing. Figures
+below come from the schematic unless a run on the drawing is named.
 
 1. Topology
 -----------
@@ -318,7 +319,13 @@ the park switches of section 6.6, as do the runs of candidate 9 marked so.
      - e09d22c
      - Gate capacitors of ``vbcg`` and ``vbn`` 40/5 um
      - section 7
-     - present candidate; decay after 80 % of J missed at ss_hot and ff_cold (6.8)
+     - decay after 80 % of J missed at ss_hot and ff_cold (6.8)
+   * - 13
+     - fefc6ca
+     - Candidate 12 with the gate loads of ``si_int1`` and the ``vbt`` line of ``si_int2``
+       (section 11.2), memory switches kept at 1 um
+     - section 12
+     - present candidate; ``pm_booster`` missed (section 12)
 
 6. Design failures
 ------------------
@@ -1386,22 +1393,97 @@ draws the changed ``si_int2`` with 95 devices in 790.2 x 40.0 um (31,608 um2, ag
 30,745 um2 before), and ``layout/si_int2.py`` places the three new devices beside the
 ``vbn`` stack and the ``ib`` copies.
 
-12. Not run
+12. Candidate 13
+----------------
+
+Candidate 13 joins the two lines of work above. It is candidate 12 (common mode and
+eps_res) with the gate loads of ``si_int1`` and the ``vbt`` line of ``si_int2`` (loop
+margins, section 11), and it keeps the memory switches of 1 um, because the wider switches
+of section 11 cost eps_mem at ff_cold (section 6.14). Its figures at the four corners are
+given in the table below, from ``signoff sim signoff/modulator.toml BENCH --corner C
+--samples 0 --schematic`` while the candidate's files stood in ``cells/`` (schematic, no
+mismatch). The four figures of a cell are 100 uA at 1 FS, 100 uA at 80 % of J, 125 uA at 1
+FS and 125 uA at 80 % of J, and the worst is the one that the row reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - eps_mem, worst
+     - -0.057 %
+     - +0.061 %
+     - -0.049 %
+     - +0.233 %
+   * - eps_res, worst
+     - +0.197 %
+     - +0.483 %
+     - +0.298 %
+     - +0.062 %
+   * - common-mode decay
+     - 0.011, 0.227, 0.003, 0.061
+     - 0.016, 0.003, 0.007, 0.070
+     - 0.002, 0.319, 0.007, 0.173
+     - 0.002, 0.121, 0.013, 0.029
+   * - pulse signs, recovery
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - pm_booster
+     - 52.76 deg
+     - 50.12 deg
+     - 51.37 deg
+     - 54.38 deg
+   * - pm_cmfb
+     - 76.15 deg
+     - 81.67 deg
+     - 77.8 deg
+     - 73.7 deg
+   * - cmfb_gain
+     - 2.471
+     - 2.419
+     - 2.446
+     - 2.486
+
+The least memory-loop margins at ss_hot are those of cell A of ``si_int2`` (50.1 degrees
+at 125 uA) and of cell A of ``si_int1`` (50.3 degrees), at rest. The drawing of candidate
+13 by ``layout/candidates/si_int2_folded.py`` is DRC clean and LVS matched (``signoff run
+benches/candidates/si_int2_folded.toml``), and its bounding box is 844.9 x 41.5 um =
+35,045 um2, against 32,000 um2 for the drawn core. The gate capacitors of 40/5 um on
+``vbcg`` and ``vbn`` and the two tracks of the ``vbt`` line take the difference (31,899
+um2 for the drawing of candidate 9). ``make noise-estimate`` run on candidate 13 in
+``cells/`` on the schematic gave -65.4 dBFS at the integrator output in the band at tt
+(an estimate), against -70.3 dBFS for the telescopic schematic and -71.1 dBFS for its
+drawing.
+
+The candidate does not replace the telescopic cell in this state. Its memory loops miss
+``pm_booster``, a row that the telescopic cell meets, and a met row must not be lost. The
+attempts on that margin are those of section 11 (gate loads, 3, 2 and 1.5 um switches,
+dummies at 0.7 of the switch), and each wider switch lost eps_mem at ff_cold. Its drawing
+is past the area row of the drawn core, and its mismatch samples were not run (the review
+before the swap estimates sigma(eps_res) near 0.5 %, Design review, section 6).
+
+13. Not run
 -----------
 
-The following were not run on the folded cell:
+The whole-modulator testbench ran once on the folded cell, at tt on candidate 9 with its
+first drawing extracted (``signoff sim signoff/modulator.toml modulator --corner tt
+--samples 0`` while candidate 9 stood in ``cells/``): tone -0.377 dB, state peak 46.5 %,
+supply current 6.361 mA, 2,761 s of CPU on a shared machine. The following were not run
+on the folded cell:
 
 * mismatch samples of any testbench;
-* the whole-modulator testbench, and with it the supply-current row and the state peak;
+* the whole-modulator testbench on candidate 13 and at the other corners;
 * the ``si_input``, comparator and DAC testbenches against the new input level of 1.93 to
   2.17 V (R-F5 stays open);
-* a ``.noise`` estimate, and any check of the plan's matching and noise targets;
-* the saturation check on candidate 9 at ss_hot and ff_cold (candidates 7 and 8 stand in)
-  and on candidate 12 at tt, ss_hot and ff_cold;
+* a ``.noise`` estimate at any corner but tt, and at held states;
+* the saturation check on candidate 9 at ss_hot and ff_cold (candidates 7 and 8 stand in),
+  on candidate 12 at tt, ss_hot and ff_cold, and on candidate 13;
 * candidates 10 and 11 at the corners that section 5 does not list, and the integrator
   testbench on either;
-* a layout; every figure here is from the schematic, and ``si_int2`` carries no wire-load
-  estimate;
-* DRC, LVS and extraction of the ``si_int2`` drawing after the changes of section 11, and
-  the stability testbench on an extracted netlist;
-* the saturation check after the changes of section 11.
+* the integrator, resonator and stability testbenches on the drawing of candidate 13.

@@ -481,7 +481,9 @@ memory loop. The tap cascodes of si_int2 have a bias line of their own, so the p
 section 11.5 is cut. The attempts, their figures at each corner and the devices changed
 are given in the Folded memory cell design notes, section 11. The wider switches cost
 eps_mem at ff_cold and the pulse signs of the resonator at ss_cold (same notes, section
-6.11), so the switch part is not final.
+6.11), so the switch part is not final. Candidate 13 keeps the switches of 1 um with the
+other two changes, and its memory loops keep 50.1 to 54.4 degrees (same notes, section
+12).
 
 12. Start-up
 ------------
@@ -533,7 +535,7 @@ si_int2 has no device currents to read.
 The following were not run with the folded cell:
 
 * mismatch samples;
-* an extracted netlist, because the folded cell is not drawn;
+* the folded cell's drawing (``layout/candidates/si_int2_folded.py``) extracted;
 * the start-up check at tt, ss_hot and ff_cold;
 * a transient that confirms the held states of section 11.6.
 

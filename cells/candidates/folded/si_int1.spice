@@ -44,9 +44,13 @@ XRIP  rstb rst  vdd  vdd  sg13_hv_pmos w=2u l=0.5u             $ reset complemen
 XRIN  rstb rst  vss  vss  sg13_hv_nmos w=1u l=0.6u             $ reset complement
 XM    xp xn gap gan gbp gbn ph1e ph1eb ph2e ph2eb rst rstb ib vref vbcg vbn vbq vdd vss si_memcell
 
-* cell B carries the gate load of the tap copy on cell A
-XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=9.5u l=2.5u           $ gate load as cell A
-XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=9.5u l=2.5u           $ gate load as cell A
+* Gate loads set the crossover of the memory loops near that of si_int2, whose
+* gates carry three tap copies, because the shared-node pole costs too much
+* phase at the higher crossover of a gate with one copy.
+XLAP  vss  gap  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ as si_int2 taps, inverted
+XLAN  vss  gan  vss  vss  sg13_hv_nmos w=28u l=2.5u            $ as si_int2 taps, inverted
+XLBP  vss  gbp  vss  vss  sg13_hv_nmos w=37.5u l=2.5u          $ cell A load and tap
+XLBN  vss  gbn  vss  vss  sg13_hv_nmos w=37.5u l=2.5u          $ cell A load and tap
 
 *------------------------------------------------------------------------------
 * Input steering

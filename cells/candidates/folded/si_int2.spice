@@ -14,6 +14,14 @@ XNR   vref vref vss  vss  sg13_hv_nmos w=2.9u l=5u ng=2        $ two reference f
 XPC   vbn  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNC2  vbn  vbn  vbcg vss  sg13_hv_nmos w=3.2u l=0.8u           $ cascode / 10
 XNC1  vbcg vbcg vss  vss  sg13_hv_nmos w=3u l=2u               $ memory drain level
+
+* The tap cascodes get a line of their own, because in ph2 their outputs swing
+* with the common mode of the gate, and on vbn that swing reached vbcg and
+* closed a second loop around the CMFB.
+XPT   vbt  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
+XNT2  vbt  vbt  vbtc vss  sg13_hv_nmos w=3.2u l=0.8u           $ as vbn
+XNT1  vbtc vbtc vss  vss  sg13_hv_nmos w=3u l=2u               $ as vbcg
+
 XPQ   vbq  ib   vdd  vdd  sg13_hv_pmos w=4u l=2u               $ ib copy
 XNQ   vbq  vbq  vss  vss  sg13_hv_nmos w=2.2u l=5u             $ sink cascode gate, apart from vref
 
@@ -71,8 +79,8 @@ XSDNP inn  ph2  dump vdd  sg13_hv_pmos w=10u l=0.5u            $ input to dump
 *------------------------------------------------------------------------------
 XFP   f1p  gap  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
 XFN   f1n  gan  vss  vss  sg13_hv_nmos w=27u l=2.5u ng=20      $ two memory copies
-XFCP  fbp  vbn  f1p  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
-XFCN  fbn  vbn  f1n  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
+XFCP  fbp  vbt  f1p  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
+XFCN  fbn  vbt  f1n  vss  sg13_hv_nmos w=64u l=0.8u ng=20      $ two cell cascodes
 XFJP  fbp  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 
@@ -81,8 +89,8 @@ XFJN  fbn  ib   vdd  vdd  sg13_hv_pmos w=80u l=2u ng=20        $ 2 J from ib
 *------------------------------------------------------------------------------
 XTP   t1p  gap  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
 XTN   t1n  gan  vss  vss  sg13_hv_nmos w=13.5u l=2.5u ng=10    $ memory copy
-XTCP  o1p  vbn  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
-XTCN  o1n  vbn  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
+XTCP  o1p  vbt  t1p  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
+XTCN  o1n  vbt  t1n  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as the cell cascode
 XTJP  o1p  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
 XTJN  o1n  ib   vdd  vdd  sg13_hv_pmos w=40u l=2u ng=10        $ J from ib
 

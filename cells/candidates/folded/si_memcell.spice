@@ -34,12 +34,14 @@ XCBN  xn   vbn  mbn  vss  sg13_hv_nmos w=32u l=0.8u ng=10      $ as cascode A
 *------------------------------------------------------------------------------
 * Memory switches
 *------------------------------------------------------------------------------
+* The pmos halves conduct only where a held gate sits high (ff, large
+* states); at rest near 1.2 V they are off and the switch is the nmos alone.
 XSAP  fp   swa  gap  vss  sg13_hv_nmos w=1u l=0.6u             $ gate near 1.2 V
-XSAPP fp   swab gap  vdd  sg13_hv_pmos w=1u l=0.5u             $ cancels nmos charge
+XSAPP fp   swab gap  vdd  sg13_hv_pmos w=1u l=0.5u             $ high gate levels only
 XDAP  gap  swab gap  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 XDAPP gap  swa  gap  vdd  sg13_hv_pmos w=0.5u l=0.5u           $ half-size dummy
 XSAN  fn   swa  gan  vss  sg13_hv_nmos w=1u l=0.6u             $ gate near 1.2 V
-XSANP fn   swab gan  vdd  sg13_hv_pmos w=1u l=0.5u             $ cancels nmos charge
+XSANP fn   swab gan  vdd  sg13_hv_pmos w=1u l=0.5u             $ high gate levels only
 XDAN  gan  swab gan  vss  sg13_hv_nmos w=0.5u l=0.6u           $ half-size dummy
 XDANP gan  swa  gan  vdd  sg13_hv_pmos w=0.5u l=0.5u           $ half-size dummy
 

@@ -113,12 +113,11 @@ Rows not met, in the words of the sign-off:
 
 <!-- results table: end -->
 
-`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (folded memory cell, 31,899 um2), and
+`si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
 rest and a planted layout fault (layout notes). Every deck of `signoff/modulator.toml`
-simulates Magic's netlist of it with the parallel fingers merged by `make extract`: 93
-devices from 577 extracted fingers (92 in the schematic, and the two dummies merged into one)
-and all 798 wiring capacitors.
+simulates Magic's netlist of it with the parallel fingers merged by `make extract`: 83
+devices from 197 extracted fingers (86 in the schematic) and all 870 wiring capacitors.
 The other blocks are simulated from their schematics, which is why the sign-off calls its
 rows met or missed "on the schematic". CI prints these counts, and the run time of every
 testbench after the results.
@@ -130,12 +129,15 @@ the extracted core), and the resonator's common-mode decay and recovery miss the
 rows at large states. On the drawn core the CMFB of si_int2 has 49.8 degrees at ss_hot,
 below the 55 of `pm_cmfb` (stability notes, section 10). The folded memory cell that keeps
 every device saturated at large states is built as a candidate in `cells/candidates/folded/`
-and run on its schematic at the four corners (folded memory cell notes). Its twelfth
-candidate meets eps_mem, eps_res, the pulse signs and the recovery row at every corner,
-and misses the common-mode decay after the pulse of 80 % of J at ss_hot and ff_cold. It
-replaces the telescopic cell together with the redraw of `si_int2`. The park switches of
-the resonator's x1 tap are now transmission gates, and the runs of the telescopic cell
-have not been repeated since.
+and run on its schematic at the four corners (Folded memory cell design notes). Its thirteenth
+candidate meets eps_mem, eps_res, the pulse signs, the recovery row, `pm_cmfb` and
+`cmfb_gain` at every corner on the schematic, and misses the common-mode decay after the
+pulse of 80 % of J at tt, ss_cold and ff_cold. It is not yet in the sign-off, because its
+memory loops keep 50.1 to 54.4 degrees against the 55 of `pm_booster`, a row that the
+telescopic cell meets, and because its drawing (`layout/candidates/si_int2_folded.py`, DRC
+clean and LVS matched) covers 35,045 um2 against the 32,000 of the drawn core's own row. The
+park switches of the resonator's x1 tap are transmission gates, which the folded cell needs
+at 3.0 V (design review, section 6).
 
 Every step of the whole-modulator transient is bounded to 0.5 ns. With the extracted
 `si_int2`, the 1 ns bound of the schematic stopped the run at tt at 5.51 us with "timestep
@@ -173,6 +175,8 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 | `make layout` | Draws `build/gds/si_int2.gds` with KLayout from `layout/si_int2.py`; `make layout-plot` redraws `doc/plots/si_int2_layout.png` from it |
 | `make extract` | Extracts the drawn `si_int2` through `signoff extract` and merges its parallel fingers into `build/pex/si_int2.spice`, the netlist that every deck simulates; prints its device and capacitor counts against the schematic's |
 | `make model-ideal` | Zero-error figures of the loop model |
+| `make noise-estimate` | Outside CI: sampled and tap noise of the drawn `si_int2` at tt from `.noise` (`benches/noise_int2.sp`), printed as an estimate |
+| `make candidate-layout` | Outside CI: draws the folded candidate's `si_int2` into `build/candidates/gds`; `signoff run benches/candidates/si_int2_folded.toml` checks its DRC, LVS and rest testbench |
 | `make benchmark` | The main job, then its CPU time and Newton iterations recorded in `doc/benchmark.rst` |
 | `make crossed` | Outside CI: the clock generator, comparator, input stage and integrator testbenches at eight crossed corners (`benches/crossed/crossed.toml`), against the sign-off limits; `make crossed-long` adds the stability and resonator testbenches, and `make crossed-table` writes `doc/crossed_corners.rst` |
 | `make solver-check` | The main job, then the same run at reltol 1e-4 with a 0.25 ns step bound, compared in `doc/solver_check.rst`; over two hours of one core |
@@ -188,7 +192,7 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `scripts/` | Scripts that are not testbenches: finger merge of the extraction, results table, run times, benchmark record, progress, plots, solver check, crossed-corner table |
 | `bpsd/` | Python measurement package (raw files, spectrum, sine fit, SI errors, model runner) |
 | `model/` | Real-number SystemVerilog model of the loop, run in Verilator |
-| `layout/` | KLayout scripts of the drawn blocks and of their pictures |
+| `layout/` | KLayout scripts of the drawn blocks and of their pictures; `layout/candidates/` draws a cell candidate |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, own test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Design review, design notes, model figures and plots |
