@@ -26,10 +26,7 @@ XCW2  mn   vss  cparasitic c=20f
 * alone has only 1.2 V of gate drive at a 1.8 V comparator input (ss_cold),
 * and its drop pushed the sourcing side's pmos cascode out of saturation.
 * Outside ph1 the tap is parked on the resonator input, which I1 holds on its
-* own dump with the pair shorted until the next ph1. The park switches are
-* transmission gates as well, because the folded cell holds that input near
-* 2.2 V, where an nmos alone leaves the sourcing side's pmos tap source out of
-* saturation at 3.0 V.
+* own dump with the pair shorted until the next ph1.
 .subckt resonator_tap op on outp outn parkp parkn ph1 ph1b vdd vss
 XSOP  op   ph1  outp vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
 XSON  on   ph1  outn vss  sg13_hv_nmos w=10u  l=0.6u  $ 300 Ohm
@@ -37,8 +34,6 @@ XSOPP op   ph1b outp vdd  sg13_hv_pmos w=10u  l=0.5u  $ pmos half of the gate
 XSONP on   ph1b outn vdd  sg13_hv_pmos w=10u  l=0.5u  $ pmos half of the gate
 XSDP  op   ph1b parkp vss sg13_hv_nmos w=10u  l=0.6u
 XSDN  on   ph1b parkn vss sg13_hv_nmos w=10u  l=0.6u
-XSDPP op   ph1  parkp vdd sg13_hv_pmos w=10u  l=0.5u  $ pmos half of the park gate
-XSDNP on   ph1  parkn vdd sg13_hv_pmos w=10u  l=0.5u  $ pmos half of the park gate
 XCW3  op   vss  cparasitic c=10f
 XCW4  on   vss  cparasitic c=10f
 XCW5  outp vss  cparasitic c=10f

@@ -442,8 +442,10 @@ findings are listed below with their state at this commit.
        scratch resonator at ss_cold and 80 % of J fitted a growing pole pair (radius
        1.0078). With a pmos half the fit gave radius 0.9948.
      - serious
-     - A pmos half on ph1 beside each park switch (``cells/resonator.spice``).
-     - Resonator testbench at 80 % of J at every corner and sample.
+     - A pmos half on ph1 beside each park switch, kept in the candidate's resonator
+       (``cells/candidates/folded/resonator.spice``) until the swap, because with it one
+       stability deck of the telescopic cell found no operating point at tt.
+     - Resonator testbench at 80 % of J at every corner and sample, with the swap.
    * - R-G2
      - The noise estimate took gm from two operating points in which both memories share
        the step, so its gm was the sum of both and the variance 3.9 times too high. It

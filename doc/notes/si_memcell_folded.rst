@@ -399,8 +399,7 @@ holds that node near 2.1 to 2.2 V, where an nmos with its gate at 3.0 V hardly c
 The side whose tap sources more than it sinks then rose to about 2.95 V, and its pmos tap
 source left saturation by up to 326 mV (ss_cold) and 313 mV (ss_hot) at the end of ph2
 (saturation check, resonator testbench, candidate 7). Each park switch now has a pmos
-half (10/0.5 um, gate on ``ph1``), as the output switches already had. The fix is in the
-resonator netlist, which the sign-off of the telescopic cell uses as well. With it the
+half (10/0.5 um, gate on ``ph1``), as the output switches already had. With it the
 parked tap source keeps 333 mV (J = 100 uA) and 180 mV (125 uA) at ss_cold, and the least
 margin of any judged device is 114 mV (folding sinks of I1), from
 ``benches/candidates/saturation.py`` on the run folder of
@@ -409,6 +408,14 @@ and the new park switches (schematic).
 
 The transmission gate changed the resonator's large-signal common mode, which exposed the
 latch of section 6.7.
+
+The pmos halves stood in ``cells/resonator.spice`` for the runs of candidates 9 (where
+marked) to 13. With them, one deck of the stability testbench on the telescopic cell
+(si_int1, cell B booster, ph2, 100 uA) found no operating point at tt, while it converges
+without them. The resonator with the pmos halves is therefore kept beside the candidate
+as ``cells/candidates/folded/resonator.spice`` and goes into ``cells/`` with the swap. A
+run of the candidate must copy it over ``cells/resonator.spice``, which the testbenches
+include by path.
 
 6.7 Common-mode latch after the forced common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -136,8 +136,8 @@ pulse of 80 % of J at tt, ss_cold and ff_cold. It is not yet in the sign-off, be
 memory loops keep 50.1 to 54.4 degrees against the 55 of `pm_booster`, a row that the
 telescopic cell meets, and because its drawing (`layout/candidates/si_int2_folded.py`, DRC
 clean and LVS matched) covers 35,045 um2 against the 32,000 of the drawn core's own row. The
-park switches of the resonator's x1 tap are transmission gates, which the folded cell needs
-at 3.0 V (design review, section 6).
+candidate's resonator has transmission-gate park switches, which the folded cell needs at
+3.0 V (design review, section 6).
 
 Every step of the whole-modulator transient is bounded to 0.5 ns. With the extracted
 `si_int2`, the 1 ns bound of the schematic stopped the run at tt at 5.51 us with "timestep
