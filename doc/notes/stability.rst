@@ -550,5 +550,15 @@ step 5 (ph2, J = 125 uA) rises in phase by about 250 degrees through a peak of
 which was read as 444.49 degrees before the margins were wrapped (section 3).
 A phase that rises through a peak points to a resonance of the loop with the
 CMFB broken, and whether it holds poles in the right half plane was not
-examined. The figures of section 10 at ss_cold, ss_hot and ff_cold were read
-without the wrap and were not rerun.
+examined. With the wrap, the telescopic cell was run again on the extracted si_int2 at
+tt, ss_cold and ff_cold (``signoff sim signoff/modulator.toml stability --corner C
+--samples 0``). The figures are given in the table below, and at ss_hot a run with the
+candidate's park switches in the resonator read 83.35 degrees, 49.8 degrees and 0.528.
+
+=========  ==============  ===========  ==========
+Corner     pm_booster_deg  pm_cmfb_deg  gain_cmfb
+=========  ==============  ===========  ==========
+tt         82.93           84.49        0.604
+ss_cold    81.77           82.98        0.300
+ff_cold    82.35           89.03        0.663
+=========  ==============  ===========  ==========
