@@ -484,3 +484,72 @@ Every run but the whole modulator's stays within half its time limit. A whole-mo
 takes 37 to 40 minutes of one core with all eight cores busy, so the CI run cannot be
 shorter than that, and the aim of 45 minutes needs about 330 minutes of runs in all. The
 row ``ci_time`` stays in ``signoff/pending`` with these figures.
+
+7. Clean-clone CI run with the changed stability testbench
+-----------------------------------------------------------
+
+The clean-clone CI run of commit ``11ddce4`` (``bash .ci/run`` with an empty HOME, on this
+8-core machine with nothing else running) passed in 4,647 s. It printed SIGNOFF OPEN for
+``signoff/modulator.toml``, SIGNOFF PASS for ``signoff/si_int2.toml`` and 72 passed unit
+tests. Its circuits are those of ``4239eb6``. The stability testbench gained the folded
+cell's loops and wraps every margin into +-180 degrees, and its decks of the telescopic
+cell are unchanged. ``scripts/run_times.py`` printed the run times below (minutes of one
+thread a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Mismatch samples
+     - Total (min)
+     - Longest run (min)
+     - Time limit (min)
+   * - modulator
+     - 4
+     - 0
+     - 181.2
+     - 47.7 (ff_cold)
+     - 60
+   * - resonator
+     - 36
+     - 32
+     - 246.7
+     - 21.4 (ss_cold)
+     - 45
+   * - integrator
+     - 36
+     - 32
+     - 79.0
+     - 6.7 (ss_cold)
+     - 30
+   * - stability
+     - 4
+     - 0
+     - 70.0
+     - 26.9 (ss_cold)
+     - 50
+   * - comparator
+     - 4
+     - 0
+     - 7.2
+     - 2.0 (ss_cold)
+     - 30
+   * - clkgen
+     - 4
+     - 0
+     - 6.3
+     - 1.7 (ss_cold)
+     - 30
+   * - si_input
+     - 4
+     - 0
+     - 1.3
+     - 0.4 (tt)
+     - 30
+
+The runs took 591.5 minutes in all, 13 % more than in section 6 for the same decks, and
+the whole-modulator runs took 2,603 to 2,850 s of CPU. The cause was not taken apart. The
+whole-modulator and stability runs stay past half of their limits, so ``ci_time`` stays
+pending.
+
