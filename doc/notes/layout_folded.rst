@@ -12,7 +12,10 @@ resonator, here built on the folded cell (``cells/candidates/folded/si_int2.spic
 (``nmosHV``, ``pmosHV``, ``ptap1``, ``ntap1``, ``via_stack``). ``make candidate-layout``
 writes ``build/candidates/gds/si_int2.gds``, and ``signoff run
 benches/candidates/si_int2_folded.toml`` checks its DRC, LVS, extraction and rest testbench
-outside CI.
+outside CI. The script began as a copy of ``layout/si_int2.py`` (schematic reader, finger
+and track packing) with new tables and changed drawing rules, so that the product drawing
+stays as signed off. It replaces ``layout/si_int2.py`` whole at the swap, which removes the
+copy.
 
 The script reads devices, sizes, finger counts and nets from the schematic and flattens
 it. Its tables (section 2 of the script) hold only where each device goes: the two rows,
