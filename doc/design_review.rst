@@ -425,7 +425,8 @@ state at this commit.
 Before the folded memory cell was to replace the telescopic cell in ``cells/``, candidate 9
 was read by a reviewer with no part in it, given the specification, the plan, the
 netlists and the cell's notes. Its scratch runs used the kit's corner models on the schematics. Its
-findings are listed below with their state at this commit.
+findings are listed below with their state at this commit, and F1, a fault of the documents
+found after it.
 
 .. list-table::
    :header-rows: 1
@@ -502,6 +503,13 @@ findings are listed below with their state at this commit.
      - The candidate's comment now says where the pmos half conducts. Whether it helps is
        open.
      - Integrator testbench at ff_cold.
+   * - F1
+     - No input DC level was stated, and the integrator testbench's eps_mem at 1 FS, read
+       low, was given as the margin.
+     - serious
+     - README, section 1: inputs rest at 0.75 V without DC; section 2: those figures read
+       low.
+     - None (documents).
 
 Two findings followed the review, from the stability testbench and from the drawing. The
 memory loops of candidate 13 keep 50.1 to 54.4 degrees, below the 55 of ``pm_booster``,

@@ -4,9 +4,11 @@ kusbandpassmodulator is a fourth-order, 1-bit, fully differential switched-curre
 bandpass sigma-delta modulator for the AM-band IF of a digital radio receiver. It samples the
 mixer's differential IF current at 10 MHz, places its noise notch at fs/4 = 2.5 MHz and is
 specified in a 30 kHz band (oversampling ratio 167). Full scale is the DAC's 50 uA
-differential peak, and the signal stays in the current domain from input to comparator. The
-circuits are hand-written SPICE on IHP SG13G2 `sg13_hv` devices for a 3.0 to 3.6 V supply
-and -40 to 85 C.
+differential peak, and the signal stays in the current domain from input to comparator. Each
+input rests near 0.75 V and takes no DC current: the mixer's source impedance returns to that
+level, and a mixer that sinks or sources DC at iinp or iinn starves or overloads the input
+mirror and distorts the signal. The circuits are hand-written SPICE on IHP SG13G2 `sg13_hv`
+devices for a 3.0 to 3.6 V supply and -40 to 85 C.
 
 ## 1. Block diagram
 
@@ -108,6 +110,10 @@ Rows not met, in the words of the sign-off:
 - `clock_early`: 1.3691 ns (at least 1.5, at most 3) at ff_cold; 4 values from 1.3691 to 2.9317, 1 outside
 
 <!-- results table: end -->
+
+The integrator testbench drives I2 through 10 MOhm, where I1's x1 tap drives it in the
+resonator, and fits the pole to held taps that still carry the cell's drift. Both make its
+eps_mem figures read low, so they are no measure of the margin to the specification's 0.4 %.
 
 `si_int2` is drawn from the kit's PCells by `layout/si_int2.py` (27,749 um2), and
 `signoff/si_int2.toml` signs off its DRC, LVS, extraction, a testbench of the drawn cell at
