@@ -425,8 +425,7 @@ state at this commit.
 Before the folded memory cell was to replace the telescopic cell in ``cells/``, candidate 9
 was read by a reviewer with no part in it, given the specification, the plan, the
 netlists and the cell's notes. Its scratch runs used the kit's corner models on the schematics. Its
-findings are listed below with their state at this commit, and F1, a fault of the documents
-found after it.
+findings are listed below with their state at this commit.
 
 .. list-table::
    :header-rows: 1
@@ -503,13 +502,6 @@ found after it.
      - The candidate's comment now says where the pmos half conducts. Whether it helps is
        open.
      - Integrator testbench at ff_cold.
-   * - F1
-     - No input DC level was stated, and the integrator testbench's eps_mem at 1 FS, read
-       low, was given as the margin.
-     - serious
-     - README, section 1: inputs rest at 0.75 V without DC; section 2: those figures read
-       low.
-     - None (documents).
 
 Two findings followed the review, from the stability testbench and from the drawing. The
 memory loops of candidate 13 keep 50.1 to 54.4 degrees, below the 55 of ``pm_booster``,
@@ -520,3 +512,23 @@ own folding node. The drawing was changed until eps_mem met its limit there on t
 extraction (Drawn folded core of si_int2, section 9). Neither the candidate nor its drawing
 is in the sign-off yet, because ``pm_booster`` is met by the telescopic cell and must not
 be lost, and the candidate's drawing is past the area row.
+
+7. Faults of the documents
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - No input DC level was stated, and the integrator testbench's eps_mem at 1 FS, read
+       low, was given as the margin.
+     - serious
+     - README opening: inputs rest at 0.75 V without DC; README, section 2: those figures
+       read low.
+     - None (documents).

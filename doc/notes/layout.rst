@@ -345,15 +345,16 @@ ff_cold    +0.182 %     +0.122 %     +0.115 %     +0.140 %     +0.182 %
 ss_cold    +0.064 %     +0.069 %     -0.055 %     -0.219 %     -0.219 %
 =========  ===========  ===========  ===========  ===========  =========
 
-The margin is 0.13 % at tt with the 80 % pulse. The compensation rests on
-about 0.2 fF of wiring a gate, so it follows the metal corners and any later
-move of the dummies. A sizing fix would make the dummies cancel the extracted
-cell's loss themselves (a larger dummy, or more held-gate capacitance).
-``cells/si_memcell.spice`` is shared with si_int1, which is still simulated
-as a schematic (``pre_layout = 1``, estimated wire loads), and the same size
-change would shift its figures by about as much. So the dummy keeps its size
-until si_int1 is drawn as well, or until the memory cell takes its dummy
-width from the integrator that uses it.
+The margin is 0.13 % at tt with the 80 % pulse.
+The compensation rests on about 0.2 fF of wiring a gate, so it follows
+the metal corners and any later move of the dummies. A sizing fix would
+make the dummies cancel the extracted cell's loss themselves (a larger
+dummy, or more held-gate capacitance). ``cells/si_memcell.spice`` is shared
+with si_int1, which is still simulated as a schematic (``pre_layout = 1``,
+estimated wire loads), and the same size change would shift its figures by
+about as much. So the dummy keeps its size until si_int1 is drawn as well,
+or until the memory cell takes its dummy width from the integrator that
+uses it.
 
 Other runs on a2, extracted unless noted:
 
