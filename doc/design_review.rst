@@ -529,6 +529,7 @@ be lost, and the candidate's drawing is past the area row.
      - No input DC level was stated, and the integrator testbench's eps_mem at 1 FS, read
        low, was given as the margin.
      - serious
-     - README opening: inputs rest at 0.75 V without DC; README, section 2: those figures
-       read low.
-     - None (documents).
+     - README opening: inputs rest at 0.72 to 0.82 V without DC; README, section 2: those
+       figures read low.
+     - The input-stage testbench's ``vin_dc_v`` at the four locked corners (schematic) for
+       the DC level; none for the reading of eps_mem.

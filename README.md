@@ -5,10 +5,12 @@ bandpass sigma-delta modulator for the AM-band IF of a digital radio receiver. I
 mixer's differential IF current at 10 MHz, places its noise notch at fs/4 = 2.5 MHz and is
 specified in a 30 kHz band (oversampling ratio 167). Full scale is the DAC's 50 uA
 differential peak, and the signal stays in the current domain from input to comparator. Each
-input rests near 0.75 V and takes no DC current: the mixer's source impedance returns to that
-level, and a mixer that sinks or sources DC at iinp or iinn starves or overloads the input
-mirror and distorts the signal. The circuits are hand-written SPICE on IHP SG13G2 `sg13_hv`
-devices for a 3.0 to 3.6 V supply and -40 to 85 C.
+input rests at 0.72 to 0.82 V (0.73 V at tt) and takes no DC current; these are the input-stage
+testbench's `vin_dc_v` on the schematic at the four locked corners, from `signoff sim
+signoff/modulator.toml si_input --samples 0` at c261c69. The mixer's
+source impedance returns to that level, and a mixer that sinks or sources DC at iinp or iinn
+starves or overloads the input mirror and distorts the signal. The circuits are hand-written
+SPICE on IHP SG13G2 `sg13_hv` devices for a 3.0 to 3.6 V supply and -40 to 85 C.
 
 ## 1. Block diagram
 
