@@ -553,3 +553,73 @@ the whole-modulator runs took 2,603 to 2,850 s of CPU. The cause was not taken a
 whole-modulator and stability runs stay past half of their limits, so ``ci_time`` stays
 pending.
 
+
+8. Clean-clone CI run of commit 3996144
+---------------------------------------
+
+The clean-clone CI run of commit ``3996144`` (``bash .ci/run`` with an empty HOME and
+``../shared`` beside it, on this 8-core machine with nothing else running) passed in
+2,129 s. It printed SIGNOFF OPEN for ``signoff/modulator.toml``, SIGNOFF PASS for
+``signoff/si_int2.toml`` and 72 passed unit tests. Its circuits and testbenches are those
+of ``11ddce4``, and its results table reads row for row as that run's.
+``scripts/run_times.py`` printed the run times below (minutes of one thread a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Mismatch samples
+     - Total (min)
+     - Longest run (min)
+     - Time limit (min)
+   * - modulator
+     - 4
+     - 0
+     - 78.6
+     - 20.5 (ff_cold)
+     - 60
+   * - resonator
+     - 36
+     - 32
+     - 117.2
+     - 10.1 (ss_cold)
+     - 45
+   * - integrator
+     - 36
+     - 32
+     - 32.3
+     - 2.6 (ss_cold)
+     - 30
+   * - stability
+     - 4
+     - 0
+     - 33.9
+     - 12.8 (ss_cold)
+     - 50
+   * - comparator
+     - 4
+     - 0
+     - 2.9
+     - 0.9 (ss_cold)
+     - 30
+   * - clkgen
+     - 4
+     - 0
+     - 3.0
+     - 0.8 (ss_cold)
+     - 30
+   * - si_input
+     - 4
+     - 0
+     - 0.5
+     - 0.1 (tt)
+     - 30
+
+The runs took 268.4 minutes in all, against 591.5 in section 7 for the same decks. The
+whole-modulator run at tt took the same 393,183 Newton iterations as in ``11ddce4``'s
+run, in 1,167 CPU s against 2,760 (1,150 to 1,225 s at the four corners). So the CPU
+time a run follows the machine's speed, which changed between the two runs; the cause
+was not taken apart. In this run every run stays within half of its limit and CI within
+the goal of 45 minutes, but not within the specification's aim of 30, and the
+whole-modulator run stays past its budget of 900 CPU s.
