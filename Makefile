@@ -73,7 +73,7 @@ layout-plot: build/gds/si_int2.gds
 # not built), so its verdict is reported and the plot is still drawn from the bits.
 # The progress lines come from the raw file that ngspice streams.
 modulator: $(SETUP) extract
-	@echo "== whole modulator at tt on transistors, 20 to 45 minutes of one core by the machine"
+	@echo "== whole modulator at tt on transistors, 19 to 46 minutes of one core, by the machine's speed"
 	@rm -rf $(MODULATOR_RUN)
 	@$(PYTHON) scripts/progress.py $(MODULATOR_RUN)/modulator.raw & watcher=$$!; \
 	  $(SIGNOFF) sim signoff/modulator.toml modulator --corner tt --samples 0 || \

@@ -619,7 +619,7 @@ of ``11ddce4``, and its results table reads row for row as that run's.
 The runs took 268.4 minutes in all, against 591.5 in section 7 for the same decks. The
 whole-modulator run at tt took the same 393,183 Newton iterations as in ``11ddce4``'s
 run, in 1,167 CPU s against 2,760 (1,150 to 1,225 s at the four corners). So the CPU
-time a run follows the machine's speed, which changed between the two runs; the cause
+time of a run follows the machine's speed, which changed between the two runs; the cause
 was not taken apart. In this run every run stays within half of its limit and CI within
 the goal of 45 minutes, but not within the specification's aim of 30, and the
 whole-modulator run stays past its budget of 900 CPU s.

@@ -176,7 +176,7 @@ found on the project's machines, and the sign-off command `signoff`. Only the la
 
 | Command | What it does |
 |---|---|
-| `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` with the band, notch and tone marked. It takes 20 to 45 minutes of one core, by the machine (CI notes, sections 7 and 8), and it draws the plot although `signoff sim` reports the unbuilt `model_agreement` row |
+| `make modulator` | Main job: the whole modulator on transistors at tt with a -6 dBFS tone at 2.51 MHz, its fitted tone, supply current and state peak, and the spectrum plot `doc/plots/modulator_tt.png` with the band, notch and tone marked. It takes 19 to 46 minutes of one core, by the machine's speed (CPU time at tt in the clean-clone CI runs of CI notes, sections 8 and 7), and it draws the plot although `signoff sim` reports the unbuilt `model_agreement` row |
 | `make test` | Unit tests of the measurement package and the model, the drawn layout and its extraction (`make layout extract`), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | Draws `build/gds/si_int2.gds` with KLayout from `layout/si_int2.py`; `make layout-plot` redraws `doc/plots/si_int2_layout.png` from it |
 | `make extract` | Extracts the drawn `si_int2` through `signoff extract` and merges its parallel fingers into `build/pex/si_int2.spice`, the netlist that every deck simulates; prints its device and capacitor counts against the schematic's |
